@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# Makefile    Netlists, layouts, own tests and sign-off
+# ----------------------------------------------------------------------------
+
+export PDK      := ihp-sg13g2
+PDK_ROOT        ?= /opt/pdk
+export PDK_ROOT
+KIT             := $(PDK_ROOT)/$(PDK)/libs.tech
+
+MAGIC           := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+XSCHEM          := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
+TCLSH           := tclsh
+BUILD           := build
+
+# Blocks and their cells
+CONFIGS         := primitives
+PRIMITIVE_CELLS := mirror_nmos mirror_pmos
+PRIMITIVE_TBS   := primitives_tb_mirror
+
+PRIMITIVE_DIR   := blocks/primitives
+PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
+CELL_NETLISTS   := $(PRIMITIVE_CELLS:%=$(BUILD)/netlist/%.spice)
+BENCH_NETLISTS  := $(PRIMITIVE_TBS:%=$(BUILD)/bench/%.spice)
+LAYOUTS         := $(PRIMITIVE_CELLS:%=$(BUILD)/gds/%.gds)
+
+# xschem settings go in one --tcl string, because only the last one is kept.
+# A memory undo buffer avoids clashing temporary folders between parallel runs.
+XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(PRIMITIVE_DIR); source $(PRIMITIVE_DIR)/sizes.tcl
+
+# xschem exits 0 when a symbol is missing, so the netlist is read for it
+NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
+	|| { cat $@.log; echo "netlist $@ is empty or has a missing symbol"; rm -f $@; exit 1; }
+
+.PHONY: all netlists layouts signoff test own-tests pending help clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts signoff
+
+help:
+	@echo "make            netlists, layouts, then signoff run on every configuration"
+	@echo "make netlists   xschem netlists of the cells and testbenches"
+	@echo "make layouts    Magic layouts of the cells, as GDS"
+	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
+	@echo "make test       own tests, then the same sign-off"
+	@echo "make own-tests  own tests only (tcltest)"
+	@echo "make pending    print the open items of signoff/pending"
+	@echo "make clean      remove $(BUILD)/"
+
+netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# Netlists
+
+$(BUILD)/netlist/%.spice: $(PRIMITIVE_DIR)/%.sch $(PRIMITIVE_DIR)/%.sym $(PRIMITIVE_SRC)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@$(NETLIST_OK)
+
+$(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@$(NETLIST_OK)
+
+# Layouts
+
+$(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl
+	@mkdir -p $(@D)
+	CELL=$* GDS=$@ $(MAGIC) $(PRIMITIVE_DIR)/layout.tcl </dev/null >$(BUILD)/gds/$*.log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+
+# Sign-off
+
+signoff: netlists layouts pending
+	@for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
+
+# Tests
+
+own-tests: netlists
+	$(TCLSH) tests/all.tcl
+
+test: own-tests signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# layout.tcl    Layouts of the primitive test cells, in Magic batch
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+proc grow {box by} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
+}
+
+# Mirror in a substrate ring, and for PMOS in an n-well ring inside that
+proc mirror_cell {name} {
+    global sizes
+    set size [dict get $sizes $name]
+    set ring [dict get $sizes ring]
+    set ring_options [list -width [dict get $ring width] -pitch [dict get $ring pitch]]
+    set clearance [dict get $ring clearance]
+
+    set mirror [primitives::hv_mirror::draw ${name}_core {*}$size]
+    set parts [list [dict get $mirror cell]]
+    set labels [list IN [dict get $mirror ports DA] OUT [dict get $mirror ports DB] \
+        S [dict get $mirror ports S]]
+    set box [grow [dict get $mirror bbox] $clearance]
+
+    if {[dict get $size type] eq "pmos"} {
+        set well [primitives::nwell_ring::draw ${name}_well -box $box -net WELL \
+            {*}$ring_options]
+        lappend parts [dict get $well cell]
+        lappend labels WELL [dict get $well ports WELL]
+        set box [grow [dict get $well bbox] $clearance]
+    }
+    set substrate [primitives::substrate_ring::draw ${name}_substrate -box $box \
+        -net SUB {*}$ring_options]
+    lappend parts [dict get $substrate cell]
+    lappend labels SUB [dict get $substrate ports SUB]
+
+    primitives::new_cell $name
+    foreach part $parts {
+        getcell $part child 0 0 parent 0 0
+    }
+    set index 1
+    foreach {label place} $labels {
+        primitives::pin $label {*}$place $index
+        incr index
+    }
+}
+
+proc build {cell out} {
+    global root
+    lappend ::auto_path [file join $root primitives]
+    package require primitives
+    uplevel #0 [list source [file join $root blocks primitives sizes.tcl]]
+
+    switch -glob -- $cell {
+        mirror_* {mirror_cell $cell}
+        default {error "no layout recipe for cell '$cell'"}
+    }
+    load $cell
+    select top cell
+    file mkdir [file dirname $out]
+    gds write $out
+}
+
+# Magic exits 0 after a script error, so every failure exits 1 here
+random seed 1
+if {[catch {build $env(CELL) $env(GDS)} message]} {
+    puts stderr "layout: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0

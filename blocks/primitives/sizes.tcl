@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# sizes.tcl    Sizes of the primitive test cells
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. .. primitives pattern.tcl]
+
+# Mirrors: finger width and length in um, reference fingers, output ratio
+dict set sizes mirror_nmos {
+    type     nmos
+    w        2.0
+    l        4.0
+    fingers  2
+    ratio    2
+    dummies  1
+    pattern  ""
+}
+dict set sizes mirror_pmos {
+    type     pmos
+    w        2.0
+    l        4.0
+    fingers  4
+    ratio    1
+    dummies  1
+    pattern  "DABBAD/DBAABD"
+}
+
+# Rings: loop width, contact pitch and clearance to the enclosed cell, in um
+dict set sizes ring {
+    width     0.50
+    pitch     0.50
+    clearance 0.80
+}
+
+# Mirror benches: reference current in A
+dict set sizes mirror_bench {
+    iref      20e-6
+}
+
+# Accessors for the schematics and benches
+
+proc size {cell key} {
+    global sizes
+    return [dict get $sizes $cell $key]
+}
+
+# Fingers of one letter of a mirror's pattern, D for its dummies
+proc fingers {cell letter} {
+    global sizes
+    set size [dict get $sizes $cell]
+    set pattern [primitives::pattern::mirror [dict get $size pattern] \
+        [dict get $size fingers] [dict get $size ratio] [dict get $size dummies]]
+    return [primitives::pattern::count [primitives::pattern::rows $pattern] $letter]
+}

@@ -1,0 +1,363 @@
+.. ==========================================================================
+   design_review.rst
+   Design review findings, fixes and covering benches
+   ==========================================================================
+
+=============
+Design Review
+=============
+
+1 Review
+========
+
+The quadrature oscillator is the two-OTRA circuit of the reference paper
+"Realization of sinusoidal oscillators using operational Transresistance
+Amplifier (OTRA)" (section 2.3, Fig. 5), built on the IHP SG13G2 open PDK
+with a library of Magic Tcl layout primitives. Its plan was examined before
+any design work, with only the requirements and the plan at hand. The review
+looked for three kinds of failure: ordinary operation, limits and mode
+changes, and budgets. Findings raised more than once were merged, and no
+requirement was eased.
+
+The reference values of f0, k, q and w0 C1 R1 were derived again, together
+with eq. (12) from the OTRA matrix and the passive corner factors of 0.810
+and 1.247, and all of them held. The area of the first reference sizing was
+well under 0.1 mm2. As a result of the first review, every binding row of the
+oscillator and the OTRA's stability row run each corner at both 2.7 V and
+3.6 V, because the specification covers the whole supply range.
+
+The plan was examined again after the OTRA feasibility sketch (findings 11 to
+15). Finding 12 then led to a change of netlist (architecture section 3.1),
+in which C1 and C4 are the feedback capacitors of the OTRAs and Cp adds to
+them. With that netlist, findings 11 and 13 lose most of their force, finding
+12 reduces to the damping margin at small Cp, and the OTRA's second pole must
+sit near 16 MHz or above. The new netlist was examined once more (findings 16
+to 20). Eq. (12), the relations of architecture section 3.2 and the DC
+offsets held, and the DC point cannot latch because the loop determinant
+G0 (G0 - G5) + G2 G3 stays positive. A second review of the plan added
+findings 21 to 23, whose fixes are planned and not yet built.
+
+2 Findings
+==========
+
+The findings, their failing cases and fixes, and the test or run that must
+cover each one are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Quadrature depends on which OTRA clips
+     - With A linear, 7.3 to 8.3 deg. B has the larger load (57.8 against
+       51.1 uA peak) and clips first. With A limiting, Rin and Cp still give
+       4.35 deg against the 5 deg row.
+     - high
+     - Amplitude control on G5 as the baseline (architecture section 3.3),
+       both OTRAs linear, w0 C1 (R1 + Rin) = 0.03, atan(w0 Cp R3) in the
+       quadrature budget.
+     - Oscillation bench, ``phase_error_deg`` at all corners, and a case with
+       B's output current limited. Pending.
+   * - 2
+     - Clipping moves the frequency out of the window
+     - Clipped loop runs at up to sqrt(k) f0. The tanh model gave 1.086 MHz
+       against f0 = 0.965 MHz. Cp of 20 fF gave 1.24 f0, which is 1.33 MHz
+       with fast_cold passives.
+     - high
+     - Amplitude control keeps OTRA nodes clear of clipping, so the
+       frequency returns to the project's eq. (23).
+     - Oscillation bench, ``frequency_mhz`` at all corners, and the sizing
+       study's comparison with eq. (23). Pending.
+   * - 3
+     - Start-up misses 50 us at the slow-passive corners
+     - 44 us from a 10 mV disturbance became 53 to 54 us at slow_hot (RC
+       times 1.235), 60 us after re-centring and 72 us from 1 mV.
+     - high
+     - q near 0.25 at start-up, brought back to k = 1 by the control.
+       Start-up under 35 us at typical. A 100 us supply ramp at slow_hot
+       outside CI, and a start-up aid if needed.
+     - Oscillation bench, ``startup_us`` at all corners, and the crossings
+       run. Pending.
+   * - 4
+     - Unstable high-frequency loop
+     - Loop through Cp1 and Cp2 with a Q near 28 at 4.75 GHz (single pole).
+       One OTRA pole at 318 MHz moves a pair to +686 +/- j868 MHz. No OTRA
+       row at DC or 1 MHz sees it.
+     - high
+     - Binding OTRA phase margin row in both positions, binding oscillator
+       damping row above 10 MHz, 0.5 ns step limit in the first
+       microseconds.
+     - OTRA stability bench and oscillator loop bench (``damping``).
+       Pending.
+   * - 5
+     - No check of each OTRA's feedback loop
+     - A through R2 crosses unity near 241 MHz. B through R3 with 10 pF
+       crosses near 60 MHz, where an hv PMOS mirror pole may sit.
+     - medium
+     - Merged with finding 4 in the stability row.
+     - OTRA stability bench. Pending.
+   * - 6
+     - Frequency budget left out R0
+     - sqrt((1 + R2/R0)(1 + R3/R0)) is 4.1 % at R0 = 1 MOhm and
+       R3 = 66 kOhm. R0 going from 3 to 1 MOhm over corners moves f by
+       2.7 % of the 4 % left on each side.
+     - medium
+     - R0 of at least 5 MOhm at all corners as a design target,
+       R2 = R3 = 33 kOhm, the term inside the sizing estimate.
+     - Budget table of the sizing report and oscillation bench
+       ``frequency_mhz``. Pending.
+   * - 7
+     - OTRA offset current sets the DC level of V02
+     - 0.53 uA sigma through R3 = 66 kOhm put the worst of 40 samples near
+       100 mV off mid-rail, and the clipped amplitude fell to 0.99 Vpp.
+     - medium
+     - R3 = 33 kOhm. Offset current becomes a measured OTRA row (three sigma
+       within 0.5 uA).
+     - OTRA transfer bench (``offset_current_ua``) and oscillator yield
+       bench (``meets``). Pending.
+   * - 8
+     - Planted faults could pass, and a failed measure could read as a pass
+     - A decaying run (k = 0.99) gave a start-up of 49.8 us. A fallback of 0
+       passes a max-only row. The weak-tail catch needed an OTRA close to
+       current starvation.
+     - medium
+     - Start-up measured only on a run that oscillates. Failed measures go
+       into may_fail and print nothing, with no fallback values. The OTRA
+       keeps 1.5 times current margin. An escaped weak tail is a listed
+       miss.
+     - The four fault entries (start-up margin, weak tail, open capacitor,
+       missing ring) and the benches' tests. Pending.
+   * - 9
+     - Supply current had no room for the output stages
+     - At fast_cold and 1.0 Vpp, two 180 uA OTRAs with class-AB drive
+       reached 409 uA against 400 uA.
+     - medium
+     - One shared bias generator, a 160 uA OTRA target, C1 = C4 = 5 pF and
+       an amplitude held by the control.
+     - Oscillation bench, ``supply_current_ua`` at fast_cold and 3.6 V.
+       Pending.
+   * - 10
+     - CI time budget had no margin
+     - 71 transients of 64 to 75 us and about 20 min of extraction, DRC and
+       LVS leave at most 34 s per transient on 2 cores.
+     - medium
+     - Benchmark the extracted transient before the corner benches are
+       written. Yield row on its own bench, which may start from a small
+       disturbance. Mismatch samples at the typical corner only.
+     - CI wall time recorded at each landing, from the primitives landing
+       on. Benchmark of the extracted oscillator transient pending in the
+       oscillator bench work.
+   * - 11
+     - Self-compensation lowers the OTRA's second pole
+     - p2 falls to p2 (Cc - Ccomp) / Cc. At Cc = 1 pF and Ccomp = 0.7 pF the
+       phase margin was 14 to 17 deg against 45 deg.
+     - high
+     - Ccomp is no longer a lever, unless the stability bench sweeps
+       Ccomp / Cc.
+     - OTRA stability bench. Pending.
+   * - 12
+     - High-frequency loop forms a second oscillator
+     - Loop gain near C1 C4 / (Cp1 Cp2), 25 at 1 pF and 280 at 0.3 pF. The
+       two-pole model gave a damping of -0.07 at Cc = 1 pF, and no plain Cc
+       met both the damping and quadrature rows.
+     - high
+     - Damping element above 10 MHz found by the sizing study from the full
+       model, with any remaining conflict recorded with its numbers. Reduced
+       to the damping margin at small Cp by the new netlist.
+     - Root analysis of the sizing script and the loop bench
+       (``damping``). Pending.
+   * - 13
+     - Impedance table assumed a fixed Cp
+     - The 45 deg condition sets Cp near G CL / (sqrt(2) gm2), so the Cp
+       share of the quadrature error was 4.9, 9.6 and 18.8 deg at 5, 10 and
+       20 pF.
+     - high
+     - Table removed. gm2 / CL is the trade variable, and about 830 uS at
+       5 pF keeps the share under 1.5 deg.
+     - Sizing report and the OTRA stability and impedance benches. Pending.
+   * - 14
+     - Single-pole model misses a frequency shift of about 4 %
+     - Second pole adds about w^2 Cc / p2 of negative conductance. The
+       two-pole model gave f / f0 = 0.936 against 0.977. Centred by the
+       single-pole model, slow_hot would run at 0.747 MHz.
+     - medium
+     - OTRA benches print the real and imaginary parts of 1 / Rm at f0, and
+       both enter eq. (23) and the centring.
+     - Transistor-level comparison with eq. (23) in the sizing study, and
+       oscillation bench ``frequency_mhz``. Pending.
+   * - 15
+     - Integrating amplitude control cannot settle
+     - The envelope is an integrator, so any detector lag gives
+       tau s^3 + s^2 + K = 0, unstable for all gains.
+     - medium
+     - Proportional-integral control with anti-wind-up and a ripple pole of
+       at least 160 kHz. An envelope model settled in 31 us at slow_hot.
+     - Amplitude-control study in sizing and oscillation bench
+       ``startup_us``. Pending.
+   * - 16
+     - No control range at Cp = 1 pF with a 16 MHz second pole
+     - w0^2 Cp / p2 in each OTRA drove the steady-state G5 below zero at
+       fast_cold and at R0 of 10 MOhm or more with R1 = 790 Ohm.
+     - high
+     - R1 near 2.4 kOhm keeps the least steady-state G5 above 0.6 uS at all
+       corners for R0 from 5 to 74 MOhm. The sizing checks that figure, not
+       k.
+     - Corner table of the sizing report, oscillation bench ``startup_us``
+       and ``phase_error_deg``. Pending.
+   * - 17
+     - Neither OTRA position has a DC operating point alone
+     - A has no DC feedback (V01 = R0 Ios, 2.5 V at 0.5 uA and 5 MOhm). B
+       has positive DC feedback through R5 (a pole at +1.5e6 /s).
+     - medium
+     - Stability bench measures both loop gains inside the closed oscillator
+       network, with the control shunt at its steady-state value.
+     - OTRA stability bench. Pending.
+   * - 18
+     - B's input current breaks the supply budget with a supply-following
+       set point
+     - B's plus input carries w0 (C4 + Cp) times the amplitude, 28.3 uA at
+       fast_cold and 3.6 V, which costs about 46 uA more per OTRA.
+     - medium
+     - Fixed set point near 1.25 Vpp (at most 21 uA), and a lower input
+       bias for A, whose inputs carry about 4 uA.
+     - Oscillation bench, ``supply_current_ua`` at fast_cold and 3.6 V.
+       Pending.
+   * - 19
+     - Weak-tail fault may escape the amplitude row
+     - A halved tail moves the second pole to 8 to 11 MHz and the amplitude
+       grows to about 1.3 Vpp. Frequency and quadrature fail, but the
+       1.0 Vpp row passes.
+     - low
+     - None. The design is not weakened to catch the fault, and an escape is
+       kept as a listed miss.
+     - Weak-tail fault entry. Pending.
+   * - 20
+     - Pole placement cannot lift the damping at small Cp
+     - A's loop is damped no better than 1 / sqrt(1 + C1 / Cp), which is
+       0.26 at Cp = 0.3 pF for any second pole from 16 to 40 MHz.
+     - low
+     - Cp of at least 0.7 pF as a design rule. The OTRA's Cp stretch row is
+       the window 0.7 to 1.5 pF instead of at most 40 fF.
+     - Loop bench (``damping``) and OTRA stability bench. Pending.
+   * - 21
+     - Bias generator stuck at zero current on a slow cold supply ramp
+     - At slow_cold (ss, -40 C, 2.7 V) with a weak start-up branch, the
+       1 us ramp injects about 0.27 uA through 100 fF, but a 10 ms rise
+       injects only 27 pA. The only slower run (100 us) is at slow_hot.
+       OTRA benches that start from a DC solution find the wanted state.
+     - high
+     - Planned bias start-up bench. Supply ramped from zero over 10 ms at
+       slow_cold and fast_cold, with no initial conditions or node sets,
+       failing unless the bias current reaches its normal value.
+     - OTRA bench ``bias_startup``. Pending until the bias cell exists.
+   * - 22
+     - Oscillator has no stated output load
+     - With 10 pF on each output, a 16 MHz second pole into C4 falls to
+       about 4.6 MHz (B) and 6 MHz (A). At Cp = 1 pF the negative
+       conductance grows from about 0.7 to 2.25 uS against 1.4 (R1), 0.06
+       (RinB) and 0.4 uS (R0 = 5 MOhm). Steady-state G5 is then about
+       -0.4 uS, the shunt has no range and the outputs clip.
+     - high
+     - Planned. The oscillator specification states 10 pF on each output,
+       the sizing script and the oscillation, loop, yield and stability
+       benches carry it, and output buffers are added if the core cannot
+       drive it.
+     - Least steady-state G5 with the load in the sizing report, and the
+       oscillation, loop, yield and OTRA stability benches. Pending.
+   * - 23
+     - Phase margin of a sustained oscillator is ill-defined
+     - Loop gain is -1 at f0, so 0 dB is crossed at f0 (0 deg), near 1.3 f0
+       (loop gain +1) and near 28 MHz (the real margin). Least margin or
+       first crossing fails correct oscillators, and the first rising
+       crossing prints about 180 deg.
+     - medium
+     - Planned. ``phase_margin_deg`` is the least margin over all 0 dB
+       crossings above 2 f0 at both probes, and fails if either probe has no
+       such crossing.
+     - OTRA stability bench and its measurement tests. Pending.
+
+3 Benches and Runs
+==================
+
+The benches, studies and runs named in the findings table, with their state,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 36 12
+
+   * - Bench or run
+     - Configuration or location
+     - File or figures
+     - State
+   * - oscillation
+     - ``signoff/quadrature_oscillator.toml``
+     - ``blocks/quadrature_oscillator/quadrature_oscillator_tb_oscillation.sch``
+       (``frequency_mhz``, ``startup_us``, ``phase_error_deg``,
+       ``amplitude_vpp``, ``supply_current_ua``, ``thd_percent``)
+     - pending
+   * - loop
+     - ``signoff/quadrature_oscillator.toml``
+     - ``quadrature_oscillator_tb_loop.sch`` (``damping``)
+     - pending
+   * - yield
+     - ``signoff/quadrature_oscillator.toml``
+     - ``quadrature_oscillator_tb_yield.sch`` (``meets``)
+     - pending
+   * - start-up margin and weak tail faults
+     - ``signoff/quadrature_oscillator.toml``
+     - fault entries
+     - pending
+   * - transfer, impedance, stability, swing
+     - ``signoff/otra.toml``
+     - ``blocks/otra/otra_tb_NAME.sch``
+     - pending
+   * - bias_startup
+     - ``signoff/otra.toml``
+     - ``blocks/otra/bias_tb_startup.sch``
+     - pending until the bias cell exists
+   * - mirror
+     - ``signoff/primitives.toml``
+     - mirror bench
+     - built
+   * - pair, resistor, capacitor
+     - ``signoff/primitives.toml``
+     - primitive benches
+     - pending
+   * - open capacitor and missing ring faults
+     - ``signoff/primitives.toml``
+     - caught by LVS and by the ring check
+     - pending
+   * - sizing script and report
+     - ``sizing/``
+     - ``sizing/oscillator.py``, generated ``sizing/report.txt``
+     - pending
+   * - amplitude-control and high-frequency damping studies
+     - ``sizing/``
+     - study scripts
+     - pending
+   * - crossings run (architecture section 7)
+     - outside CI
+     - shortest bench of each block at the extreme crossings
+     - pending
+   * - CI wall time
+     - each landing
+     - recorded from the primitives landing on
+     - starts now
+
+4 Coverage Now
+==============
+
+Only finding 10 has coverage that is built now, and only in part. The CI wall
+time is recorded at each landing, starting with the primitives landing, while
+the benchmark of the extracted oscillator transient is still pending. The
+mirror bench of the primitives is built, but it covers none of the findings.
+Findings 1 to 9 and 11 to 23 are covered only by benches, studies and runs
+that are not yet built, and each of them stays open until its covering bench
+lands and passes.

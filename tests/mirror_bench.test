@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# mirror_bench.test    Mirror bench measurement on ideal stand-in mirrors
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+set deck build/bench/primitives_tb_mirror.spice
+set cells {mirror_nmos mirror_pmos}
+set standins [read_file tests/cases/mirror_standins.spice]
+
+proc mirror_case {run gain_n gain_p} {
+    global deck cells standins
+    return [run_bench mirror_$run $deck $cells \
+        ".param vdd=3.3 gain_n=$gain_n gain_p=$gain_p\n$standins"]
+}
+
+# The NMOS bench mirror is 1:2 and the PMOS one 1:1, as sized.
+# By hand: NMOS gain 2.02 is 1.01 times 2, so 1 % high; PMOS gain 0.99 is 1 % low.
+test mirror-bench-1 {hand calculation, NMOS high and PMOS low} -body {
+    lassign [mirror_case hand 2.02 0.99] code figures
+    rounded $figures 4
+} -result {ratio_error_percent 1.0000 ratio_percent 1.0000 ratio_error_percent 1.0000 ratio_pmos_percent -1.0000}
+
+test mirror-bench-2 {the other senses, NMOS low and PMOS high} -body {
+    lassign [mirror_case senses 1.98 1.01] code figures
+    rounded $figures 4
+} -result {ratio_error_percent 1.0000 ratio_percent -1.0000 ratio_error_percent 1.0000 ratio_pmos_percent 1.0000}
+
+test mirror-bench-3 {just past the 1 % bound on NMOS, just inside on PMOS} -body {
+    lassign [mirror_case bound 2.0202 1.0099] code figures
+    rounded $figures 4
+} -result {ratio_error_percent 1.0100 ratio_percent 1.0100 ratio_error_percent 0.9900 ratio_pmos_percent 0.9900}
+
+test mirror-bench-4 {unequal errors in the other order} -body {
+    lassign [mirror_case order 1.9802 1.0101] code figures
+    rounded $figures 4
+} -result {ratio_error_percent 0.9900 ratio_percent -0.9900 ratio_error_percent 1.0100 ratio_pmos_percent 1.0100}
+
+test mirror-bench-5 {a dead output reads as a 100 % error} -body {
+    lassign [mirror_case dead 0 1] code figures
+    rounded $figures 2
+} -result {ratio_error_percent 100.00 ratio_percent -100.00 ratio_error_percent 0.00 ratio_pmos_percent 0.00}
+
+test mirror-bench-6 {a missing cell prints no figure} -body {
+    lassign [run_bench mirror_missing $deck $cells \
+        ".param vdd=3.3 gain_n=2 gain_p=1\n[regsub {\.subckt mirror_pmos.*} $standins {}]"] code figures output
+    list $figures [regexp {unknown subckt} $output]
+} -result {{} 1}
+
+test mirror-bench-7 {a cell with the wrong ports prints no figure} -body {
+    set garbled [regsub {mirror_pmos IN OUT S WELL SUB} $standins {mirror_pmos IN OUT S WELL}]
+    lassign [run_bench mirror_garbled $deck $cells \
+        ".param vdd=3.3 gain_n=2 gain_p=1\n$garbled"] code figures output
+    list $figures [regexp {Error} $output]
+} -result {{} 1}
+
+test mirror-bench-8 {a missing deck fails} -body {
+    run_bench mirror_nodeck build/bench/nosuch.spice $cells ""
+} -returnCodes error -match glob -result "*no such file*"
+
+cleanupTests

@@ -1,0 +1,105 @@
+# SG13G2 OTRA Quadrature Oscillator and Layout Primitives
+
+## 1 Design
+
+The project is a Magic Tcl library of analog layout primitives for the IHP SG13G2 process, proven on a CMOS operational transresistance amplifier (OTRA) and on the two-OTRA quadrature sinusoidal oscillator of the paper "Realization of sinusoidal oscillators using operational Transresistance Amplifier (OTRA)" (section 2.3, Fig. 5). The oscillator runs at 1 MHz from 2.7 V to 3.6 V and from -40 C to 125 C. Every block uses only the 3.3 V devices of the kit (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors, and every layout is drawn from the primitives.
+
+The state of each part is given in the table below.
+
+| Part | Sign-off configuration | State |
+|---|---|---|
+| hv mirror, substrate ring, n-well ring | signoff/primitives.toml | built, signed off as test cells |
+| common-centroid pair, rppd array, cap_cmim array | signoff/primitives.toml | pending |
+| OTRA and bias generator | signoff/otra.toml | pending |
+| quadrature oscillator | signoff/quadrature_oscillator.toml | pending |
+| relaxation oscillator | none | next release |
+
+Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints.
+
+## 2 Sign-off
+
+The project needs the `signoff` command of the machine image, which judges every layout, netlist and bench against the locked specification in `signoff/*.limits.toml`. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+
+## 3 Primitives
+
+The package `primitives` (in `primitives/`, one file per primitive) draws each primitive as one cell from its parameters. The kit's device generators draw single MOS fingers, and the primitives add the arrangement, the routing and the taps. The primitives built so far are listed below.
+
+| Primitive | Procedure | Parameters | Features |
+|---|---|---|---|
+| hv mirror | `primitives::hv_mirror::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (reference), `-ratio` (list, one a output), `-dummies`, `-pattern`, `-diode` | one kit device a finger, every finger in the same orientation, dummies at both ends, shared source rail |
+| substrate ring | `primitives::substrate_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net` | closed p+ loop of diffusion and Metal1, contacts on every side |
+| n-well ring | `primitives::nwell_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net`, `-fill` | closed n+ loop in n-well, contacts on every side, well over the box with `-fill 1` |
+
+A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
+
+The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
+
+## 4 Test Cells
+
+The test cells are drawn by `blocks/primitives/layout.tcl` from the size file `blocks/primitives/sizes.tcl`, which the xschem schematics read as well, so a change of size reaches the layout and the schematic together. Their sizes are given below.
+
+| Cell | Device | Finger W / L | Fingers A : B | Dummies | Pattern | Rings |
+|---|---|---|---|---|---|---|
+| mirror_nmos | sg13_hv_nmos | 2 um / 4 um | 2 : 4 | 2 | DBABBABD | substrate |
+| mirror_pmos | sg13_hv_pmos | 2 um / 4 um | 4 : 4 | 4 | DABBAD/DBAABD | n-well inside substrate |
+
+The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
+
+| Port | mirror_nmos | mirror_pmos |
+|---|---|---|
+| IN | reference drain and gate | reference drain and gate |
+| OUT | output drain | output drain |
+| S | source rail | source rail |
+| WELL | | n-well ring, PMOS bulk |
+| SUB | substrate ring, NMOS bulk | substrate ring |
+
+## 5 Characterisation
+
+The mirror testbench (`blocks/primitives/primitives_tb_mirror.sch`) drives 20 uA into IN of each mirror and holds OUT at the voltage of IN with a unity VCVS, so the drain voltages are equal. It prints the figures below for each mirror, NMOS first.
+
+| Figure | Definition |
+|---|---|
+| ratio_error_percent | abs(I(OUT) / (N I(IN)) - 1) x 100, with N the finger ratio B / A |
+| ratio_percent | (I(OUT) / (N I(IN)) - 1) x 100 for the NMOS mirror, the signed error that the mismatch row takes |
+| ratio_pmos_percent | the same for the PMOS mirror, for the project's own PMOS mismatch row |
+
+The results below come from `signoff run signoff/primitives.toml` on the netlists extracted with wire resistance, over the nine locked corners (build/signoff/primitives/spec/values.csv).
+
+| Row | Limit | mirror_nmos | mirror_pmos |
+|---|---|---|---|
+| mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % |
+| mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | |
+| mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % |
+
+## 6 Planned Blocks
+
+The rules below are fixed now for the blocks that are not built yet, and each is a row of `signoff/pending`.
+
+| Block | Rule |
+|---|---|
+| OTRA bias | A bias start-up bench ramps the supply from zero over 10 ms at slow_cold and fast_cold, with no initial conditions or node sets, and fails unless the bias current reaches its normal value. |
+| Oscillator | Each output drives a stated external load of 10 pF. The sizing script and every oscillation, loop, yield and stability bench carry it, and output buffers are added if the core cannot drive it. |
+| OTRA stability | phase_margin_deg is the least phase margin over every 0 dB crossing of the loop gain above 2 f0, at both probes. The measure fails where a probe has no such crossing, because the loop gain of a sustained oscillator is -1 at f0. |
+
+## 7 Build and Test
+
+On a fresh machine of the project's kind, two commands set up and run everything.
+
+| Command | Action |
+|---|---|
+| `make` | builds every netlist (xschem) and layout (Magic), then runs `signoff run` on each configuration |
+| `make test` | runs the own tests, then the same sign-off |
+
+`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make), checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
+
+## 8 Repository
+
+The repository is laid out by block, as listed below. Build output goes to `build/` and is never committed.
+
+| Path | Content |
+|---|---|
+| primitives/ | the Magic Tcl package, one file per primitive |
+| blocks/primitives/ | test-cell schematics, symbols, size file, layout script and testbench |
+| signoff/ | configurations, locked copies of the specification, pending list |
+| tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/misses |
+| doc/ | design review table |
