@@ -74,6 +74,9 @@ proc primitives::hv_mirror::options {arguments} {
             error "hv_mirror: $key must be a whole number"
         }
     }
+    if {![string is boolean -strict [dict get $options diode]]} {
+        error "hv_mirror: diode must be 0 or 1"
+    }
     return $options
 }
 
@@ -133,7 +136,6 @@ proc primitives::hv_mirror::draw {name args} {
     set ports [dict create]
     set rail_y [dict create]
     set row_bottom 0.0
-    set row_index 0
     foreach row $rows {
         set row_letters [primitives::pattern::letters [list $row]]
         set row_nets [concat S $row_letters]
@@ -203,24 +205,18 @@ proc primitives::hv_mirror::draw {name args} {
             }
         }
 
-        if {$row_index == 0} {
-            set middle_x [expr {($left + $right) / 2.0}]
-            foreach net [concat $row_nets G] {
-                if {$net eq "G" && ![dict exists $rail_y G]} {
-                    continue
-                }
-                set label [expr {$net in {S G} ? $net : "D$net"}]
-                dict set ports $label [list metal2 $middle_x [lindex [dict get $rail_y $net] end]]
-            }
-        }
-
         set row_bottom [expr {$centre_y + $dy1 + $row_gap}]
-        incr row_index
+    }
+
+    # Ports on the lowest rail of each net, in the middle of the row
+    set middle_x [expr {($left + $right) / 2.0}]
+    foreach net $nets {
+        set label [expr {$net in {S G} ? $net : "D$net"}]
+        dict set ports $label [list metal2 $middle_x [lindex [dict get $rail_y $net] 0]]
     }
 
     # Straps joining the rows, one Metal3 column a net on each side
     if {$straps} {
-        set top [expr {$row_bottom - $row_gap}]
         set index 0
         foreach net $nets {
             if {![dict exists $rail_y $net]} {

@@ -82,6 +82,17 @@ proc primitives::options {primitive defaults arguments} {
             }
         }
     }
+    if {[dict exists $options box]} {
+        set box [dict get $options box]
+        if {[llength $box] != 4 || [lsearch -not -regexp $box {^-?[0-9.]+(e-?[0-9]+)?$}] >= 0} {
+            error "$primitive: box must be four numbers, x0 y0 x1 y1 in um"
+        }
+    }
+    foreach key {hv fill} {
+        if {[dict exists $options $key] && ![string is boolean -strict [dict get $options $key]]} {
+            error "$primitive: $key must be 0 or 1"
+        }
+    }
     return $options
 }
 

@@ -61,6 +61,11 @@ test ring-8 {a garbled option fails} -body {
     dict get $found error
 } -match glob -result "*width must be a positive number*"
 
+test ring-12 {a garbled box fails} -body {
+    lassign [draw_case ring_box substrate_ring {-box {0 0 four 4}}] found mag
+    dict get $found error
+} -match glob -result "*box must be four numbers*"
+
 test ring-9 {the n-well ring fills its box with well} -body {
     lassign [draw_case well_fill nwell_ring {-box {0 0 6 4}}] found mag
     list [dict get [dict get $found value] bbox] [llength [mag_rects $mag nwell]]
@@ -93,6 +98,16 @@ test mirror-3 {ports of a two-output mirror} -body {
     lassign [draw_case mirror_outputs hv_mirror {-fingers 1 -ratio {1 1} -dummies 1}] found mag
     lsort [dict keys [dict get [dict get $found value] ports]]
 } -result {DA DB DC G S}
+
+test mirror-8 {dummy rows above and below, ports on the middle row} -body {
+    lassign [draw_case mirror_dummy_rows hv_mirror {-pattern DDDDDD/DABBAD/DDDDDD}] found mag
+    list [count_uses $mag] [lsort [dict keys [dict get [dict get $found value] ports]]]
+} -result {18 {DA DB G S}}
+
+test mirror-9 {a garbled diode option fails} -body {
+    lassign [draw_case mirror_diode hv_mirror {-diode maybe}] found mag
+    dict get $found error
+} -match glob -result "*diode must be 0 or 1*"
 
 test mirror-4 {a pattern without a reference fails} -body {
     lassign [draw_case mirror_noref hv_mirror {-pattern DBBD}] found mag
