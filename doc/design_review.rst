@@ -351,7 +351,31 @@ are listed below.
      - recorded from the primitives landing on
      - starts now
 
-4 Coverage Now
+4 CI Time Record
+================
+
+The CI time of each landing is recorded in the table below, from a clean
+clone with an empty HOME. The 2-core figures were run with the CI processes
+bound to two cores (taskset), the smallest machine that CI may get.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Landing
+     - Cores
+     - .ci/run wall time
+     - signoff run signoff/primitives.toml
+   * - primitives I (hv mirror, rings)
+     - 2
+     - 24 s
+     - 15 s
+   * - primitives I (hv mirror, rings)
+     - 8
+     - 14 s
+     - 6 s
+
+5 Coverage Now
 ==============
 
 Only finding 10 has coverage that is built now, and only in part. The CI wall

@@ -17,10 +17,10 @@ proc draw_case {run primitive options} {
     return [list [results $output] [file join $folder case.mag]]
 }
 
-# Substrate ring. By hand, for a 10 x 5 um box, 0.5 um width and pitch:
+# Substrate ring, hand calculation for a 10 x 5 um box, 0.5 um width and pitch:
 # south and north run from -0.35 to 10.35 um, 21 steps of 0.51 um and 22
 # contacts; west and east run from 0.35 to 4.65 um, 8 steps and 9 contacts.
-test ring-1 {contacts on each side, by hand} -body {
+test ring-1 {contacts on each side against a hand calculation} -body {
     lassign [draw_case ring_hand substrate_ring {-box {0 0 10 5} -width 0.5 -pitch 0.5}] found mag
     dict get [dict get $found value] contacts
 } -result {south 22 north 22 west 9 east 9}

@@ -17,7 +17,7 @@ proc mirror_case {run gain_n gain_p} {
 }
 
 # The NMOS bench mirror is 1:2 and the PMOS one 1:1, as sized.
-# By hand: NMOS gain 2.02 is 1.01 times 2, so 1 % high; PMOS gain 0.99 is 1 % low.
+# Hand calculation: NMOS gain 2.02 is 1.01 times 2, so 1 % high; PMOS gain 0.99 is 1 % low.
 test mirror-bench-1 {hand calculation, NMOS high and PMOS low} -body {
     lassign [mirror_case hand 2.02 0.99] code figures
     rounded $figures 4

@@ -40,7 +40,7 @@ test pattern-count-1 {count over rows} -body {
         [primitives::pattern::count $rows D]
 } -result {4 4 4}
 
-test pattern-centroid-1 {centroid of a hand-placed letter} -body {
+test pattern-centroid-1 {centroid of letters placed in two rows} -body {
     primitives::pattern::centroid [primitives::pattern::rows "ADDD/DDDA"] A
 } -result {1.5 0.5}
 
