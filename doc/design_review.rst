@@ -282,7 +282,102 @@ cover each one are listed in the table below.
        such crossing.
      - OTRA stability bench and its measurement tests. Pending.
 
-3 Benches and Runs
+3 Review of the Added Rules
+===========================
+
+The three rules of findings 21 to 23 were reviewed once more, by a reviewer
+given only the requirements and the plan. Four of the findings below rest on
+short ngspice runs with the kit models or behavioural elements and one on a
+nodal model of the circuit equations, while finding 27 is reasoning only.
+Each fix is now part of the rule in the project's description of the block
+and in its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 24
+     - The bias start-up bench passes a generator with no start-up circuit
+     - A plain self-biased generator (PMOS 1:1 mirror, NMOS diode, four
+       times wider NMOS with 10 kOhm) reached 8.45 uA at slow_cold and
+       8.57 uA at fast_cold on a 10 ms ramp. Its broken-loop return ratio
+       was 12.8 at 1 fA and 4.3 at 1 nA, so the kit models show no stable
+       zero state and the ramp cannot tell start-up from none.
+     - high
+     - A planted fault removes the start-up device and must fail the bench.
+       Where it cannot be made to fail, the bench becomes a DC broken-loop
+       sweep from 1 fA to the normal current, whose return ratio must stay
+       above 1.2 below the normal point at -40 C and 125 C.
+     - Bias start-up bench and the no-start-up fault. Pending.
+   * - 25
+     - "Reaches its normal value" has no tolerance and no upper bound
+     - A start-up path that never turns off (300 kOhm from VDD) raised the
+       bias from 8.44 to 13.5 uA at slow_cold (+60 %) and from 8.57 to
+       15.2 uA at fast_cold (+77 %), and still passed.
+     - medium
+     - The figure is the bias current 50 us after the ramp ends over the DC
+       operating-point value at the same corner, within 0.95 to 1.05, on
+       the bias cell with a model load, at the locked slow_cold and
+       fast_cold corners with their passives.
+     - Bias start-up bench. Pending.
+   * - 26
+     - The 10 pF load does nothing in an ideal-output OTRA model
+     - With the ideal output of matrix (1), 10 pF leaves the least
+       steady-state G5 at 1.166 uS. A two-stage model (Cc = 1 pF,
+       Go = 10 uS, R0 = 5 MOhm) gave G5 of +1.69 uS without and -0.58 uS
+       with the load at gm2 = 0.3 mS (p2 4.3 MHz), and moved the apparent
+       Cp from 1.04 to 1.24 pF and f0 by -3.7 %.
+     - high
+     - The sizing script models the output stage (gm2, Co, Go), and p2 and
+       Cp are measured with 10 pF and the oscillator network on the output,
+       on the impedance bench too. The model needs gm2 near 0.6 mS for a
+       least G5 of +1 uS and 1.1 mS for p2 of 16 MHz into 10 pF.
+     - Sizing report and the OTRA impedance and stability benches. Pending.
+   * - 27
+     - The buffer fallback, the load's return node and the current budget
+       are open
+     - 10 pF at 0.625 V peak and 1.2 MHz takes 47 uA peak. Two class-A
+       buffers with 1.5 times margin and two 147 uA OTRAs come to 436 uA
+       against 400 uA. The return node sets the power-up kick, and a
+       factor of 100 in the kick moves the start-up by about 7 us at
+       typical.
+     - medium
+     - The load returns to ground. The sizing report carries a current
+       table with the load, and any buffer is measured at the loaded pins
+       with rows of its own added through the pending list.
+     - Sizing report and the oscillation bench (``supply_current_ua``,
+       ``startup_us``). Pending.
+   * - 28
+     - The phase convention of the margin is unstated
+     - With a three-pole behavioural OTRA at Cp = 0.3 pF, 180 + ph(T)
+       wrapped read 354.8 deg while 180 - abs(ph(T)) read 5.2 deg, and the
+       closed loop had a growing pair near 47 MHz. The continuous phase
+       read 60.2 or 420.2 deg for the same loop at probe A.
+     - high
+     - The margin is 180 - abs(arg T), with arg T wrapped to (-180, 180]
+       deg and T defined so that the closed loop goes as 1 / (1 + T), and
+       it is compared with the damping of the loop bench.
+     - OTRA stability bench and its measurement tests. Pending.
+   * - 29
+     - The sweep range is unstated, so a fast OTRA can fail with no
+       crossing
+     - Probe B's last crossing moved from 59 MHz (p2 16 MHz) to 121 MHz
+       (32 MHz) and 230 MHz (64 MHz). A sweep that stops at 100 MHz finds
+       no crossing for the better OTRAs.
+     - medium
+     - The sweep runs to 2 GHz at least, and the measure fails only where
+       abs(T) is still above 0 dB at its end. The margin at the high
+       crossing moved by under 0.3 deg over the shunt's range in the
+       review's model, so the bench states the shunt value it holds.
+     - OTRA stability bench and its measurement tests. Pending.
+
+4 Benches and Runs
 ==================
 
 The benches, studies and runs named in the findings table, with their state,
@@ -318,7 +413,7 @@ are listed below.
      - ``signoff/otra.toml``
      - ``blocks/otra/otra_tb_NAME.sch``
      - pending
-   * - bias_startup
+   * - bias_startup and the no-start-up fault
      - ``signoff/otra.toml``
      - ``blocks/otra/bias_tb_startup.sch``
      - pending until the bias cell exists
@@ -351,7 +446,7 @@ are listed below.
      - recorded from the primitives landing on
      - starts now
 
-4 CI Time Record
+5 CI Time Record
 ================
 
 The CI time of each landing is recorded in the table below, from a clean
@@ -375,13 +470,13 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 14 s
      - 6 s
 
-5 Coverage Now
+6 Coverage Now
 ==============
 
 Only finding 10 has coverage that is built now, and only in part. The CI wall
 time is recorded at each landing, starting with the primitives landing, while
 the benchmark of the extracted oscillator transient is still pending. The
 mirror bench of the primitives is built, but it covers none of the findings.
-Findings 1 to 9 and 11 to 23 are covered only by benches, studies and runs
+Findings 1 to 9 and 11 to 29 are covered only by benches, studies and runs
 that are not yet built, and each of them stays open until its covering bench
 lands and passes.

@@ -77,9 +77,9 @@ The rules below are fixed now for the blocks that are not built yet, and each is
 
 | Block | Rule |
 |---|---|
-| OTRA bias | A bias start-up bench ramps the supply from zero over 10 ms at slow_cold and fast_cold, with no initial conditions or node sets, and fails unless the bias current reaches its normal value. |
-| Oscillator | Each output drives a stated external load of 10 pF. The sizing script and every oscillation, loop, yield and stability bench carry it, and output buffers are added if the core cannot drive it. |
-| OTRA stability | phase_margin_deg is the least phase margin over every 0 dB crossing of the loop gain above 2 f0, at both probes. The measure fails where a probe has no such crossing, because the loop gain of a sustained oscillator is -1 at f0. |
+| OTRA bias | A start-up bench ramps the supply from zero over 10 ms at the locked slow_cold and fast_cold corners, with no initial conditions or node sets, on the bias cell with a model load. Its figure is the bias current 50 us after the ramp ends over the DC operating-point value at the same corner, which must lie within 0.95 to 1.05. A planted fault removes the start-up device and must fail it. Where that fault cannot be made to fail, the bench is a DC broken-loop sweep from 1 fA to the normal current, whose return ratio must stay above 1.2 below the normal point at -40 C and 125 C. |
+| Oscillator | Each output drives an external load of 10 pF to ground. The sizing script models the OTRA's output stage (gm2, Co, Go) with it, every oscillation, loop, yield, stability and impedance bench carries it, and the OTRA's second pole and Cp are measured with it. Output buffers are added if the core cannot drive it, measured at the loaded pins, with rows of their own. |
+| OTRA stability | The loop gain T at each probe is defined so that the closed loop goes as 1 / (1 + T), and is swept to 2 GHz at least. phase_margin_deg is the least of 180 - abs(arg T), with arg T wrapped to (-180, 180] degrees, over every 0 dB crossing above 2 f0 at both probes, because the loop gain of a sustained oscillator is -1 at f0. The measure fails where abs(T) is still above 0 dB at the end of the sweep, and the bench states the shunt value that it holds. |
 
 ## 7 Build and Test
 
