@@ -62,20 +62,11 @@ proc primitives::hv_mirror::options {arguments} {
     if {[dict get $options type] ni {nmos pmos}} {
         error "hv_mirror: type must be nmos or pmos"
     }
-    foreach key {w l} {
-        set value [dict get $options $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "hv_mirror: $key must be a positive number of um"
-        }
-    }
     foreach key {fingers dummies} {
         set value [dict get $options $key]
         if {![string is integer -strict $value] || $value < 0} {
             error "hv_mirror: $key must be a whole number"
         }
-    }
-    if {![string is boolean -strict [dict get $options diode]]} {
-        error "hv_mirror: diode must be 0 or 1"
     }
     return $options
 }

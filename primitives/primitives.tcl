@@ -74,7 +74,7 @@ proc primitives::options {primitive defaults arguments} {
         }
         dict set options $key $value
     }
-    foreach key {width pitch} {
+    foreach key {width pitch w l} {
         if {[dict exists $options $key]} {
             set value [dict get $options $key]
             if {![string is double -strict $value] || $value <= 0} {
@@ -83,12 +83,17 @@ proc primitives::options {primitive defaults arguments} {
         }
     }
     if {[dict exists $options box]} {
-        set box [dict get $options box]
-        if {[llength $box] != 4 || [lsearch -not -regexp $box {^-?[0-9.]+(e-?[0-9]+)?$}] >= 0} {
+        set numbers 0
+        foreach value [dict get $options box] {
+            if {[string is double -strict $value]} {
+                incr numbers
+            }
+        }
+        if {$numbers != 4 || [llength [dict get $options box]] != 4} {
             error "$primitive: box must be four numbers, x0 y0 x1 y1 in um"
         }
     }
-    foreach key {hv fill} {
+    foreach key {hv fill diode} {
         if {[dict exists $options $key] && ![string is boolean -strict [dict get $options $key]]} {
             error "$primitive: $key must be 0 or 1"
         }
