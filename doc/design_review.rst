@@ -286,9 +286,10 @@ cover each one are listed in the table below.
 ===========================
 
 The three rules of findings 21 to 23 were reviewed once more, by a reviewer
-given only the requirements and the plan. Four of the findings below rest on
-short ngspice runs with the kit models or behavioural elements and one on a
-nodal model of the circuit equations, while finding 27 is reasoning only.
+given only the requirements and the plan. Findings 24, 25 and 28 rest on
+short ngspice runs with the kit models or behavioural elements, findings 26
+and 29 on a nodal model of the circuit equations, and finding 27 on
+reasoning only.
 Each fix is now part of the rule in the project's description of the block
 and in its pending row.
 
@@ -373,7 +374,7 @@ and in its pending row.
      - medium
      - The sweep runs to 2 GHz at least, and the measure fails only where
        abs(T) is still above 0 dB at its end. The margin at the high
-       crossing moved by under 0.3 deg over the shunt's range in the
+       crossing moved by 0.3 deg at most over the shunt's range in the
        review's model, so the bench states the shunt value it holds.
      - OTRA stability bench and its measurement tests. Pending.
 
