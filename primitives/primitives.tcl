@@ -197,6 +197,9 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
     return [dict create outer $outer contacts $counts label $label]
 }
 
-foreach part {pattern hv_mirror substrate_ring nwell_ring} {
-    source [file join $primitives::here $part.tcl]
+# Every primitive file of the folder
+foreach part [lsort [glob -directory $primitives::here *.tcl]] {
+    if {[file tail $part] ni {primitives.tcl pkgIndex.tcl}} {
+        source $part
+    }
 }

@@ -9,26 +9,31 @@ proc grow {box by} {
     return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
 }
 
-# Mirror in a substrate ring, and for PMOS in an n-well ring inside that
-proc mirror_cell {name} {
+# Ring sizes of a cell: its own entry ring_CELL, else the shared one
+proc ring_size {name} {
     global sizes
-    set size [dict get $sizes $name]
-    set ring [dict get $sizes ring]
+    if {[dict exists $sizes ring_$name]} {
+        return [dict get $sizes ring_$name]
+    }
+    return [dict get $sizes ring]
+}
+
+# Top cell NAME: the core cell, an n-well ring around it where WELL is
+# set, a substrate ring around all, and the port labels given as label
+# and {layer x y} pairs
+proc ringed {name core labels well} {
+    set ring [ring_size $name]
     set ring_options [list -width [dict get $ring width] -pitch [dict get $ring pitch]]
     set clearance [dict get $ring clearance]
+    set parts [list [dict get $core cell]]
+    set box [grow [dict get $core bbox] $clearance]
 
-    set mirror [primitives::hv_mirror::draw ${name}_core {*}$size]
-    set parts [list [dict get $mirror cell]]
-    set labels [list IN [dict get $mirror ports DA] OUT [dict get $mirror ports DB] \
-        S [dict get $mirror ports S]]
-    set box [grow [dict get $mirror bbox] $clearance]
-
-    if {[dict get $size type] eq "pmos"} {
-        set well [primitives::nwell_ring::draw ${name}_well -box $box -net WELL \
+    if {$well} {
+        set nwell [primitives::nwell_ring::draw ${name}_well -box $box -net WELL \
             {*}$ring_options]
-        lappend parts [dict get $well cell]
-        lappend labels WELL [dict get $well ports WELL]
-        set box [grow [dict get $well bbox] $clearance]
+        lappend parts [dict get $nwell cell]
+        lappend labels WELL [dict get $nwell ports WELL]
+        set box [grow [dict get $nwell bbox] $clearance]
     }
     set substrate [primitives::substrate_ring::draw ${name}_substrate -box $box \
         -net SUB {*}$ring_options]
@@ -46,6 +51,16 @@ proc mirror_cell {name} {
     }
 }
 
+# Mirror, for PMOS in an n-well ring
+proc mirror_cell {name} {
+    global sizes
+    set size [dict get $sizes $name]
+    set mirror [primitives::hv_mirror::draw ${name}_core {*}$size]
+    set labels [list IN [dict get $mirror ports DA] OUT [dict get $mirror ports DB] \
+        S [dict get $mirror ports S]]
+    ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
+}
+
 proc build {cell out} {
     global root
     lappend ::auto_path [file join $root primitives]
@@ -54,6 +69,9 @@ proc build {cell out} {
 
     switch -glob -- $cell {
         mirror_* {mirror_cell $cell}
+        pair_* {pair_cell $cell}
+        resistor_* {resistor_cell $cell}
+        capacitor_* {capacitor_cell $cell}
         default {error "no layout recipe for cell '$cell'"}
     }
     load $cell
