@@ -15,6 +15,7 @@ BUILD           := build
 # Blocks and their cells
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
+PRIMITIVE_CELLS += mirror_nmos_short mirror_pmos_wide
 PRIMITIVE_TBS   := primitives_tb_mirror
 
 PRIMITIVE_DIR   := blocks/primitives

@@ -56,8 +56,19 @@ proc mirror_cell {name} {
     global sizes
     set size [dict get $sizes $name]
     set mirror [primitives::hv_mirror::draw ${name}_core {*}$size]
-    set labels [list IN [dict get $mirror ports DA] OUT [dict get $mirror ports DB] \
-        S [dict get $mirror ports S]]
+    set labels [list IN [dict get $mirror ports DA]]
+
+    # Outputs B, C and on are OUT, OUT2 and on
+    set output 1
+    foreach port [lsort [dict keys [dict get $mirror ports] D?]] {
+        if {$port eq "DA"} {
+            continue
+        }
+        set label [expr {$output == 1 ? "OUT" : "OUT$output"}]
+        lappend labels $label [dict get $mirror ports $port]
+        incr output
+    }
+    lappend labels S [dict get $mirror ports S]
     ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
 }
 

@@ -24,11 +24,35 @@ dict set sizes mirror_pmos {
     pattern  "DABBAD/DBAABD"
 }
 
+dict set sizes mirror_nmos_short {
+    type     nmos
+    w        4.0
+    l        1.0
+    fingers  2
+    ratio    4
+    dummies  2
+    pattern  ""
+}
+dict set sizes mirror_pmos_wide {
+    type     pmos
+    w        8.0
+    l        2.0
+    fingers  2
+    ratio    {1 2}
+    dummies  1
+    pattern  ""
+}
+
 # Rings: loop width, contact pitch and clearance to the enclosed cell, in um
 dict set sizes ring {
     width     0.50
     pitch     0.50
     clearance 0.80
+}
+dict set sizes ring_mirror_pmos_wide {
+    width     1.00
+    pitch     0.80
+    clearance 1.00
 }
 
 # Mirror benches: reference current in A

@@ -9,3 +9,14 @@ Vsense S mid 0
 Rin mid IN 10k
 Fout S OUT Vsense {gain_p}
 .ends
+.subckt mirror_nmos_short IN OUT S SUB
+Rin IN mid 10k
+Vsense mid S 0
+Fout OUT S Vsense {gain_s}
+.ends
+.subckt mirror_pmos_wide IN OUT OUT2 S WELL SUB
+Vsense S mid 0
+Rin mid IN 10k
+Fout S OUT Vsense {gain_w}
+Fout2 S OUT2 Vsense {gain_w2}
+.ends

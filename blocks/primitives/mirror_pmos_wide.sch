@@ -1,0 +1,62 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mirror_pmos_wide: hv PMOS mirror 1:1:2, wide fingers, in an n-well ring and a substrate ring} -160 -190 0 0 0.4 0.4 {}
+T {sizes and finger counts from sizes.tcl} -160 -160 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -140 -80 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -140 -50 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -140 -20 0 0 {name=p3 lab=OUT2}
+C {devices/iopin.sym} -140 70 0 0 {name=p6 lab=S}
+C {devices/iopin.sym} -140 10 0 0 {name=p4 lab=WELL}
+C {devices/iopin.sym} -140 40 0 0 {name=p5 lab=SUB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF
+w="tcleval([size mirror_pmos_wide w]u)"
+l="tcleval([size mirror_pmos_wide l]u)"
+ng=1
+m="tcleval([fingers mirror_pmos_wide A])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IN}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=S}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=WELL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MOUT
+w="tcleval([size mirror_pmos_wide w]u)"
+l="tcleval([size mirror_pmos_wide l]u)"
+ng=1
+m="tcleval([fingers mirror_pmos_wide B])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=OUT}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=S}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=WELL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MDUMMY
+w="tcleval([size mirror_pmos_wide w]u)"
+l="tcleval([size mirror_pmos_wide l]u)"
+ng=1
+m="tcleval([fingers mirror_pmos_wide D])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l9 lab=S}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=S}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l11 lab=S}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=WELL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MOUT2
+w="tcleval([size mirror_pmos_wide w]u)"
+l="tcleval([size mirror_pmos_wide l]u)"
+ng=1
+m="tcleval([fingers mirror_pmos_wide C])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l13 lab=OUT2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=IN}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l15 lab=S}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=WELL}

@@ -42,20 +42,23 @@ The test cells are drawn by `blocks/primitives/layout.tcl` from the size file `b
 |---|---|---|---|---|---|---|
 | mirror_nmos | sg13_hv_nmos | 2 um / 4 um | 2 : 4 | 2 | DBABBABD | substrate |
 | mirror_pmos | sg13_hv_pmos | 2 um / 4 um | 4 : 4 | 4 | DABBAD/DBAABD | n-well inside substrate |
+| mirror_nmos_short | sg13_hv_nmos | 4 um / 1 um | 2 : 8 | 4 | DDBBABBBBABBDD | substrate |
+| mirror_pmos_wide | sg13_hv_pmos | 8 um / 2 um | 2 : 2 : 4 (B, C) | 2 | DCABCCBACD | n-well inside substrate |
 
-The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
+The mirror sizes span the OTRA's bias and output-stage mirrors: short 1 um channels at a 1:4 ratio, long 4 um channels for matching, and wide 8 um fingers with two outputs. The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose, except those of mirror_pmos_wide, which are 1 um wide with a 0.8 um pitch and 1 um clear. The ports of the mirror test cells are listed below.
 
-| Port | mirror_nmos | mirror_pmos |
+| Port | mirror_nmos, mirror_nmos_short | mirror_pmos, mirror_pmos_wide |
 |---|---|---|
 | IN | reference drain and gate | reference drain and gate |
-| OUT | output drain | output drain |
+| OUT | output drain (B) | output drain (B) |
+| OUT2 | | second output drain (C), mirror_pmos_wide only |
 | S | source rail | source rail |
 | WELL | | n-well ring, PMOS bulk |
 | SUB | substrate ring, NMOS bulk | substrate ring |
 
 ## 5 Characterisation
 
-The mirror testbench (`blocks/primitives/primitives_tb_mirror.sch`) drives 20 uA into IN of each mirror and holds OUT at the voltage of IN with a unity VCVS, so the drain voltages are equal. It prints the figures below for each mirror, NMOS first.
+The mirror testbench (`blocks/primitives/primitives_tb_mirror.sch`) drives 20 uA into IN of each mirror and holds each output at the voltage of IN with a unity VCVS, so the drain voltages are equal. It prints the figures below in the order mirror_nmos, mirror_pmos, mirror_nmos_short, then OUT and OUT2 of mirror_pmos_wide. The signed figures are printed for the first two cells only.
 
 | Figure | Definition |
 |---|---|
@@ -65,11 +68,11 @@ The mirror testbench (`blocks/primitives/primitives_tb_mirror.sch`) drives 20 uA
 
 The results below come from `signoff run signoff/primitives.toml` on the netlists extracted with wire resistance, over the nine locked corners (build/signoff/primitives/spec/values.csv).
 
-| Row | Limit | mirror_nmos | mirror_pmos |
-|---|---|---|---|
-| mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % |
-| mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | |
-| mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % |
+| Row | Limit | mirror_nmos | mirror_pmos | mirror_nmos_short | mirror_pmos_wide |
+|---|---|---|---|---|---|
+| mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % | 0.0050 to 0.0069 % | 0.011 to 0.015 % (both outputs) |
+| mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | | | |
+| mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % | | |
 
 ## 6 Planned Blocks
 
