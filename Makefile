@@ -16,6 +16,8 @@ BUILD           := build
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
 PRIMITIVE_TBS   := primitives_tb_mirror
+PRIMITIVE_CELLS += capacitor_array capacitor_array_12 capacitor_array_30
+PRIMITIVE_TBS   += primitives_tb_capacitor
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl

@@ -61,6 +61,24 @@ proc mirror_cell {name} {
     ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
 }
 
+# Capacitor array in a substrate ring, its dummy net tied to the ring by
+# a Metal1 strap from the array's tie point down to the ring
+proc capacitor_cell {name} {
+    global sizes
+    set array [primitives::cmim_array::draw ${name}_core {*}[dict get $sizes $name]]
+    set labels {}
+    foreach net {TOPA BOTA TOPB BOTB} {
+        lappend labels $net [dict get $array ports $net]
+    }
+    ringed $name $array $labels 0
+
+    set ring [ring_size $name]
+    lassign [dict get $array ports D] layer x y
+    set ring_middle [expr {[lindex [dict get $array bbox] 1] - [dict get $ring clearance] \
+        - [dict get $ring width] / 2.0}]
+    primitives::rect metal1 [expr {$x - 0.31}] $ring_middle [expr {$x + 0.31}] $y
+}
+
 proc build {cell out} {
     global root
     lappend ::auto_path [file join $root primitives]

@@ -24,6 +24,26 @@ dict set sizes mirror_pmos {
     pattern  "DABBAD/DBAABD"
 }
 
+# Capacitor arrays: unit side in um, units of A and B, placement
+dict set sizes capacitor_array {
+    w        5.0
+    l        5.0
+    units    {1 4}
+    pattern  "DDDDD/DDBDD/DBABD/DDBDD/DDDDD"
+}
+dict set sizes capacitor_array_12 {
+    w        12.0
+    l        12.0
+    units    {2 8}
+    pattern  "DDDDDDD/DBBABBD/DBBABBD/DDDDDDD"
+}
+dict set sizes capacitor_array_30 {
+    w        30.0
+    l        30.0
+    units    {1 4}
+    pattern  "DDDDDDD/DBBABBD/DDDDDDD"
+}
+
 # Rings: loop width, contact pitch and clearance to the enclosed cell, in um
 dict set sizes ring {
     width     0.50
@@ -34,6 +54,11 @@ dict set sizes ring {
 # Mirror benches: reference current in A
 dict set sizes mirror_bench {
     iref      20e-6
+}
+
+# Capacitor bench: test frequency in Hz
+dict set sizes capacitor_bench {
+    frequency 1e6
 }
 
 # Accessors for the schematics and benches
@@ -50,4 +75,11 @@ proc fingers {cell letter} {
     set pattern [primitives::pattern::mirror [dict get $size pattern] \
         [dict get $size fingers] [dict get $size ratio] [dict get $size dummies]]
     return [primitives::pattern::count [primitives::pattern::rows $pattern] $letter]
+}
+
+# Units of one letter of a capacitor array's pattern, D for its dummies
+proc cap_units {cell letter} {
+    global sizes
+    set rows [primitives::pattern::rows [dict get $sizes $cell pattern]]
+    return [primitives::pattern::count $rows $letter]
 }
