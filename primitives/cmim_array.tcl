@@ -25,6 +25,7 @@ namespace eval primitives::cmim_array {
     variable bottom_pitch  2.00
     variable strap_overlap 0.50
     variable stack_pad     0.62
+    variable top_via       1.90
 }
 
 proc primitives::cmim_array::options {arguments} {
@@ -129,6 +130,11 @@ proc primitives::cmim_array::unit {w l} {
     return [magic::gencell_makecell sg13g2::cap_cmim w $w l $l guard 0 doports 1]
 }
 
+# Coordinates for the returned dictionary, to the nm
+proc primitives::cmim_array::tidy {value} {
+    return [expr {round($value * 1000) / 1000.0}]
+}
+
 # Via stack from Metal5 down to Metal1, pads of every metal around it
 proc primitives::cmim_array::stack {x y} {
     variable stack_pad
@@ -140,15 +146,12 @@ proc primitives::cmim_array::stack {x y} {
     }
 }
 
-# Draw the array as cell NAME. Every unit, dummies included, has the same
-# straps: its top plate runs north on TopMetal1 to a TopMetal2 trunk in
-# the channel above its row, its bottom plate runs south on Metal5 to a
-# Metal4 trunk in the channel below. Top trunks end on TopMetal1 spines
-# west of the array and bottom trunks on Metal5 spines east of it, so
-# the wiring of one capacitor's top plate never runs over its own bottom
-# wiring. Returns the pattern, the bounding box, the ports (TOPA, BOTA,
-# TOPB, ... and D on Metal1, the dummy net) and each unit's letter and
-# centre.
+# Draw the array as cell NAME. Top trunks end on spines west of the array
+# and bottom trunks on spines east of it, so no capacitor's top wiring
+# runs over its own bottom wiring and the coupling between its plates
+# grows with its unit count alone. Returns the pattern, the bounding box,
+# the ports (TOPA, BOTA, TOPB, ... and D, the dummy net on Metal1) and
+# each unit's letter and centre.
 proc primitives::cmim_array::draw {name args} {
     variable column_gap
     variable channel_clear
@@ -159,6 +162,7 @@ proc primitives::cmim_array::draw {name args} {
     variable bottom_width
     variable bottom_pitch
     variable strap_overlap
+    variable top_via
 
     set options [options $args]
     set w [dict get $options w]
@@ -173,6 +177,9 @@ proc primitives::cmim_array::draw {name args} {
     # Slots: trunks of each capacitor, then of the dummies
     set nets [concat [letters_of $units] D]
     set slots [llength $nets]
+
+    # Kit unit: Metal5 0.6 um beyond the MIM, TopMetal1 0.2 um inside it
+    # and at least 1.64 um wide
     set plate_x [expr {$w + 1.2}]
     set plate_y [expr {$l + 1.2}]
     set top_plate [expr {max($l - 0.4, 1.64) / 2.0}]
@@ -191,7 +198,9 @@ proc primitives::cmim_array::draw {name args} {
         set y [expr {$y + $plate_y + $top_half + $channel_gap + $bottom_half}]
     }
 
-    # Units and straps
+    # Units and straps, the same for every unit: top plate north on
+    # TopMetal1 to its TopMetal2 trunk, bottom plate south on Metal5 to
+    # its Metal4 trunk
     set top_trunks [dict create]
     set bottom_trunks [dict create]
     set placed {}
@@ -202,7 +211,7 @@ proc primitives::cmim_array::draw {name args} {
         foreach letter $row {
             set x [expr {$column * $pitch_x}]
             getcell $cell child 0 0 parent $x $centre_y
-            lappend placed [list $letter [primitives::snap $x] [primitives::snap $centre_y]]
+            lappend placed [list $letter [tidy $x] [tidy $centre_y]]
             set slot [lsearch -exact $nets $letter]
 
             set strap_end [expr {$plate_top + $top_half}]
@@ -210,7 +219,7 @@ proc primitives::cmim_array::draw {name args} {
                 [expr {$centre_y + $top_plate - $strap_overlap}] \
                 [expr {$x + $top_width / 2.0}] $strap_end
             set trunk_y [expr {$plate_top + $channel_clear + $top_width / 2.0 + $slot * $top_pitch}]
-            primitives::centred via6 $x $trunk_y 1.90 1.90
+            primitives::centred via6 $x $trunk_y $top_via $top_via
             dict lappend top_trunks $letter [list $trunk_y $x]
 
             set strap_end [expr {$plate_bottom - $bottom_half}]
@@ -248,7 +257,7 @@ proc primitives::cmim_array::draw {name args} {
             primitives::rect metal7 [expr {$west - $top_width / 2.0}] \
                 [expr {$level - $top_width / 2.0}] \
                 [expr {$reach + $top_width / 2.0}] [expr {$level + $top_width / 2.0}]
-            primitives::centred via6 $west $level 1.90 1.90
+            primitives::centred via6 $west $level $top_via $top_via
             lappend levels $level
         }
         set low [tcl::mathfunc::min {*}$levels]
@@ -259,7 +268,7 @@ proc primitives::cmim_array::draw {name args} {
         primitives::rect metal6 [expr {$west - $top_width / 2.0}] [expr {$low - $top_width / 2.0}] \
             [expr {$west + $top_width / 2.0}] [expr {$high + $top_width / 2.0}]
         if {$net ne "D"} {
-            dict set ports TOP$net [list metal6 $west [primitives::snap [expr {($low + $high) / 2.0}]]]
+            dict set ports TOP$net [list metal6 [tidy $west] [tidy [expr {($low + $high) / 2.0}]]]
         }
 
         set east [dict get $spine_x $net bottom]
@@ -282,7 +291,7 @@ proc primitives::cmim_array::draw {name args} {
             [expr {$low - $bottom_width / 2.0}] \
             [expr {$east + $bottom_width / 2.0}] [expr {$high + $bottom_width / 2.0}]
         if {$net ne "D"} {
-            dict set ports BOT$net [list metal5 $east [primitives::snap [expr {($low + $high) / 2.0}]]]
+            dict set ports BOT$net [list metal5 [tidy $east] [tidy [expr {($low + $high) / 2.0}]]]
         }
     }
 
@@ -295,9 +304,9 @@ proc primitives::cmim_array::draw {name args} {
         [expr {$tie_y - $bottom_width / 2.0}] \
         [expr {$east + $bottom_width / 2.0}] [expr {$tie_y + $bottom_width / 2.0}]
     primitives::centred via5 $west $tie_y 0.62 0.62
-    set middle [primitives::snap [expr {($left + $right) / 2.0}]]
+    set middle [tidy [expr {($left + $right) / 2.0}]]
     stack $middle $tie_y
-    dict set ports D [list metal1 $middle $tie_y]
+    dict set ports D [list metal1 $middle [tidy $tie_y]]
 
     select top cell
     set box [box values]

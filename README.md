@@ -29,8 +29,11 @@ The package `primitives` (in `primitives/`, one file per primitive) draws each p
 | hv mirror | `primitives::hv_mirror::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (reference), `-ratio` (list, one a output), `-dummies`, `-pattern`, `-diode` | one kit device a finger, every finger in the same orientation, dummies at both ends, shared source rail |
 | substrate ring | `primitives::substrate_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net` | closed p+ loop of diffusion and Metal1, contacts on every side |
 | n-well ring | `primitives::nwell_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net`, `-fill` | closed n+ loop in n-well, contacts on every side, well over the box with `-fill 1` |
+| cap_cmim array | `primitives::cmim_array::draw NAME` | `-w`, `-l` (unit sides, 2 to 30 um), `-units` (list, units of A, B and on), `-pattern` | one kit cap_cmim a slot, common centroid, ring of dummy units, the same plate straps on every unit |
 
 A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
+
+The cap_cmim array places one kit unit (`guard 0`) in each slot of its pattern, with A, B and on for the capacitors and D for a dummy unit. The pattern must have dummies all around its outer ring, every letter must have as many units as `-units` gives, and all letters must share one centroid, else the array is refused. Without a pattern the array is one row mirrored about its centre inside a dummy ring (`-units {1 4}` gives `DDDDDDD/DBBABBD/DDDDDDD`). Every unit, dummies included, has the same two straps. Its top plate runs north on TopMetal1 to a TopMetal2 trunk in the channel above its row, and its bottom plate runs south on Metal5 to a Metal4 trunk in the channel below. Each capacitor has one trunk slot in every channel, and the top trunks end on TopMetal1 spines west of the array, the bottom trunks on Metal5 spines east of it. The top wiring of a capacitor therefore never runs over its own bottom wiring, and the coupling between its plates grows with its unit count alone. The dummies' top and bottom spines are joined by a Metal5 bar under the array, with a via stack to Metal1 (port D) for the level above to tie to the substrate, so LVS drops them as shorted devices.
 
 The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
 
@@ -43,6 +46,14 @@ The test cells are drawn by `blocks/primitives/layout.tcl` from the size file `b
 | mirror_nmos | sg13_hv_nmos | 2 um / 4 um | 2 : 4 | 2 | DBABBABD | substrate |
 | mirror_pmos | sg13_hv_pmos | 2 um / 4 um | 4 : 4 | 4 | DABBAD/DBAABD | n-well inside substrate |
 
+The capacitor arrays cover the unit sides that the OTRA and the oscillator use, from 5 um for filters and trims to 30 um, the kit's largest, for C1 and C4 (about 4.3 pF each). Each holds two capacitors in a 1:4 ratio and sits in a substrate ring. Their sizes are given below.
+
+| Cell | Device | Unit W / L | Units A : B | Dummies | Pattern | Rings |
+|---|---|---|---|---|---|---|
+| capacitor_array | cap_cmim | 5 um / 5 um | 1 : 4 | 20 | DDDDD/DDBDD/DBABD/DDBDD/DDDDD | substrate |
+| capacitor_array_12 | cap_cmim | 12 um / 12 um | 2 : 8 | 18 | DDDDDDD/DBBABBD/DBBABBD/DDDDDDD | substrate |
+| capacitor_array_30 | cap_cmim | 30 um / 30 um | 1 : 4 | 16 | DDDDDDD/DBBABBD/DDDDDDD | substrate |
+
 The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
 
 | Port | mirror_nmos | mirror_pmos |
@@ -52,6 +63,16 @@ The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell 
 | S | source rail | source rail |
 | WELL | | n-well ring, PMOS bulk |
 | SUB | substrate ring, NMOS bulk | substrate ring |
+
+The ports of the capacitor arrays are listed below. The dummy units are tied to SUB by a Metal1 strap from the array's port D to the ring.
+
+| Port | capacitor_array, capacitor_array_12, capacitor_array_30 |
+|---|---|
+| TOPA | top plate of A (TopMetal1 spine) |
+| BOTA | bottom plate of A (Metal5 spine) |
+| TOPB | top plate of B (TopMetal1 spine) |
+| BOTB | bottom plate of B (Metal5 spine) |
+| SUB | substrate ring, both plates of every dummy unit |
 
 ## 5 Characterisation
 
@@ -70,6 +91,23 @@ The results below come from `signoff run signoff/primitives.toml` on the netlist
 | mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % |
 | mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | |
 | mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % |
+
+The capacitor testbench (`blocks/primitives/primitives_tb_capacitor.sch`) places each array twice and measures one capacitor in each, at 1 MHz, far below the corner of any wiring resistance with its capacitance. The top plate of the measured capacitor is driven at DC `{vdd}` with 1 V AC, and its bottom plate is held at AC ground by a 0 V source whose current is read. The other capacitor's plates and the substrate are grounded, so the plate-to-substrate wiring of the driven plate is fed by the source and that of the sensed plate carries no current, and neither counts. Each capacitance is the imaginary part of the sensed current over 2 pi f. The bench prints the figures below for each array, capacitor_array first.
+
+| Figure | Definition |
+|---|---|
+| ratio_error_percent | abs(CB / (N CA) - 1) x 100, with N the unit ratio B / A (4) |
+| ratio_signed_percent | (CB / (N CA) - 1) x 100 for capacitor_array, the signed error that the mismatch row takes |
+| ratio_signed_12_percent, ratio_signed_30_percent | the same for capacitor_array_12 and capacitor_array_30 |
+
+The kit's mismatch library varies the area capacitance of each cap_cmim with a sigma of 1 % over the square root of its area in um2, so the project adds its own stretch row on the 5 um array, whose sigma is the largest. The results are given below.
+
+| Row | Limit | capacitor_array | capacitor_array_12 | capacitor_array_30 |
+|---|---|---|---|---|
+| capacitor_ratio (systematic) | at most 0.5 % | 0.041 to 0.050 % | 0.028 to 0.034 % | 0.012 to 0.014 % |
+| capacitor_mismatch (own row, sigma of 40 samples, stretch) | at most 0.5 % | 0.23 % | | |
+
+A planted fault (`tests/faults/open_capacitor.patch`) cuts the top-plate strap of one B unit of capacitor_array in the layout script, and the faults check of `signoff run` requires lvs to fail on that cell.
 
 ## 6 Planned Blocks
 
