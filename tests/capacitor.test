@@ -26,7 +26,7 @@ proc capacitor_case {run gain gain_12 gain_30 {cells_text ""}} {
 }
 
 # Every cell is 1:4 (capacitor_array_12 as 2:8). Hand calculation: CB of
-# 4.02 CA is 1.005 times 4, so 0.5 % high; 3.98 CA is 0.5 % low.
+# 4.02 CA is 1.005 times 4, so 0.5 % high, and 3.98 CA is 0.5 % low.
 test capacitor-bench-1 {hand calculation, 0.5 % high, low and exact} -body {
     lassign [capacitor_case hand 4.02 3.98 4.0] code figures
     rounded $figures 4

@@ -33,7 +33,7 @@ The package `primitives` (in `primitives/`, one file per primitive) draws each p
 
 A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
 
-The cap_cmim array places one kit unit (`guard 0`) in each slot of its pattern, with A, B and on for the capacitors and D for a dummy unit. The pattern must have dummies all around its outer ring, every letter must have as many units as `-units` gives, and all letters must share one centroid, else the array is refused. Without a pattern the array is one row mirrored about its centre inside a dummy ring (`-units {1 4}` gives `DDDDDDD/DBBABBD/DDDDDDD`). Every unit, dummies included, has the same two straps. Its top plate runs north on TopMetal1 to a TopMetal2 trunk in the channel above its row, and its bottom plate runs south on Metal5 to a Metal4 trunk in the channel below. Each capacitor has one trunk slot in every channel, and the top trunks end on TopMetal1 spines west of the array, the bottom trunks on Metal5 spines east of it. The top wiring of a capacitor therefore never runs over its own bottom wiring, and the coupling between its plates grows with its unit count alone. The dummies' top and bottom spines are joined by a Metal5 bar under the array, with a via stack to Metal1 (port D) for the level above to tie to the substrate, so LVS drops them as shorted devices.
+The cap_cmim array places one kit unit (`guard 0`) in each slot of its pattern, with A, B and on for the capacitors and D for a dummy unit. The pattern must have dummies all around its outer ring, every letter must have as many units as `-units` gives, and all letters must share one centroid, else the array is refused. Without a pattern the array is one row mirrored about its centre inside a dummy ring (`-units {1 4}` gives `DDDDDDD/DBBABBD/DDDDDDD`). Every unit, dummies included, has the same two straps. Its top plate runs north on TopMetal1 to a TopMetal2 trunk in the channel above its row, and its bottom plate runs south on Metal5 to a Metal4 trunk in the channel below. Each capacitor has its own trunk slot in every channel, and the top trunks end on TopMetal1 spines west of the array, the bottom trunks on Metal5 spines east of it. The top wiring of a capacitor therefore never runs over its own bottom wiring, and the coupling between its plates grows with its unit count alone. The dummies' top and bottom spines are joined by a Metal5 bar under the array, with a via stack to Metal1 (port D) for the level above to tie to the substrate, so LVS drops them as shorted devices.
 
 The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
 
