@@ -9,13 +9,16 @@ KIT             := $(PDK_ROOT)/$(PDK)/libs.tech
 
 MAGIC           := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 XSCHEM          := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
+KLAYOUT         := klayout -b
 TCLSH           := tclsh
 BUILD           := build
 
 # Blocks and their cells
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
+PRIMITIVE_CELLS += resistor_array resistor_array_narrow resistor_array_wide
 PRIMITIVE_TBS   := primitives_tb_mirror
+PRIMITIVE_TBS   += primitives_tb_resistor
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
@@ -64,9 +67,12 @@ $(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
 
 # Layouts
 
-$(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl
+# Magic writes rppd without EXTBlock, so KLayout adds it to the GDS
+$(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl $(PRIMITIVE_DIR)/extblock.rb
 	@mkdir -p $(@D)
 	CELL=$* GDS=$@ $(MAGIC) $(PRIMITIVE_DIR)/layout.tcl </dev/null >$(BUILD)/gds/$*.log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	$(KLAYOUT) -r $(PRIMITIVE_DIR)/extblock.rb -rd gds=$@ >>$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 
 # Sign-off

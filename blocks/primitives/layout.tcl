@@ -61,6 +61,27 @@ proc mirror_cell {name} {
     ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
 }
 
+# rppd array in a substrate ring; the dummy rail is tied to the ring on
+# its west side, so the dummies sit on SUB
+proc resistor_cell {name} {
+    global sizes
+    set array [primitives::rppd_array::draw ${name}_core {*}[dict get $sizes $name]]
+    set labels {}
+    foreach port {A1 A2 B1 B2} {
+        lappend labels $port [dict get $array ports $port]
+    }
+    ringed $name $array $labels 0
+
+    if {[dict exists $array ports D]} {
+        set ring [ring_size $name]
+        lassign [dict get $array ports D] layer x y
+        set ring_x [expr {[lindex [dict get $array bbox] 0] - [dict get $ring clearance] \
+            - [dict get $ring width] / 2.0}]
+        primitives::rect metal2 [expr {$ring_x - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        primitives::via via1 $ring_x $y
+    }
+}
+
 proc build {cell out} {
     global root
     lappend ::auto_path [file join $root primitives]
