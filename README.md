@@ -29,8 +29,21 @@ The package `primitives` (in `primitives/`, one file per primitive) draws each p
 | hv mirror | `primitives::hv_mirror::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (reference), `-ratio` (list, one a output), `-dummies`, `-pattern`, `-diode` | one kit device a finger, every finger in the same orientation, dummies at both ends, shared source rail |
 | substrate ring | `primitives::substrate_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net` | closed p+ loop of diffusion and Metal1, contacts on every side |
 | n-well ring | `primitives::nwell_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net`, `-fill` | closed n+ loop in n-well, contacts on every side, well over the box with `-fill 1` |
+| rppd array | `primitives::rppd_array::draw NAME` | `-w`, `-l` (um a unit), `-units` (letter and count pairs, such as `{A 2 B 8}`), `-dummies`, `-pattern` | one row of kit rppd units, interdigitated, dummies at both ends, every head of a resistor unit alike |
 
 A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
+
+The rppd array places one kit rppd unit (`bar 0`, no guard ring and no vias of its own) in each slot of a one-row pattern, with A, B and on for the resistors and D for a dummy. Without a pattern the units of each letter are spread and mirrored about the centre, with `-dummies` at both ends (`-units {A 2 B 8} -dummies 1` gives `DBBABBBBABBD`). The units of one letter are joined in series from left to right, alternately below and above the row, and resistor A runs from port A1 to port A2 (B from B1 to B2, and on). Every head of a resistor unit has the same Metal1 stub, via pad and Metal2 pad, and each letter has one Metal2 track 1 um wide below the row and one above it. The track order is reversed below the row, so the two stubs of every unit add up to the same length whatever its letter. The ports sit on the pads of the end heads, so each resistor is its unit count times one unit and one link. A dummy has both heads shorted on Metal1 and is tied to a Metal2 rail below the tracks (port D), which the test cells join to the substrate ring. Unit W and L must be at least 0.5 um and on the 5 nm grid.
+
+A link is two heads (poly contacts, via cuts and stubs) and a stretch of track. The heads are equal for every unit and scale with the unit count, so only the track, 0.088 ohm a um of span, is left unequal. The ratio error that the tracks cause is (T_B - N T_A) / R_B, with T the track resistance of each resistor and N the unit ratio. The budget of the test cells is given below, with the link as extracted by `signoff extract` and the unit at the nominal 260 ohm/sq.
+
+| Cell | Unit | Link | Link / unit | Tracks A / B | Track error |
+|---|---|---|---|---|---|
+| resistor_array | 1233 ohm | 15 ohm | 1.2 % | 0.70 / 1.27 ohm | -0.016 % |
+| resistor_array_narrow | 8361 ohm | 40 ohm | 0.5 % | 1.45 / 1.84 ohm | -0.003 % |
+| resistor_array_wide | 3275 ohm | 7 ohm | 0.2 % | 1.83 / 3.20 ohm | -0.010 % |
+
+Magic writes the rppd body without its EXTBlock (111/0), and without it neither the kit's decks nor Magic's GDS reader find a resistor. The Makefile therefore runs `blocks/primitives/extblock.rb` in KLayout on every GDS after Magic has written it. The script draws the block over the poly of each body, grown by 0.18 um, in the cell that holds the body, because Magic reads a GDS cell by cell. It closes gaps under 0.31 um between neighbouring blocks in the top cell and leaves a GDS without rppd as it was.
 
 The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
 
@@ -43,6 +56,16 @@ The test cells are drawn by `blocks/primitives/layout.tcl` from the size file `b
 | mirror_nmos | sg13_hv_nmos | 2 um / 4 um | 2 : 4 | 2 | DBABBABD | substrate |
 | mirror_pmos | sg13_hv_pmos | 2 um / 4 um | 4 : 4 | 4 | DABBAD/DBAABD | n-well inside substrate |
 
+The resistor arrays cover the resistors of the OTRA and the oscillator at 260 ohm/sq, with unit widths from 0.5 um to 2 um. resistor_array holds R1 (about 2.4 kohm) as A, resistor_array_narrow holds R2 and R3 (about 33 kohm) as A and R5a + R5b (about 132 kohm) as B, and resistor_array_wide covers the bias and mid-rail dividers of tens of kohm. Every array is 1:4 in a substrate ring, and its sizes are given below with the nominal values.
+
+| Cell | Unit W / L | Units A : B | Dummies | Pattern | A | B |
+|---|---|---|---|---|---|---|
+| resistor_array | 1 um / 4.5 um | 2 : 8 | 2 | DBBABBBBABBD | 2.47 kohm | 9.87 kohm |
+| resistor_array_narrow | 0.5 um / 16 um | 4 : 16 | 2 | DBBABBBBABBBBABBBBABBD | 33.4 kohm | 134 kohm |
+| resistor_array_wide | 2 um / 25 um | 3 : 12 | 2 | DBBBABBBABBBABBBD | 9.8 kohm | 39.3 kohm |
+
+The schematic of each array holds one kit rppd instance a unit, in series order, and its dummies shorted to SUB. Their W and L come from the size file, but the unit counts are drawn, so a change of `units` in the size file needs the schematic changed as well, and LVS fails until it is.
+
 The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
 
 | Port | mirror_nmos | mirror_pmos |
@@ -52,6 +75,14 @@ The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell 
 | S | source rail | source rail |
 | WELL | | n-well ring, PMOS bulk |
 | SUB | substrate ring, NMOS bulk | substrate ring |
+
+The ports of the resistor arrays are listed below.
+
+| Port | resistor_array, resistor_array_narrow, resistor_array_wide |
+|---|---|
+| A1, A2 | ends of resistor A |
+| B1, B2 | ends of resistor B |
+| SUB | substrate ring, rppd bodies and dummies |
 
 ## 5 Characterisation
 
@@ -70,6 +101,22 @@ The results below come from `signoff run signoff/primitives.toml` on the netlist
 | mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % |
 | mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | |
 | mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % |
+
+The resistor testbench (`blocks/primitives/primitives_tb_resistor.sch`) drives A and B of each array with the same ideal current from vdd at DC, with A2, B2 and SUB grounded. The current puts 10 mV across each unit at the nominal 260 ohm/sq (8.5 uA, 1.2 uA and 3.1 uA), so every unit of A and B sees the same small voltage and B stays under 0.17 V. It prints the figures below for each array, in the order resistor_array, resistor_array_narrow, resistor_array_wide.
+
+| Figure | Definition |
+|---|---|
+| ratio_error_percent | abs(RB / (N RA) - 1) x 100, read as abs(V(B1) / (N V(A1)) - 1) x 100, with N the unit ratio B / A (4) |
+| ratio_signed_percent | (RB / (N RA) - 1) x 100 for resistor_array |
+| ratio_narrow_percent | the same for resistor_array_narrow |
+| ratio_wide_percent | the same for resistor_array_wide |
+
+The kit's mismatch sections vary every rppd (1.5 % of sheet resistance and 0.01 um of W and L, one sigma a device), so each array has an own stretch row on its signed figure. The results below come from the same run. B reads low in every array, by about the track error of section 3.
+
+| Row | Limit | resistor_array | resistor_array_narrow | resistor_array_wide |
+|---|---|---|---|---|
+| resistor_ratio (systematic) | at most 0.2 % | 0.0142 to 0.0174 % | 0.0027 to 0.0033 % | 0.0094 to 0.0117 % |
+| resistor_mismatch, resistor_narrow_mismatch, resistor_wide_mismatch (own rows, sigma of 40 samples, stretch) | at most 1.5 % | 0.71 % | 0.40 % | 0.16 % |
 
 ## 6 Planned Blocks
 
