@@ -197,7 +197,7 @@ proc primitives::rppd_array::draw {name args} {
             primitives::rect metal2 [expr {$from - $stub / 2.0}] \
                 [expr {$level - $track_width / 2.0}] \
                 [expr {$to + $stub / 2.0}] [expr {$level + $track_width / 2.0}]
-            dict lappend links $letter [list $side [expr {$to - $from}]]
+            dict lappend links $letter [list $side [primitives::snap [expr {$to - $from}]]]
         }
         set last_side [expr {$total % 2 ? "bottom" : "top"}]
         dict set ports ${letter}1 [list metal2 [expr {[lindex $placed 0] * $pitch}] \
