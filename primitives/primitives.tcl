@@ -7,6 +7,19 @@ package provide primitives 1.0
 namespace eval primitives {
     variable grid 0.005
     variable here [file dirname [file normalize [info script]]]
+
+    # Rows of MOS fingers, in um
+    variable spacing {
+        device_gap   0.42
+        rail_height  0.40
+        rail_gap     0.30
+        rail_clear   0.35
+        row_gap      0.50
+        strap_offset 1.20
+        strap_pitch  0.80
+        strap_width  0.40
+        strip_width  0.30
+    }
 }
 
 # Grid
@@ -93,6 +106,17 @@ proc primitives::options {primitive defaults arguments} {
             error "$primitive: box must be four numbers, x0 y0 x1 y1 in um"
         }
     }
+    if {[dict exists $options type] && [dict get $options type] ni {nmos pmos}} {
+        error "$primitive: type must be nmos or pmos"
+    }
+    foreach key {fingers dummies} {
+        if {[dict exists $options $key]} {
+            set value [dict get $options $key]
+            if {![string is integer -strict $value] || $value < 0} {
+                error "$primitive: $key must be a whole number"
+            }
+        }
+    }
     foreach key {hv fill diode} {
         if {[dict exists $options $key] && ![string is boolean -strict [dict get $options $key]]} {
             error "$primitive: $key must be 0 or 1"
@@ -165,6 +189,22 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
         rect $layer $x1 $y0 $ox1 $y1
     }
 
+    # Magic grows the thick oxide of an hv loop 0.27 um past the diffusion,
+    # which leaves it under the 0.86 um width of TGO.f on a loop narrower
+    # than 0.32 um. A mask hint over the loop widens it there.
+    set thick [expr {$width + 2 * 0.27}]
+    if {[string match hv* $diffusion] && $thick < 0.86 - 1e-9} {
+        set grow [expr {ceil((0.86 - $width) / 2.0 / 0.005 - 1e-6) * 0.005}]
+        set hints {}
+        foreach {hx0 hy0 hx1 hy1} [list \
+                $ox0 $oy0 $ox1 $y0  $ox0 $y1 $ox1 $oy1 \
+                $ox0 $y0 $x0 $y1  $x1 $y0 $ox1 $y1] {
+            lappend hints [snap [expr {$hx0 - $grow}]] [snap [expr {$hy0 - $grow}]] \
+                [snap [expr {$hx1 + $grow}]] [snap [expr {$hy1 + $grow}]]
+        }
+        property MASKHINTS_THKOX $hints
+    }
+
     # Contact grid of each side: along it, then across it
     set along_x [points [expr {$ox0 + $edge}] [expr {$ox1 - $edge}] $pitch]
     set along_y [points [expr {$y0 - $edge + $pitch}] [expr {$y1 + $edge - $pitch}] $pitch]
@@ -195,6 +235,103 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
     }
     set label [list [snap $label_x] [snap [expr {$oy0 + $width / 2.0}]]]
     return [dict create outer $outer contacts $counts label $label]
+}
+
+# Kit hv MOS device for one finger. A finger whose gate is reached on
+# Metal1 gets no gate via.
+proc primitives::mos_device {type w l gate_via} {
+    set via [expr {$gate_via ? 100 : 0}]
+    return [magic::gencell_makecell sg13g2::sg13_hv_$type \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 1 \
+        viasrc 0 viadrn 0 viagate $via full_metal 1]
+}
+
+# Label positions and bounding box of a kit device, about its centre
+proc primitives::mos_geometry {cell} {
+    load $cell
+    select top cell
+    edit
+    select clear
+    units microns
+    set result [dict create]
+    foreach name {D S G} {
+        if {[catch {findlabel $name} message]} {
+            error "primitives: device $cell has no label $name ($message)"
+        }
+        dict set result $name [lrange [box values] 0 1]
+    }
+    select top cell
+    dict set result bbox [box values]
+    select clear
+    return $result
+}
+
+# Metal1 strip from a device terminal at X Y to the Metal2 rail at height
+# RAIL, above or below it, with its via
+proc primitives::drop {x y rail width} {
+    set half [expr {$width / 2.0}]
+    set end [expr {$rail < $y ? $rail - $half : $rail + $half}]
+    rect metal1 [expr {$x - $half}] $end [expr {$x + $half}] $y
+    via via1 $x $rail
+}
+
+# One finger centred at X Y, with its source and drain strips
+proc primitives::finger {cell shape x y source_rail drain_rail width} {
+    getcell $cell child 0 0 parent $x $y
+    foreach {terminal rail} [list S $source_rail D $drain_rail] {
+        lassign [dict get $shape $terminal] terminal_x terminal_y
+        drop [expr {$x + $terminal_x}] [expr {$y + $terminal_y}] $rail $width
+    }
+}
+
+# Gate pad of a dummy finger to its source strip, on Metal1
+proc primitives::tie_gate {shape x y width} {
+    lassign [dict get $shape G] gate_x gate_y
+    lassign [dict get $shape S] source_x source_y
+    set pad_y [expr {$y + $gate_y}]
+    set strip_x [expr {$x + $source_x}]
+    rect metal1 [expr {$x + $gate_x}] [expr {$pad_y - 0.105}] \
+        [expr {$strip_x + $width / 2.0}] [expr {$pad_y + 0.105}]
+    rect metal1 [expr {$strip_x - $width / 2.0}] [expr {$y + $source_y}] \
+        [expr {$strip_x + $width / 2.0}] [expr {$pad_y + 0.105}]
+}
+
+# Metal2 rails from LEFT to RIGHT, one a net, the first with its top edge
+# at TOP and each next one below it. Returns the middle of each rail.
+proc primitives::rails {nets top left right height gap} {
+    set middles [dict create]
+    foreach net $nets {
+        rect metal2 $left [expr {$top - $height}] $right $top
+        dict set middles $net [expr {$top - $height / 2.0}]
+        set top [expr {$top - $height - $gap}]
+    }
+    return $middles
+}
+
+# Metal3 strap at X over SPAN (low and high rail middles), with a via to
+# each rail middle of LEVELS
+proc primitives::strap {x span levels width} {
+    lassign $span low high
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$low - 0.2}] \
+        [expr {$x + $width / 2.0}] [expr {$high + 0.2}]
+    foreach level $levels {
+        via via2 $x $level
+    }
+}
+
+# Port labels of a drawn primitive, and its result: the pattern, the
+# bounding box, the ports and the cell
+proc primitives::finish {name rows ports} {
+    set index 1
+    dict for {label place} $ports {
+        pin $label {*}$place $index
+        incr index
+    }
+    select top cell
+    set box [box values]
+    select clear
+    return [dict create pattern [join [lmap row $rows {join $row ""}] /] \
+        bbox $box ports $ports cell $name]
 }
 
 # Every primitive file of the folder
