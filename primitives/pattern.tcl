@@ -152,3 +152,9 @@ proc primitives::pattern::mirror {pattern fingers ratio dummies} {
     }
     return [mirrored $counts $dummies]
 }
+
+# Pair pattern: the given one, or one row of FINGERS each of A and B,
+# mirrored about its centre
+proc primitives::pattern::pair {pattern fingers dummies} {
+    return [mirror $pattern $fingers 1 $dummies]
+}
