@@ -16,6 +16,8 @@ BUILD           := build
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
 PRIMITIVE_TBS   := primitives_tb_mirror
+PRIMITIVE_CELLS += pair_nmos pair_nmos_small pair_pmos
+PRIMITIVE_TBS   += primitives_tb_pair
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl

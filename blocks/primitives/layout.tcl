@@ -61,6 +61,18 @@ proc mirror_cell {name} {
     ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
 }
 
+# Common-centroid pair, for PMOS in an n-well ring
+proc pair_cell {name} {
+    global sizes
+    set size [dict get $sizes $name]
+    set pair [primitives::cc_pair::draw ${name}_core {*}$size]
+    set labels {}
+    foreach port {DA DB GA GB S} {
+        lappend labels $port [dict get $pair ports $port]
+    }
+    ringed $name $pair $labels [expr {[dict get $size type] eq "pmos"}]
+}
+
 proc build {cell out} {
     global root
     lappend ::auto_path [file join $root primitives]
