@@ -189,9 +189,10 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
         rect $layer $x1 $y0 $ox1 $y1
     }
 
-    # Magic grows the thick oxide of an hv loop 0.27 um past the diffusion,
-    # which leaves it under the 0.86 um width of TGO.f on a loop narrower
-    # than 0.32 um. A mask hint over the loop widens it there.
+    # Magic grows the thick oxide of an hv loop 0.27 um past each edge of
+    # the diffusion, and on a loop narrower than 0.32 um parts of it fell
+    # under the 0.86 um width of TGO.f. A mask hint 0.86 um across the loop
+    # covers it.
     set thick [expr {$width + 2 * 0.27}]
     if {[string match hv* $diffusion] && $thick < 0.86 - 1e-9} {
         set grow [expr {ceil((0.86 - $width) / 2.0 / 0.005 - 1e-6) * 0.005}]

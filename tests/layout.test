@@ -6,17 +6,6 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] magic.tcl]
 
-set draw [file join $::tests_root tests cases draw.tcl]
-
-proc draw_case {run primitive options} {
-    global draw
-    set folder [file join $::tests_root build tests $run]
-    file delete -force $folder
-    lassign [run_magic $folder $draw [list ROOT $::tests_root PRIMITIVE $primitive \
-        OPTIONS $options]] code output
-    return [list [results $output] [file join $folder case.mag]]
-}
-
 # Substrate ring, hand calculation for a 10 x 5 um box, 0.5 um width and pitch:
 # south and north run from -0.35 to 10.35 um, 21 steps of 0.51 um and 22
 # contacts; west and east run from 0.35 to 4.65 um, 8 steps and 9 contacts.
@@ -65,6 +54,34 @@ test ring-12 {a garbled box fails} -body {
     lassign [draw_case ring_box substrate_ring {-box {0 0 four 4}}] found mag
     dict get $found error
 } -match glob -result "*box must be four numbers*"
+
+# Thick oxide across the middle of the south side of an hv loop around a
+# 4 x 2 um box. Magic grows it 0.27 um past the diffusion, 1.04 um across a
+# 0.5 um loop. Across a 0.3 um loop it measured 0.755 um without the mask
+# hint, under the 0.86 um of TGO.f, and the hint makes it 0.86 um.
+proc thick_across {run primitive width} {
+    set folder [file join $::tests_root build tests $run]
+    file delete -force $folder
+    lassign [run_magic $folder [file join $::tests_root tests cases thick_oxide.tcl] \
+        [list ROOT $::tests_root PRIMITIVE $primitive \
+        OPTIONS [list -box {0 0 4 2} -width $width -pitch 0.36]]] code output
+    set y [expr {-$width / 2.0}]
+    foreach area [dict get [results $output] areas] {
+        lassign $area x0 y0 x1 y1
+        if {$x0 <= 2 && $x1 >= 2 && $y0 <= $y && $y1 >= $y} {
+            return [format %.3f [expr {$y1 - $y0}]]
+        }
+    }
+    return none
+}
+
+test ring-13 {thick oxide across a 0.5 um hv loop} -body {
+    thick_across thick_wide substrate_ring 0.5
+} -result 1.040
+
+test ring-14 {thick oxide across a 0.3 um hv loop meets TGO.f} -body {
+    list [thick_across thick_narrow substrate_ring 0.3] [thick_across thick_well nwell_ring 0.3]
+} -result {0.860 0.860}
 
 test ring-9 {the n-well ring fills its box with well} -body {
     lassign [draw_case well_fill nwell_ring {-box {0 0 6 4}}] found mag

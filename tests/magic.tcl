@@ -17,6 +17,16 @@ proc run_magic {folder script {environment {}}} {
     return [list $code $output]
 }
 
+# Draw one primitive with OPTIONS through tests/cases/draw.tcl; returns
+# {results path-of-case.mag}
+proc draw_case {run primitive options} {
+    set folder [file join $::tests_root build tests $run]
+    file delete -force $folder
+    lassign [run_magic $folder [file join $::tests_root tests cases draw.tcl] \
+        [list ROOT $::tests_root PRIMITIVE $primitive OPTIONS $options]] code output
+    return [list [results $output] [file join $folder case.mag]]
+}
+
 # Lines "result NAME VALUE" printed by a case script, as a dictionary
 proc results {output} {
     set found [dict create]
