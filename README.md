@@ -29,10 +29,13 @@ The package `primitives` (in `primitives/`, one file per primitive) draws each p
 | hv mirror | `primitives::hv_mirror::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (reference), `-ratio` (list, one a output), `-dummies`, `-pattern`, `-diode` | one kit device a finger, every finger in the same orientation, dummies at both ends, shared source rail |
 | substrate ring | `primitives::substrate_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net` | closed p+ loop of diffusion and Metal1, contacts on every side |
 | n-well ring | `primitives::nwell_ring::draw NAME` | `-box` (inner edge), `-width`, `-pitch`, `-hv`, `-net`, `-fill` | closed n+ loop in n-well, contacts on every side, well over the box with `-fill 1` |
+| common-centroid pair | `primitives::cc_pair::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (a side), `-dummies`, `-pattern` | A and B in equal numbers with one centroid, shared source rail, drains and gates of A and B with the same rails, straps and vias |
 
 A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
 
-The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
+The pair places A and B from a pattern string in the same way. Without a pattern it builds one mirrored row from `-fingers` and `-dummies` (`-fingers 2 -dummies 1` gives `DABBAD`). A pattern that holds a letter other than A, B and D, unequal numbers of A and B, or different centroids for A and B is refused before anything is drawn, so the centroid error of a drawn pair is zero. Each row has its Metal2 source rail and two drain rails below it and two gate rails above it, and every finger reaches its rails by Metal1 strips. The nearer drain rail belongs to A in the first row, to B in the second and so on, and the nearer gate rail to the other letter, so that over each two rows the strips of A and B have the same lengths. The rows are joined by Metal3 straps at both ends, in the order S, DA, DB, GA, GB outwards on the west side and with A and B exchanged on the east side, and the straps of both drains span the same rails, as do those of both gates. A dummy has its drain, gate and source on the source rail.
+
+The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. On an hv loop narrower than 0.32 um, a mask hint widens the thick oxide that Magic writes to the 0.86 um of TGO.f. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
 
 ## 4 Test Cells
 
@@ -42,14 +45,29 @@ The test cells are drawn by `blocks/primitives/layout.tcl` from the size file `b
 |---|---|---|---|---|---|---|
 | mirror_nmos | sg13_hv_nmos | 2 um / 4 um | 2 : 4 | 2 | DBABBABD | substrate |
 | mirror_pmos | sg13_hv_pmos | 2 um / 4 um | 4 : 4 | 4 | DABBAD/DBAABD | n-well inside substrate |
+| pair_nmos | sg13_hv_nmos | 4 um / 2 um | 4 : 4 | 4 | DABBAD/DBAABD | substrate |
+| pair_nmos_small | sg13_hv_nmos | 1 um / 0.5 um | 2 : 2 | 2 | DABBAD | substrate |
+| pair_pmos | sg13_hv_pmos | 10 um / 4 um | 8 : 8 | 4 | DABBAABBAD/DBAABBAABD | n-well inside substrate |
 
-The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
+The pairs span the devices that the OTRA and the amplitude-control amplifier will use, with fingers of 1 to 10 um by 0.5 to 4 um and 2 to 8 fingers a side. pair_nmos_small is the least of them and pair_pmos the largest, and pair_nmos is sized for the pair_mismatch row. The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. Around pair_pmos they are 0.3 um wide with a 0.36 um pitch, the least that the ring primitives accept. The ports of the test cells are listed below.
 
 | Port | mirror_nmos | mirror_pmos |
 |---|---|---|
 | IN | reference drain and gate | reference drain and gate |
 | OUT | output drain | output drain |
 | S | source rail | source rail |
+| WELL | | n-well ring, PMOS bulk |
+| SUB | substrate ring, NMOS bulk | substrate ring |
+
+The ports of the pair test cells are listed below.
+
+| Port | pair_nmos, pair_nmos_small | pair_pmos |
+|---|---|---|
+| DA | A drain | A drain |
+| DB | B drain | B drain |
+| GA | A gate | A gate |
+| GB | B gate | B gate |
+| S | source rail, dummies | source rail, dummies |
 | WELL | | n-well ring, PMOS bulk |
 | SUB | substrate ring, NMOS bulk | substrate ring |
 
@@ -70,6 +88,26 @@ The results below come from `signoff run signoff/primitives.toml` on the netlist
 | mirror_ratio (systematic) | at most 1 % | 0.0019 to 0.0028 % | 0.0040 to 0.0056 % |
 | mirror_mismatch (sigma of 40 samples, stretch) | at most 1.5 % | 0.62 % | |
 | mirror_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 1.5 % | | 0.32 % |
+
+The pair testbench (`blocks/primitives/primitives_tb_pair.sch`) feeds S of each pair from a 20 uA tail source and holds both drains at one voltage through 0 V ammeters, VDD for the NMOS pairs and ground for the PMOS pair. Gate A is held at 1.5 V for NMOS and 1.2 V for PMOS. A behavioural source between the gates sets V(GB) - V(GA) to 1e7 Ohm times the difference of the drain currents, limited to 1 V, and so moves gate B until the two drain currents are equal. At every corner each device keeps at least 2 V between drain and source and stays in saturation. A pair whose B side carries no current reads 1000 mV. The testbench prints the figures below for each pair, in the order pair_nmos, pair_nmos_small, pair_pmos.
+
+| Figure | Definition |
+|---|---|
+| offset_mv | abs(V(GB) - V(GA)) in mV, for each pair |
+| offset_signed_mv | V(GB) - V(GA) in mV for pair_nmos, the signed offset that the mismatch row takes |
+| offset_small_signed_mv | the same for pair_nmos_small, for the project's own row |
+| offset_pmos_signed_mv | the same for pair_pmos, for the project's own row |
+
+The pair results below come from `signoff run signoff/primitives.toml` on the netlists extracted with wire resistance, over the nine locked corners.
+
+| Row | Limit | pair_nmos | pair_nmos_small | pair_pmos |
+|---|---|---|---|---|
+| pair_offset (systematic) | at most 0.5 mV | 0.0042 to 0.0043 mV, worst at slow_hot | 0.0020 to 0.0022 mV | 0.0000035 to 0.0000051 mV |
+| pair_mismatch (sigma of 40 samples, stretch) | at most 2 mV | 1.75 mV | | |
+| pair_small_mismatch (own row, sigma of 40 samples, stretch) | at most 2 mV | | 8.14 mV, missed | |
+| pair_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 2 mV | | | 0.35 mV |
+
+The systematic offsets are a few microvolts, which signoff would otherwise take for a figure printed without its unit prefix, so the bench lists `offset_mv` in `as_printed`. pair_nmos_small, with 1 um2 of gate a side, misses its own mismatch row.
 
 ## 6 Planned Blocks
 
