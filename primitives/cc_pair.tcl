@@ -18,11 +18,6 @@ namespace eval primitives::cc_pair {
     variable east {S DB DA GB GA}
 }
 
-proc primitives::cc_pair::options {arguments} {
-    variable defaults
-    return [primitives::options cc_pair $defaults $arguments]
-}
-
 proc primitives::cc_pair::pattern_of {options} {
     return [primitives::pattern::pair [dict get $options pattern] \
         [dict get $options fingers] [dict get $options dummies]]
@@ -53,11 +48,12 @@ proc primitives::cc_pair::check {rows} {
 # from every finger. Returns the pattern, the bounding box and the ports
 # DA, DB, GA, GB and S.
 proc primitives::cc_pair::draw {name args} {
+    variable defaults
     variable west
     variable east
     dict with ::primitives::spacing {}
 
-    set options [options $args]
+    set options [primitives::options cc_pair $defaults $args]
     set rows [primitives::pattern::rows [pattern_of $options]]
     check $rows
 
@@ -68,18 +64,11 @@ proc primitives::cc_pair::draw {name args} {
     primitives::new_cell $name
     lassign [dict get $shape bbox] dx0 dy0 dx1 dy1
     lassign [dict get $shape G] gate_x gate_y
-    set pitch [expr {$dx1 - $dx0 + $device_gap}]
-    set columns [llength [lindex $rows 0]]
-    set left $dx0
-    set right [expr {($columns - 1) * $pitch + $dx1}]
+    lassign [primitives::columns $shape $rows $device_gap] pitch left right
 
     set straps [expr {[llength $rows] > 1}]
-    set extent 0.25
-    if {$straps} {
-        set extent [expr {$strap_offset + ([llength $west] - 1) * $strap_pitch + $strap_width}]
-    }
-    set rail_left [expr {$left - $extent}]
-    set rail_right [expr {$right + $extent}]
+    lassign [primitives::rail_ends $left $right $straps [llength $west] 0.25] \
+        rail_left rail_right
 
     set rail_y [dict create]
     set row_bottom 0.0
@@ -115,22 +104,18 @@ proc primitives::cc_pair::draw {name args} {
             dict lappend rail_y $net $middle
         }
 
-        # Fingers and their strips
-        set source_rail [dict get $rails S]
-        set column 0
-        foreach letter $row {
-            set x [expr {$column * $pitch}]
-            if {$letter eq "D"} {
-                primitives::finger $device $shape $x $centre_y $source_rail $source_rail \
-                    $strip_width
-                primitives::tie_gate $shape $x $centre_y $strip_width
-            } else {
-                primitives::finger $device $shape $x $centre_y $source_rail \
-                    [dict get $rails D$letter] $strip_width
+        # Fingers and their strips, gates up to their rails
+        set drains [dict create]
+        foreach letter $order {
+            dict set drains $letter [dict get $rails D$letter]
+        }
+        set slots [primitives::place_row $row $device $device $shape $centre_y $pitch \
+            [dict get $rails S] $drains $strip_width]
+        foreach letter $row x $slots {
+            if {$letter ne "D"} {
                 primitives::drop [expr {$x + $gate_x}] [expr {$centre_y + $gate_y}] \
                     [dict get $rails G$letter] $strip_width
             }
-            incr column
         }
 
         set row_bottom [expr {$row_top + $row_gap}]

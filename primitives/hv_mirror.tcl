@@ -53,20 +53,13 @@ proc primitives::hv_mirror::draw {name args} {
     primitives::new_cell $name
     lassign [dict get $shape bbox] dx0 dy0 dx1 dy1
     lassign [dict get $shape G] gate_x gate_y
-    set pitch [expr {$dx1 - $dx0 + $device_gap}]
-    set columns [llength [lindex $rows 0]]
-    set left $dx0
-    set right [expr {($columns - 1) * $pitch + $dx1}]
+    lassign [primitives::columns $shape $rows $device_gap] pitch left right
 
     # Nets in strap order: source, drains, gate
     set nets [concat S $letters G]
     set straps [expr {[llength $rows] > 1}]
-    set extent [expr {$diode ? $diode_offset + 0.25 : 0.25}]
-    if {$straps} {
-        set extent [expr {$strap_offset + ([llength $nets] - 1) * $strap_pitch + $strap_width}]
-    }
-    set rail_left [expr {$left - $extent}]
-    set rail_right [expr {$right + $extent}]
+    lassign [primitives::rail_ends $left $right $straps [llength $nets] \
+        [expr {$diode ? $diode_offset + 0.25 : 0.25}]] rail_left rail_right
 
     set ports [dict create]
     set rail_y [dict create]
@@ -86,19 +79,12 @@ proc primitives::hv_mirror::draw {name args} {
         }
 
         # Devices and their strips
-        set source_rail [lindex [dict get $rail_y S] end]
-        set column 0
-        foreach letter $row {
-            set x [expr {$column * $pitch}]
-            if {$letter eq "D"} {
-                primitives::finger $dummy $shape $x $centre_y $source_rail $source_rail $strip_width
-                primitives::tie_gate $shape $x $centre_y $strip_width
-            } else {
-                primitives::finger $active $shape $x $centre_y $source_rail \
-                    [lindex [dict get $rail_y $letter] end] $strip_width
-            }
-            incr column
+        set drains [dict create]
+        foreach letter $row_letters {
+            dict set drains $letter [lindex [dict get $rail_y $letter] end]
         }
+        primitives::place_row $row $active $dummy $shape $centre_y $pitch \
+            [lindex [dict get $rail_y S] end] $drains $strip_width
 
         # Gate rail over the kit's gate vias
         set gate_rail [expr {$centre_y + $gate_y}]

@@ -285,6 +285,46 @@ proc primitives::finger {cell shape x y source_rail drain_rail width} {
     }
 }
 
+# Slot pitch and the left and right device edges of an array of ROWS,
+# one device a slot from x = 0
+proc primitives::columns {shape rows gap} {
+    lassign [dict get $shape bbox] x0 y0 x1 y1
+    set pitch [expr {$x1 - $x0 + $gap}]
+    set right [expr {([llength [lindex $rows 0]] - 1) * $pitch + $x1}]
+    return [list $pitch $x0 $right]
+}
+
+# West and east ends of the rails: EXTENT past the devices, or past
+# COLUMNS strap columns on each side where the rows are strapped
+proc primitives::rail_ends {left right straps columns extent} {
+    variable spacing
+    if {$straps} {
+        set extent [expr {[dict get $spacing strap_offset] \
+            + ($columns - 1) * [dict get $spacing strap_pitch] + [dict get $spacing strap_width]}]
+    }
+    return [list [expr {$left - $extent}] [expr {$right + $extent}]]
+}
+
+# One row of fingers at height Y, one a slot. A dummy (D) has its drain and
+# gate on the source rail, and every other finger its drain on the rail
+# that DRAINS gives for its letter. Returns the centre x of each slot.
+proc primitives::place_row {row active dummy shape y pitch source_rail drains width} {
+    set slots {}
+    set column 0
+    foreach letter $row {
+        set x [expr {$column * $pitch}]
+        if {$letter eq "D"} {
+            finger $dummy $shape $x $y $source_rail $source_rail $width
+            tie_gate $shape $x $y $width
+        } else {
+            finger $active $shape $x $y $source_rail [dict get $drains $letter] $width
+        }
+        lappend slots $x
+        incr column
+    }
+    return $slots
+}
+
 # Gate pad of a dummy finger to its source strip, on Metal1
 proc primitives::tie_gate {shape x y width} {
     lassign [dict get $shape G] gate_x gate_y
