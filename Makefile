@@ -17,11 +17,11 @@ BUILD           := build
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
 PRIMITIVE_CELLS += mirror_nmos_short mirror_pmos_wide
-PRIMITIVE_CELLS += capacitor_array capacitor_array_12 capacitor_array_30
+PRIMITIVE_CELLS += pair_nmos pair_nmos_small pair_pmos
 PRIMITIVE_CELLS += resistor_array resistor_array_narrow resistor_array_wide
-PRIMITIVE_TBS   := primitives_tb_mirror
-PRIMITIVE_TBS   += primitives_tb_capacitor
-PRIMITIVE_TBS   += primitives_tb_resistor
+PRIMITIVE_CELLS += capacitor_array capacitor_array_12 capacitor_array_30
+PRIMITIVE_TBS   := primitives_tb_mirror primitives_tb_pair
+PRIMITIVE_TBS   += primitives_tb_resistor primitives_tb_capacitor
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl

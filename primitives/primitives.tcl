@@ -7,6 +7,19 @@ package provide primitives 1.0
 namespace eval primitives {
     variable grid 0.005
     variable here [file dirname [file normalize [info script]]]
+
+    # Rows of MOS fingers, in um
+    variable spacing {
+        device_gap   0.42
+        rail_height  0.40
+        rail_gap     0.30
+        rail_clear   0.35
+        row_gap      0.50
+        strap_offset 1.20
+        strap_pitch  0.80
+        strap_width  0.40
+        strip_width  0.30
+    }
 }
 
 # Grid
@@ -93,6 +106,17 @@ proc primitives::options {primitive defaults arguments} {
             error "$primitive: box must be four numbers, x0 y0 x1 y1 in um"
         }
     }
+    if {[dict exists $options type] && [dict get $options type] ni {nmos pmos}} {
+        error "$primitive: type must be nmos or pmos"
+    }
+    foreach key {fingers dummies} {
+        if {[dict exists $options $key]} {
+            set value [dict get $options $key]
+            if {![string is integer -strict $value] || $value < 0} {
+                error "$primitive: $key must be a whole number"
+            }
+        }
+    }
     foreach key {hv fill diode} {
         if {[dict exists $options $key] && ![string is boolean -strict [dict get $options $key]]} {
             error "$primitive: $key must be 0 or 1"
@@ -165,6 +189,23 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
         rect $layer $x1 $y0 $ox1 $y1
     }
 
+    # Magic grows the thick oxide of an hv loop 0.27 um past each edge of
+    # the diffusion, and on a loop narrower than 0.32 um parts of it fell
+    # under the 0.86 um width of TGO.f. A mask hint 0.86 um across the loop
+    # covers it.
+    set thick [expr {$width + 2 * 0.27}]
+    if {[string match hv* $diffusion] && $thick < 0.86 - 1e-9} {
+        set grow [expr {ceil((0.86 - $width) / 2.0 / 0.005 - 1e-6) * 0.005}]
+        set hints {}
+        foreach {hx0 hy0 hx1 hy1} [list \
+                $ox0 $oy0 $ox1 $y0  $ox0 $y1 $ox1 $oy1 \
+                $ox0 $y0 $x0 $y1  $x1 $y0 $ox1 $y1] {
+            lappend hints [snap [expr {$hx0 - $grow}]] [snap [expr {$hy0 - $grow}]] \
+                [snap [expr {$hx1 + $grow}]] [snap [expr {$hy1 + $grow}]]
+        }
+        property MASKHINTS_THKOX $hints
+    }
+
     # Contact grid of each side: along it, then across it
     set along_x [points [expr {$ox0 + $edge}] [expr {$ox1 - $edge}] $pitch]
     set along_y [points [expr {$y0 - $edge + $pitch}] [expr {$y1 + $edge - $pitch}] $pitch]
@@ -195,6 +236,143 @@ proc primitives::tap_loop {box width pitch diffusion contact} {
     }
     set label [list [snap $label_x] [snap [expr {$oy0 + $width / 2.0}]]]
     return [dict create outer $outer contacts $counts label $label]
+}
+
+# Kit hv MOS device for one finger. A finger whose gate is reached on
+# Metal1 gets no gate via.
+proc primitives::mos_device {type w l gate_via} {
+    set via [expr {$gate_via ? 100 : 0}]
+    return [magic::gencell_makecell sg13g2::sg13_hv_$type \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 1 \
+        viasrc 0 viadrn 0 viagate $via full_metal 1]
+}
+
+# Label positions and bounding box of a kit device, about its centre
+proc primitives::mos_geometry {cell} {
+    load $cell
+    select top cell
+    edit
+    select clear
+    units microns
+    set result [dict create]
+    foreach name {D S G} {
+        if {[catch {findlabel $name} message]} {
+            error "primitives: device $cell has no label $name ($message)"
+        }
+        dict set result $name [lrange [box values] 0 1]
+    }
+    select top cell
+    dict set result bbox [box values]
+    select clear
+    return $result
+}
+
+# Metal1 strip from a device terminal at X Y to the Metal2 rail at height
+# RAIL, above or below it, with its via
+proc primitives::drop {x y rail width} {
+    set half [expr {$width / 2.0}]
+    set end [expr {$rail < $y ? $rail - $half : $rail + $half}]
+    rect metal1 [expr {$x - $half}] $end [expr {$x + $half}] $y
+    via via1 $x $rail
+}
+
+# One finger centred at X Y, with its source and drain strips
+proc primitives::finger {cell shape x y source_rail drain_rail width} {
+    getcell $cell child 0 0 parent $x $y
+    foreach {terminal rail} [list S $source_rail D $drain_rail] {
+        lassign [dict get $shape $terminal] terminal_x terminal_y
+        drop [expr {$x + $terminal_x}] [expr {$y + $terminal_y}] $rail $width
+    }
+}
+
+# Slot pitch and the left and right device edges of an array of ROWS,
+# one device a slot from x = 0
+proc primitives::columns {shape rows gap} {
+    lassign [dict get $shape bbox] x0 y0 x1 y1
+    set pitch [expr {$x1 - $x0 + $gap}]
+    set right [expr {([llength [lindex $rows 0]] - 1) * $pitch + $x1}]
+    return [list $pitch $x0 $right]
+}
+
+# West and east ends of the rails: EXTENT past the devices, or past
+# COLUMNS strap columns on each side where the rows are strapped
+proc primitives::rail_ends {left right straps columns extent} {
+    variable spacing
+    if {$straps} {
+        set extent [expr {[dict get $spacing strap_offset] \
+            + ($columns - 1) * [dict get $spacing strap_pitch] + [dict get $spacing strap_width]}]
+    }
+    return [list [expr {$left - $extent}] [expr {$right + $extent}]]
+}
+
+# One row of fingers at height Y, one a slot. A dummy (D) has its drain and
+# gate on the source rail, and every other finger its drain on the rail
+# that DRAINS gives for its letter. Returns the centre x of each slot.
+proc primitives::place_row {row active dummy shape y pitch source_rail drains width} {
+    set slots {}
+    set column 0
+    foreach letter $row {
+        set x [expr {$column * $pitch}]
+        if {$letter eq "D"} {
+            finger $dummy $shape $x $y $source_rail $source_rail $width
+            tie_gate $shape $x $y $width
+        } else {
+            finger $active $shape $x $y $source_rail [dict get $drains $letter] $width
+        }
+        lappend slots $x
+        incr column
+    }
+    return $slots
+}
+
+# Gate pad of a dummy finger to its source strip, on Metal1
+proc primitives::tie_gate {shape x y width} {
+    lassign [dict get $shape G] gate_x gate_y
+    lassign [dict get $shape S] source_x source_y
+    set pad_y [expr {$y + $gate_y}]
+    set strip_x [expr {$x + $source_x}]
+    rect metal1 [expr {$x + $gate_x}] [expr {$pad_y - 0.105}] \
+        [expr {$strip_x + $width / 2.0}] [expr {$pad_y + 0.105}]
+    rect metal1 [expr {$strip_x - $width / 2.0}] [expr {$y + $source_y}] \
+        [expr {$strip_x + $width / 2.0}] [expr {$pad_y + 0.105}]
+}
+
+# Metal2 rails from LEFT to RIGHT, one a net, the first with its top edge
+# at TOP and each next one below it. Returns the middle of each rail.
+proc primitives::rails {nets top left right height gap} {
+    set middles [dict create]
+    foreach net $nets {
+        rect metal2 $left [expr {$top - $height}] $right $top
+        dict set middles $net [expr {$top - $height / 2.0}]
+        set top [expr {$top - $height - $gap}]
+    }
+    return $middles
+}
+
+# Metal3 strap at X over SPAN (low and high rail middles), with a via to
+# each rail middle of LEVELS
+proc primitives::strap {x span levels width} {
+    lassign $span low high
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$low - 0.2}] \
+        [expr {$x + $width / 2.0}] [expr {$high + 0.2}]
+    foreach level $levels {
+        via via2 $x $level
+    }
+}
+
+# Port labels of a drawn primitive, and its result: the pattern, the
+# bounding box, the ports and the cell
+proc primitives::finish {name rows ports} {
+    set index 1
+    dict for {label place} $ports {
+        pin $label {*}$place $index
+        incr index
+    }
+    select top cell
+    set box [box values]
+    select clear
+    return [dict create pattern [join [lmap row $rows {join $row ""}] /] \
+        bbox $box ports $ports cell $name]
 }
 
 # Every primitive file of the folder

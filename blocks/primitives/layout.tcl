@@ -72,6 +72,18 @@ proc mirror_cell {name} {
     ringed $name $mirror $labels [expr {[dict get $size type] eq "pmos"}]
 }
 
+# Common-centroid pair, for PMOS in an n-well ring
+proc pair_cell {name} {
+    global sizes
+    set size [dict get $sizes $name]
+    set pair [primitives::cc_pair::draw ${name}_core {*}$size]
+    set labels {}
+    foreach port {DA DB GA GB S} {
+        lappend labels $port [dict get $pair ports $port]
+    }
+    ringed $name $pair $labels [expr {[dict get $size type] eq "pmos"}]
+}
+
 # Capacitor array in a substrate ring, its dummy net tied to the ring by
 # a Metal1 strap from the array's tie point down to the ring
 proc capacitor_cell {name} {

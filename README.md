@@ -51,6 +51,13 @@ A link is two heads (poly contacts, via cuts and stubs) and a stretch of track. 
 Magic writes the rppd body without its EXTBlock (111/0), and without it neither the kit's decks nor Magic's GDS reader find a resistor. The Makefile therefore runs `blocks/primitives/extblock.rb` in KLayout on every GDS after Magic has written it. The script draws the block over the poly of each body, grown by 0.18 um, in the cell that holds the body, because Magic reads a GDS cell by cell. It closes gaps under 0.31 um between neighbouring blocks in the top cell and leaves a GDS without rppd as it was.
 
 The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
+| common-centroid pair | `primitives::cc_pair::draw NAME` | `-type` nmos or pmos, `-w`, `-l` (um a finger), `-fingers` (a side), `-dummies`, `-pattern` | A and B in equal numbers with one centroid, shared source rail, drains and gates of A and B with the same rails, straps and vias |
+
+A pattern string places the fingers. It holds rows of letters separated by `/`, with A for the reference, B and on for the outputs and D for a dummy, for example `DABBAD/DBAABD`. Without a pattern the mirror builds one row from `-fingers`, `-ratio` and `-dummies`, mirrored about its centre so that every letter has the same centroid (`-fingers 2 -ratio 2 -dummies 1` gives `DBABBABD`). Each row has a Metal2 source rail and one Metal2 drain rail for each letter below it and a Metal2 gate rail above it. Rows are joined by Metal3 straps at both ends. With `-diode 1` the reference drain is tied to the gate rail at both ends of each row. A dummy has its drain, gate and source on the source rail.
+
+The pair places A and B from a pattern string in the same way. Without a pattern it builds one mirrored row from `-fingers` and `-dummies` (`-fingers 2 -dummies 1` gives `DABBAD`). A pattern that holds a letter other than A, B and D, unequal numbers of A and B, or different centroids for A and B is refused before anything is drawn, so the centroid error of a drawn pair is zero. Each row has its Metal2 source rail and two drain rails below it and two gate rails above it, and every finger reaches its rails by Metal1 strips. The nearer drain rail belongs to A in the first row, to B in the second and so on, and the nearer gate rail to the other letter, so that over each two rows the strips of A and B have the same lengths. The rows are joined by Metal3 straps at both ends, in the order S, DA, DB, GA, GB outwards on the west side and with A and B exchanged on the east side, and the straps of both drains span the same rails, as do those of both gates. A dummy has its drain, gate and source on the source rail.
+
+The rings take the inner edge of the loop as the box. Contacts are 0.16 um cuts at the given pitch or more, spread evenly over each side, and the pitch must be at least 0.36 um and the width at least 0.3 um. The n-well ring encloses its n+ loop by 0.62 um of well. On an hv loop narrower than 0.32 um, a mask hint widens the thick oxide that Magic writes to the 0.86 um of TGO.f. The primitives return a dictionary with the bounding box, the pattern and the port of each net (layer and point), which the level above uses for its labels.
 
 ## 4 Test Cells
 
@@ -73,8 +80,11 @@ The resistor arrays cover the resistors of the OTRA and the oscillator at 260 oh
 | resistor_array_wide | 2 um / 25 um | 3 : 12 | 2 | DBBBABBBABBBABBBD | 9.8 kohm | 39.3 kohm |
 
 The schematic of each array holds one kit rppd instance a unit, in series order, and its dummies shorted to SUB. Their W and L come from the size file, but the unit counts are drawn, so a change of `units` in the size file needs the schematic changed as well, and LVS fails until it is.
+| pair_nmos | sg13_hv_nmos | 4 um / 2 um | 4 : 4 | 4 | DABBAD/DBAABD | substrate |
+| pair_nmos_small | sg13_hv_nmos | 1 um / 0.5 um | 2 : 2 | 2 | DABBAD | substrate |
+| pair_pmos | sg13_hv_pmos | 10 um / 4 um | 8 : 8 | 4 | DABBAABBAD/DBAABBAABD | n-well inside substrate |
 
-The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. The ports of the test cells are listed below.
+The pairs span the devices that the OTRA and the amplitude-control amplifier will use, with fingers of 1 to 10 um by 0.5 to 4 um and 2 to 8 fingers a side. pair_nmos_small is the least of them and pair_pmos the largest, and pair_nmos is sized for the pair_mismatch row. The rings are 0.5 um wide with a 0.5 um contact pitch, 0.8 um clear of the cell they enclose. Around pair_pmos they are 0.3 um wide with a 0.36 um pitch, the least that the ring primitives accept. The ports of the test cells are listed below.
 
 | Cell | Device | Unit W / L | Units A : B | Dummies | Pattern | Rings |
 |---|---|---|---|---|---|---|
@@ -109,6 +119,17 @@ The ports of the resistor arrays are listed below.
 | A1, A2 | ends of resistor A |
 | B1, B2 | ends of resistor B |
 | SUB | substrate ring, rppd bodies and dummies |
+The ports of the pair test cells are listed below.
+
+| Port | pair_nmos, pair_nmos_small | pair_pmos |
+|---|---|---|
+| DA | A drain | A drain |
+| DB | B drain | B drain |
+| GA | A gate | A gate |
+| GB | B gate | B gate |
+| S | source rail, dummies | source rail, dummies |
+| WELL | | n-well ring, PMOS bulk |
+| SUB | substrate ring, NMOS bulk | substrate ring |
 
 ## 5 Characterisation
 
@@ -160,6 +181,26 @@ The kit's mismatch sections vary every rppd (1.5 % of sheet resistance and 0.01 
 |---|---|---|---|---|
 | resistor_ratio (systematic) | at most 0.2 % | 0.0142 to 0.0174 % | 0.0027 to 0.0033 % | 0.0094 to 0.0117 % |
 | resistor_mismatch, resistor_narrow_mismatch, resistor_wide_mismatch (own rows, sigma of 40 samples, stretch) | at most 1.5 % | 0.71 % | 0.40 % | 0.16 % |
+
+The pair testbench (`blocks/primitives/primitives_tb_pair.sch`) feeds S of each pair from a 20 uA tail source and holds both drains at one voltage through 0 V ammeters, VDD for the NMOS pairs and ground for the PMOS pair. Gate A is held at 1.5 V for NMOS and 1.2 V for PMOS. A behavioural source between the gates sets V(GB) - V(GA) to 1e7 Ohm times the difference of the drain currents, limited to 1 V, and so moves gate B until the two drain currents are equal. At every corner each device keeps at least 2 V between drain and source and stays in saturation. A pair whose B side carries no current reads 1000 mV. The testbench prints the figures below for each pair, in the order pair_nmos, pair_nmos_small, pair_pmos.
+
+| Figure | Definition |
+|---|---|
+| offset_mv | abs(V(GB) - V(GA)) in mV, for each pair |
+| offset_signed_mv | V(GB) - V(GA) in mV for pair_nmos, the signed offset that the mismatch row takes |
+| offset_small_signed_mv | the same for pair_nmos_small, for the project's own row |
+| offset_pmos_signed_mv | the same for pair_pmos, for the project's own row |
+
+The pair results below come from `signoff run signoff/primitives.toml` on the netlists extracted with wire resistance, over the nine locked corners.
+
+| Row | Limit | pair_nmos | pair_nmos_small | pair_pmos |
+|---|---|---|---|---|
+| pair_offset (systematic) | at most 0.5 mV | 0.0042 to 0.0043 mV, worst at slow_hot | 0.0020 to 0.0022 mV | 0.0000035 to 0.0000051 mV |
+| pair_mismatch (sigma of 40 samples, stretch) | at most 2 mV | 1.75 mV | | |
+| pair_small_mismatch (own row, sigma of 40 samples, stretch) | at most 2 mV | | 8.14 mV, missed | |
+| pair_pmos_mismatch (own row, sigma of 40 samples, stretch) | at most 2 mV | | | 0.35 mV |
+
+The systematic offsets are a few microvolts, which signoff would otherwise take for a figure printed without its unit prefix, so the bench lists `offset_mv` in `as_printed`. pair_nmos_small, with 1 um2 of gate a side, misses its own mismatch row.
 
 ## 6 Planned Blocks
 
