@@ -132,7 +132,9 @@ cover each one are listed in the table below.
        keeps 1.5 times current margin. An escaped weak tail is a listed
        miss.
      - The four fault entries (start-up margin, weak tail, open capacitor,
-       missing ring) and the benches' tests. Pending.
+       missing ring) and the benches' tests. The open-capacitor entry is
+       built and caught by lvs in the faults check of ``signoff run
+       signoff/primitives.toml``; the other three are pending.
    * - 9
      - Supply current had no room for the output stages
      - At fast_cold and 1.0 Vpp, two 180 uA OTRAs with class-AB drive
@@ -424,11 +426,16 @@ are listed below.
      - built
    * - pair, resistor, capacitor
      - ``signoff/primitives.toml``
-     - primitive benches
-     - pending
-   * - open capacitor and missing ring faults
+     - ``primitives_tb_pair.sch``, ``primitives_tb_resistor.sch``,
+       ``primitives_tb_capacitor.sch``
+     - built
+   * - open capacitor fault
      - ``signoff/primitives.toml``
-     - caught by LVS and by the ring check
+     - caught by lvs on capacitor_array
+     - built
+   * - missing ring fault
+     - ``signoff/primitives.toml``
+     - caught by the ring check
      - pending
    * - sizing script and report
      - ``sizing/``
@@ -474,10 +481,12 @@ bound to two cores (taskset), the smallest machine that CI may get.
 6 Coverage Now
 ==============
 
-Only finding 10 has coverage that is built now, and only in part. The CI wall
-time is recorded at each landing, starting with the primitives landing, while
-the benchmark of the extracted oscillator transient is still pending. The
-mirror bench of the primitives is built, but it covers none of the findings.
-Findings 1 to 9 and 11 to 29 are covered only by benches, studies and runs
-that are not yet built, and each of them stays open until its covering bench
-lands and passes.
+Findings 8 and 10 have coverage that is built now, and only in part. Of
+finding 8's four fault entries, the open capacitor is built and caught. The
+CI wall time is recorded at each landing, starting with the primitives
+landing, while the benchmark of the extracted oscillator transient is still
+pending. The mirror, pair, resistor and capacitor benches of the primitives
+are built, but they cover none of the other findings. Findings 1 to 7, 9 and
+11 to 29 are covered only by benches, studies and runs that are not yet
+built, and each of them stays open until its covering bench lands and
+passes.
