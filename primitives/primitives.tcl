@@ -248,14 +248,14 @@ proc primitives::mos_device {type w l gate_via} {
 }
 
 # Label positions and bounding box of a kit device, about its centre
-proc primitives::mos_geometry {cell} {
+proc primitives::device_geometry {cell labels} {
     load $cell
     select top cell
     edit
     select clear
     units microns
     set result [dict create]
-    foreach name {D S G} {
+    foreach name $labels {
         if {[catch {findlabel $name} message]} {
             error "primitives: device $cell has no label $name ($message)"
         }
@@ -265,6 +265,10 @@ proc primitives::mos_geometry {cell} {
     dict set result bbox [box values]
     select clear
     return $result
+}
+
+proc primitives::mos_geometry {cell} {
+    return [device_geometry $cell {D S G}]
 }
 
 # Metal1 strip from a device terminal at X Y to the Metal2 rail at height

@@ -39,20 +39,7 @@ proc primitives::rppd_array::unit {w l} {
 
 # Head contact centres of a kit unit, about its centre
 proc primitives::rppd_array::geometry {cell} {
-    load $cell
-    select top cell
-    edit
-    select clear
-    units microns
-    set result [dict create]
-    foreach name {R1 R2} {
-        if {[catch {findlabel $name} message]} {
-            error "rppd_array: unit $cell has no label $name ($message)"
-        }
-        dict set result $name [lrange [box values] 0 1]
-    }
-    select clear
-    return $result
+    return [primitives::device_geometry $cell {R1 R2}]
 }
 
 proc primitives::rppd_array::options {arguments} {

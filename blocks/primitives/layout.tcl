@@ -51,6 +51,11 @@ proc ringed {name core labels well} {
     }
 }
 
+# Label and place pairs for the named ports of a drawn core
+proc port_labels {core ports} {
+    return [concat {*}[lmap port $ports {list $port [dict get $core ports $port]}]]
+}
+
 # Mirror, for PMOS in an n-well ring
 proc mirror_cell {name} {
     global sizes
@@ -77,10 +82,7 @@ proc pair_cell {name} {
     global sizes
     set size [dict get $sizes $name]
     set pair [primitives::cc_pair::draw ${name}_core {*}$size]
-    set labels {}
-    foreach port {DA DB GA GB S} {
-        lappend labels $port [dict get $pair ports $port]
-    }
+    set labels [port_labels $pair {DA DB GA GB S}]
     ringed $name $pair $labels [expr {[dict get $size type] eq "pmos"}]
 }
 
@@ -89,10 +91,7 @@ proc pair_cell {name} {
 proc capacitor_cell {name} {
     global sizes
     set array [primitives::cmim_array::draw ${name}_core {*}[dict get $sizes $name]]
-    set labels {}
-    foreach net {TOPA BOTA TOPB BOTB} {
-        lappend labels $net [dict get $array ports $net]
-    }
+    set labels [port_labels $array {TOPA BOTA TOPB BOTB}]
     ringed $name $array $labels 0
 
     set ring [ring_size $name]
@@ -107,10 +106,7 @@ proc capacitor_cell {name} {
 proc resistor_cell {name} {
     global sizes
     set array [primitives::rppd_array::draw ${name}_core {*}[dict get $sizes $name]]
-    set labels {}
-    foreach port {A1 A2 B1 B2} {
-        lappend labels $port [dict get $array ports $port]
-    }
+    set labels [port_labels $array {A1 A2 B1 B2}]
     ringed $name $array $labels 0
 
     if {[dict exists $array ports D]} {
