@@ -477,6 +477,14 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 8
      - 14 s
      - 6 s
+   * - primitives II (pair, rppd and cap_cmim arrays, three sizes each)
+     - 2
+     - 103 s
+     - 46 s
+   * - primitives II (pair, rppd and cap_cmim arrays, three sizes each)
+     - 8
+     - 69 s
+     - 15 s
 
 6 Coverage Now
 ==============
