@@ -194,6 +194,10 @@ The fault below is applied by `signoff run` to a copy of the project, and its ch
 |---|---|---|
 | open capacitor | `tests/faults/open_capacitor.patch` cuts the top-plate strap of one B unit of capacitor_array in the layout script | lvs:capacitor_array |
 
+### 5.4 Kit LVS
+
+The sign-off's lvs is Magic and Netgen. The kit's KLayout LVS (`run_lvs.py --run_mode=deep`) was run once outside CI on all 13 test cells, against xschem netlists written with `lvs_netlist 1`, and matched every cell with its dummies. For the rppd arrays the schematic lines had to be rewritten as `R name a b SUB rppd w= l= b= m=`, because the kit's xschem rppd symbol writes its LVS line with an `expr_eng(...)` value and `$SUB=`, which the deck's netlist reader takes for a model name or refuses. The flat mode of the deck is not used, because it merges the labels of subcells into the net names.
+
 ## 6 Planned Blocks
 
 The rules below are fixed now for the blocks that are not built yet, and each is a row of `signoff/pending`.
