@@ -11,6 +11,7 @@ MAGIC           := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magic
 XSCHEM          := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 KLAYOUT         := klayout -b
 TCLSH           := tclsh
+PYTHON          := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD           := build
 
 # Blocks and their cells
@@ -37,7 +38,10 @@ XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$
 NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
 	|| { cat $@.log; echo "netlist $@ is empty or has a missing symbol"; rm -f $@; exit 1; }
 
-.PHONY: all netlists layouts signoff test own-tests pending help clean
+OSC_DIR         := blocks/quadrature_oscillator
+SIZING          := sizing/oscillator.py
+
+.PHONY: all netlists layouts signoff test own-tests pending help clean sizing
 .DELETE_ON_ERROR:
 
 all: netlists layouts signoff
@@ -46,6 +50,7 @@ help:
 	@echo "make            netlists, layouts, then signoff run on every configuration"
 	@echo "make netlists   xschem netlists of the cells and testbenches"
 	@echo "make layouts    Magic layouts of the cells, as GDS"
+	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
 	@echo "make test       own tests, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
@@ -77,6 +82,11 @@ $(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl $(PRIMITIVE_DIR
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	$(KLAYOUT) -r $(PRIMITIVE_DIR)/extblock.rb -rd gds=$@ >>$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+
+# Sizing, whose outputs are committed
+
+sizing:
+	$(PYTHON) $(SIZING) --sizes $(OSC_DIR)/sizes.tcl --report sizing/report.txt >/dev/null
 
 # Sign-off
 

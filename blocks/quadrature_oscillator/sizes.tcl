@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# sizes.tcl    Quadrature oscillator sizes, written by sizing/oscillator.py
+# ----------------------------------------------------------------------------
+# Generated file: edit sizing/oscillator.py and run make sizing.
+
+# Network at the typical corner: ohm and farad
+dict set sizes network {
+    r1   1899.82
+    r2   32911
+    r3   32911
+    r5a  65741.1
+    r5b  65741.1
+    c1   4.20024e-12
+    c4   4.20024e-12
+}
+
+# rppd units: width and unit length in um, units in series
+dict set sizes rppd_r1 {
+    w      1
+    l      7.080
+    units  1
+}
+dict set sizes rppd_r2 {
+    w      0.5
+    l      15.740
+    units  4
+}
+dict set sizes rppd_r3 {
+    w      0.5
+    l      15.740
+    units  4
+}
+dict set sizes rppd_r5a {
+    w      0.5
+    l      18.005
+    units  7
+}
+dict set sizes rppd_r5b {
+    w      0.5
+    l      18.005
+    units  7
+}
+
+# cap_cmim units: side in um, units in parallel
+dict set sizes cmim_c1 {
+    side   26.405
+    units  4
+}
+dict set sizes cmim_c4 {
+    side   26.405
+    units  4
+}
+
+# OTRA figures the sizing assumed: ohm, farad, hertz
+dict set sizes otra_model {
+    r0_min   5e+06
+    r0_max   7.4e+07
+    cp       8e-13
+    p2       1.6e+07
+    rin_min  50
+    rin_max  400
+}
+
+# Loads and set point: farad, volt peak-to-peak
+dict set sizes operating {
+    load       1e-11
+    set_point  1.25
+}
+
+# Ideal-OTRA study bench: start-up margin, transresistance in ohm,
+# Cp in farad, start disturbance in volt
+dict set sizes ideal_bench {
+    k     1.05
+    rm    1e9
+    cp    1e-18
+    kick  0.01
+}
+
+# Figures of the sizing: hertz and siemens
+dict set sizes budget {
+    f_least     780540
+    f_greatest  1.20089e+06
+    g5_least    6.30814e-07
+}
+
+proc size {block key} {
+    global sizes
+    return [dict get $sizes $block $key]
+}

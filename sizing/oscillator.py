@@ -1,0 +1,984 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# oscillator.py    Derivations and sizing of the OTRA quadrature oscillator
+# ----------------------------------------------------------------------------
+#
+#   python3 sizing/oscillator.py --sizes FILE --report FILE [--pdk-root DIR]
+#   python3 sizing/oscillator.py --judge ROWS
+#
+# Exits 1 when a derivation does not reproduce the paper or a kit model file
+# cannot be read.
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import mpmath
+import sympy as sp
+
+mpmath.mp.dps = 40
+
+s = sp.Symbol("s")
+w = sp.Symbol("w", positive=True)
+
+
+# ----------------------------------------------------------------------------
+# Nodal analysis with OTRAs
+# ----------------------------------------------------------------------------
+
+class Network:
+    """Elements between named nodes; 'gnd' is the mid-rail reference.
+
+    An OTRA holds each input node at rin times the current flowing into it
+    (the virtual ground of eq. (1) when rin is 0), and its output at
+    (I+ - I-) / ym, with ym = 1 / Rm(s). ym = 0 is the ideal OTRA.
+    """
+
+    def __init__(self):
+        self.elements = []
+        self.otras = []
+
+    def add(self, name, a, b, admittance):
+        self.elements.append((name, a, b, admittance))
+
+    def resistor(self, name, a, b, conductance):
+        self.add(name, a, b, conductance)
+
+    def capacitor(self, name, a, b, capacitance):
+        self.add(name, a, b, s * capacitance)
+
+    def otra(self, name, plus, minus, out, ym=0, rin_plus=0, rin_minus=0):
+        self.otras.append(dict(name=name, plus=plus, minus=minus, out=out,
+                               ym=ym, rin={plus: rin_plus, minus: rin_minus}))
+
+    def nodes(self):
+        found = []
+        for _, a, b, _ in self.elements:
+            for node in (a, b):
+                if node != "gnd" and node not in found:
+                    found.append(node)
+        for otra in self.otras:
+            for node in (otra["plus"], otra["minus"], otra["out"]):
+                if node not in found:
+                    found.append(node)
+        return found
+
+    def voltage(self, node):
+        return 0 if node == "gnd" else sp.Symbol("V_" + node)
+
+    def current_into(self, node):
+        """Current flowing from the elements into NODE."""
+        total = 0
+        for _, a, b, admittance in self.elements:
+            if a == node:
+                total += (self.voltage(b) - self.voltage(a)) * admittance
+            elif b == node:
+                total += (self.voltage(a) - self.voltage(b)) * admittance
+        return total
+
+    def equations(self):
+        inputs = {}
+        outputs = {}
+        for otra in self.otras:
+            for node in (otra["plus"], otra["minus"]):
+                inputs[node] = otra["rin"][node]
+            outputs[otra["out"]] = otra
+        result = []
+        for node in self.nodes():
+            v = self.voltage(node)
+            if node in inputs:
+                result.append(v - inputs[node] * self.current_into(node))
+            elif node in outputs:
+                otra = outputs[node]
+                result.append(otra["ym"] * v - (self.current_into(otra["plus"])
+                                                - self.current_into(otra["minus"])))
+            else:
+                result.append(self.current_into(node))
+        return result
+
+    def matrix(self):
+        unknowns = [self.voltage(node) for node in self.nodes()]
+        return sp.Matrix(self.equations()).jacobian(unknowns)
+
+    def characteristic(self):
+        """Numerator of the determinant, as an expanded polynomial in s."""
+        determinant = sp.together(self.matrix().det(method="berkowitz"))
+        numerator, _ = sp.fraction(determinant)
+        return sp.expand(numerator)
+
+
+def proportional(first, second):
+    """True when two polynomials in s differ by a factor free of s."""
+    p = sp.Poly(first, s)
+    q = sp.Poly(second, s)
+    if p.degree() != q.degree():
+        return False
+    lead_p = p.LC()
+    lead_q = q.LC()
+    for a, b in zip(p.all_coeffs(), q.all_coeffs()):
+        if sp.simplify(a * lead_q - b * lead_p) != 0:
+            return False
+    return True
+
+
+def quadratic_conditions(polynomial):
+    """Oscillation condition (s coefficient zero) and w^2 of a quadratic."""
+    a2, a1, a0 = sp.Poly(polynomial, s).all_coeffs()
+    return sp.factor(a1), sp.simplify(a0 / a2)
+
+
+# ----------------------------------------------------------------------------
+# Circuits of the paper
+# ----------------------------------------------------------------------------
+
+G1, G2, G3, G4, G5 = sp.symbols("G1 G2 G3 G4 G5", positive=True)
+C1, C2, C3, C4 = sp.symbols("C1 C2 C3 C4", positive=True)
+Cp, Cp1, Cp2, G0, G0A, G0B = sp.symbols("Cp Cp1 Cp2 G0 G0A G0B", positive=True)
+RinAp, RinAm, RinBp, RinBm = sp.symbols("RinAp RinAm RinBp RinBm", nonnegative=True)
+R0, w0 = sp.symbols("R0 omega0", positive=True)
+
+
+def fig3(ym=0):
+    """Fig. 3 with one inner node Y: R1 output-Y, R3 Y-minus, C2 Y-plus,
+    C4 output-minus. The plus input's capacitor and the minus input's
+    resistor and capacitor share the output's feedback."""
+    net = Network()
+    net.resistor("R1", "o", "y", G1)
+    net.resistor("R3", "y", "m", G3)
+    net.capacitor("C2", "y", "p", C2)
+    net.capacitor("C4", "o", "m", C4)
+    net.otra("A", "p", "m", "o", ym=ym)
+    return net
+
+
+def fig4a(ym=0):
+    """Fig. 4(a) with inner nodes Y and Z, R3 and C3 grounded: R1 output-Y,
+    R2 Y-Z, R4 output-plus, C2 Z-minus, R3 and C3 Y-ground."""
+    net = Network()
+    net.resistor("R1", "o", "y", G1)
+    net.resistor("R2", "y", "z", G2)
+    net.resistor("R4", "o", "p", G4)
+    net.capacitor("C2", "z", "m", C2)
+    net.resistor("R3", "y", "gnd", G3)
+    net.capacitor("C3", "y", "gnd", C3)
+    net.otra("A", "p", "m", "o", ym=ym)
+    return net
+
+
+def fig5(ym_a=0, ym_b=0, rin=(0, 0, 0, 0), g5=G5, c4=C4, load=0):
+    """Fig. 5 as in the architecture, section 3.1. OTRA A drives V01 and
+    OTRA B drives V02; R5 is the effective conductance of the T-network."""
+    net = Network()
+    net.resistor("R1", "v01", "x", G1)
+    net.capacitor("C1", "x", "am", C1)
+    net.resistor("R3", "v02", "am", G3)
+    net.resistor("R2", "v01", "bp", G2)
+    net.resistor("R5", "v02", "bp", g5)
+    net.capacitor("C4", "v02", "bm", c4)
+    if load:
+        net.capacitor("CL1", "v01", "gnd", load)
+        net.capacitor("CL2", "v02", "gnd", load)
+    net.otra("A", "ap", "am", "v01", ym=ym_a, rin_plus=rin[0], rin_minus=rin[1])
+    net.otra("B", "bp", "bm", "v02", ym=ym_b, rin_plus=rin[2], rin_minus=rin[3])
+    return net
+
+
+PAPER = {
+    "eq4": s**2 * C2 * C4 + s * (C4 * G1 + C4 * G3 - C2 * G1) + G1 * G3,
+    "eq5": C4 * (G1 + G3) - C2 * G1,
+    "eq6": G1 * G3 / (C2 * C4),
+    "eq7": s**2 * C2 * C3 * G4 + s * (G4 * (C2 * (G1 + G2 + G3) + C3 * G2) - C2 * G2 * G1)
+           + G2 * G4 * (G1 + G3),
+    "eq8": G4 * (C2 * (G1 + G3) + G2 * (C2 + C3)) - C2 * G2 * G1,
+    "eq9": G2 * (G1 + G3) / (C2 * C3),
+    "eq12": s**2 * C1 * C4 * G1 + s * C1 * (G3 * G2 - G1 * G5) + G1 * G2 * G3,
+    "eq13": G2 * G3 / (C1 * C4),
+    "eq14": G3 * G2 - G1 * G5,
+}
+
+
+class Log:
+    def __init__(self):
+        self.lines = []
+        self.failures = 0
+
+    def add(self, text=""):
+        self.lines.append(text)
+
+    def check(self, label, ok):
+        self.add(f"  {'pass' if ok else 'FAIL'}  {label}")
+        if not ok:
+            self.failures += 1
+
+
+def derivations(log):
+    log.add("1 Ideal OTRA derivations (eq. (1): V+ = V- = 0, Rm infinite)")
+    log.add("")
+
+    poly3 = fig3().characteristic()
+    log.check("Fig. 3, one inner node: characteristic equation is eq. (4)",
+              proportional(poly3, PAPER["eq4"]))
+    condition, omega2 = quadratic_conditions(poly3)
+    log.check("Fig. 3: oscillation condition is eq. (5)",
+              sp.simplify(condition + PAPER["eq5"]) == 0 or sp.simplify(condition - PAPER["eq5"]) == 0)
+    log.check("Fig. 3: frequency is eq. (6)", sp.simplify(omega2 - PAPER["eq6"]) == 0)
+
+    poly4 = fig4a().characteristic()
+    log.check("Fig. 4(a), two inner nodes, R3 and C3 grounded: characteristic equation is eq. (7)",
+              proportional(poly4, PAPER["eq7"]))
+    condition, omega2 = quadratic_conditions(poly4)
+    log.check("Fig. 4(a): oscillation condition is eq. (8)",
+              proportional_condition(condition, PAPER["eq8"]))
+    log.check("Fig. 4(a): frequency is eq. (9)", sp.simplify(omega2 - PAPER["eq9"]) == 0)
+
+    poly5 = fig5().characteristic()
+    log.check("Fig. 5, netlist of the architecture: characteristic equation is eq. (12)",
+              proportional(poly5, PAPER["eq12"]))
+    condition, omega2 = quadratic_conditions(poly5)
+    log.check("Fig. 5: oscillation condition is eq. (14)",
+              proportional_condition(condition, PAPER["eq14"]))
+    log.check("Fig. 5: frequency is eq. (13)", sp.simplify(omega2 - PAPER["eq13"]) == 0)
+    log.add("")
+    return poly5
+
+
+def proportional_condition(derived, paper):
+    """Two conditions 'expression = 0' agree when their ratio holds no
+    symbol of the circuit's conductances and capacitances."""
+    ratio = sp.simplify(derived / paper)
+    return not (ratio.free_symbols & {G1, G2, G3, G4, G5, C1, C2, C3, C4}) or \
+        all(sp.simplify(sp.diff(ratio, symbol)) == 0 for symbol in paper.free_symbols)
+
+
+# ----------------------------------------------------------------------------
+# Proof points and the paper's discrepancies
+# ----------------------------------------------------------------------------
+
+def frequency(omega2, values):
+    return float(sp.sqrt(omega2.subs(values))) / (2 * math.pi)
+
+
+def proof_points(log):
+    log.add("2 Proof points from the component values of the paper's section 3")
+    log.add("")
+    points = []
+    fig3_values = {G1: 1 / 10e3, G3: 1 / 1e3, C2: 100e-12, C4: 1e-9}
+    fig4_values = {G1: 1 / 100.0, G2: 1 / 1.2e3, G3: 1 / 600.0, G4: 1 / 5.5e3,
+                   C2: 150e-12, C3: 150e-12}
+    fig5_values = {G1: 1 / 9e3, G2: 1 / 500.0, G3: 1 / 1e3, G5: 1 / 100.0,
+                   C1: 100e-12, C4: 100e-12}
+    for name, omega2, values, expected in (
+            ("Fig. 3", PAPER["eq6"], fig3_values, 159.2e3),
+            ("Fig. 4(a)", PAPER["eq9"], fig4_values, 3.31e6),
+            ("Fig. 5", PAPER["eq13"], fig5_values, 2.25e6)):
+        f = frequency(omega2, values)
+        points.append((name, f))
+        log.add(f"  {name:10s} f = {f / 1e3:10.2f} kHz")
+        log.check(f"{name}: {expected / 1e3:g} kHz within 0.1 %", abs(f / expected - 1) < 1e-3)
+    log.add("")
+
+    log.add("  Discrepancies with the paper (printed, not marked):")
+    f4 = points[1][1]
+    log.add(f"  - Fig. 4(a): the paper states 3.24 MHz as theoretical; eq. (9) gives "
+            f"{f4 / 1e6:.3f} MHz ({(3.24e6 / f4 - 1) * 100:+.1f} %).")
+    lhs = float((C4 * (G1 + G3)).subs(fig3_values))
+    rhs = float((C2 * G1).subs(fig3_values))
+    log.add(f"  - Fig. 3: eq. (5) asks C4 (G1 + G3) = C2 G1; the values give "
+            f"{lhs:.3e} against {rhs:.3e} S F, so the s term is positive and the loop decays.")
+    lhs = float((G2 * G3).subs(fig5_values))
+    rhs = float((G1 * G5).subs(fig5_values))
+    log.add(f"  - Fig. 5: eq. (14) asks G2 G3 = G1 G5; the values give G2 G3 = {lhs:.3e} "
+            f"against G1 G5 = {rhs:.3e} S2, so G2 G3 exceeds G1 G5 and the loop decays.")
+
+    # Dimensions: every conductance is S and every capacitance F
+    siemens, farad = sp.symbols("S F", positive=True)
+    units = {G1: G1 * siemens, G2: G2 * siemens, G3: G3 * siemens,
+             C1: C1 * farad, C4: C4 * farad, Cp1: Cp1 * farad, Cp2: Cp2 * farad}
+    denominator = G1 * C4 * (C1 + Cp1) + C1 * Cp2 + Cp1 * Cp2
+    powers = set()
+    for term in sp.Add.make_args(sp.expand(denominator.subs(units, simultaneous=True))):
+        powers.add((sp.degree(term, siemens), sp.degree(term, farad)))
+    consistent = len(powers) == 1
+    log.add(f"  - eq. (23): the terms of its denominator G1 C4 (C1 + Cp1) + C1 Cp2 + Cp1 Cp2 "
+            f"have the dimensions {', '.join(f'S^{a} F^{b}' for a, b in sorted(powers))}, "
+            f"so the printed equation is {'consistent' if consistent else 'dimensionally inconsistent'}.")
+    log.add("")
+    return dict(points), consistent
+
+
+# ----------------------------------------------------------------------------
+# Non-ideal relations
+# ----------------------------------------------------------------------------
+
+def nonideal(log, ideal_poly):
+    log.add("3 Non-ideal relations")
+    log.add("")
+
+    # eq. (15) and (16)
+    rm_pole = R0 * w0 / (s + w0)
+    rm_form = 1 / (s / (R0 * w0) + 1 / R0)
+    log.check("eq. (15): R0 w0 / (s + w0) = 1 / (s / (R0 w0) + 1 / R0)",
+              sp.simplify(rm_pole - rm_form) == 0)
+    limit = sp.limit(rm_form.subs(w0, 1 / (R0 * Cp)), R0, sp.oo)
+    log.check("eq. (16): with w0 = 1 / (R0 Cp), Rm tends to 1 / (s Cp) as R0 grows",
+              sp.simplify(limit - 1 / (s * Cp)) == 0)
+    log.add("")
+
+    # Full polynomial with the single-pole OTRA and input resistances
+    rin = (RinAp, RinAm, RinBp, RinBm)
+    full = fig5(ym_a=G0A + s * Cp1, ym_b=G0B + s * Cp2, rin=rin).characteristic()
+    without_rin = sp.Poly(full.subs({symbol: 0 for symbol in rin}), s)
+    log.check("full polynomial with Cp1, Cp2, G0A and G0B is of the third order",
+              without_rin.degree() == 3)
+    log.add("  Its coefficients, s^3 to s^0 (Rin = 0):")
+    for power, coefficient in zip(range(3, -1, -1), without_rin.all_coeffs()):
+        log.add(f"    s^{power}: {sp.factor(-coefficient)}")
+    degree = sp.Poly(full, s).degree()
+    log.check(f"with Rin at the inputs the order is {degree}: RinB- parts C4 from Cp2 "
+              "and adds one root far above f0", degree == 4)
+    reduced = sp.Poly(full.subs({G0A: 0, G0B: 0, Cp1: 0, Cp2: 0,
+                                 **{symbol: 0 for symbol in rin}}), s)
+    log.check("with Cp, G0 and Rin at zero the full polynomial is eq. (12)",
+              proportional(reduced.as_expr(), PAPER["eq12"]))
+    log.add("")
+
+    # Project's eqs. (23) and (24): G5 = Y_B + G2 G3 / Y_A at s = j w, where
+    # Y_A and Y_B are each OTRA's 1 / Rm(j w) plus its feedback branch
+    ya, yb = sp.symbols("Y_A Y_B")
+    yma, ymb = sp.symbols("ym_A ym_B")
+    general = fig5(ym_a=yma, ym_b=ymb).characteristic()
+    g5_solution = sp.solve(general, G5)[0]
+    branch_a = 1 / (1 / G1 + 1 / (s * C1))
+    form = ymb + s * C4 + G2 * G3 / (yma + branch_a)
+    log.check("steady state: G5 = Y_B + G2 G3 / Y_A, with Y_A = 1/Rm_A + 1/(R1 + 1/(s C1)) "
+              "and Y_B = 1/Rm_B + s C4", sp.simplify(g5_solution - form) == 0)
+    log.add("  Project's eq. (23): the frequency is where Im(Y_B + G2 G3 / Y_A) = 0 at s = j w,")
+    log.add("  with 1/Rm = g + j w c read at f0 for each OTRA. For small R1, g and Rin it gives")
+    log.add("      f = sqrt(G2 G3 / ((C1 + c_A)(C4 + c_B))) / (2 pi)")
+    log.add("  Project's eq. (24): the steady-state G5 is Re(Y_B + G2 G3 / Y_A), about")
+    log.add("      G5ss = g_B + g_A + w^2 C1^2 R1 + w^2 C4^2 RinB- ,")
+    log.add("  where a second pole p2 makes g = G0 - w^2 Cp / p2, a negative conductance.")
+
+    # Check of the small-R1 frequency: with ym = s c, G1 large
+    c_a, c_b = sp.symbols("c_A c_B", positive=True)
+    im_part = sp.im(sp.expand_complex((s * C4 + s * c_b + G2 * G3 / (s * c_a + s * C1)).subs(s, sp.I * w)))
+    omega = sp.solve(sp.Eq(im_part, 0), w)
+    log.check("small R1: Im(...) = 0 gives w^2 = G2 G3 / ((C1 + c_A)(C4 + c_B))",
+              any(sp.simplify(root**2 - G2 * G3 / ((C1 + c_a) * (C4 + c_b))) == 0 for root in omega))
+    log.add("")
+    return full
+
+
+# ----------------------------------------------------------------------------
+# Kit models
+# ----------------------------------------------------------------------------
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
+
+
+def library_section(text, name, path):
+    match = re.search(rf"^\.LIB\s+{name}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"oscillator.py: {path} has no section {name}")
+    return match.group(1)
+
+
+def param(text, name, path):
+    match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE*]+)", text)
+    if not match:
+        raise SystemExit(f"oscillator.py: {path} has no value for {name}")
+    value = 1.0
+    for factor in match.group(1).split("*"):
+        value *= float(factor)
+    return value
+
+
+def kit_models(pdk_root):
+    folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    corner_res = os.path.join(folder, "cornerRES.lib")
+    corner_cap = os.path.join(folder, "cornerCAP.lib")
+    resistors = os.path.join(folder, "resistors_mod.lib")
+    capacitors = os.path.join(folder, "capacitors_mod.lib")
+    models = {"res": {}, "cap": {}}
+    text = read_text(corner_res)
+    for corner in ("typ", "bcs", "wcs"):
+        models["res"][corner] = param(library_section(text, f"res_{corner}", corner_res),
+                                      "rsh_rppd", corner_res)
+    text = read_text(corner_cap)
+    for corner in ("typ", "bcs", "wcs"):
+        models["cap"][corner] = param(library_section(text, f"cap_{corner}", corner_cap),
+                                      "cap_carea", corner_cap)
+    text = read_text(resistors)
+    match = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"oscillator.py: {resistors} has no rppd subcircuit")
+    rppd = match.group(1)
+    for key in ("tc1", "tc2", "tc1rc", "rzspec"):
+        models[key] = param(rppd, key, resistors)
+    match = re.search(r"weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", rppd)
+    if not match:
+        raise SystemExit(f"oscillator.py: {resistors} has no width bias for rppd")
+    models["dw"] = float(match.group(1))
+    text = read_text(capacitors)
+    match = re.search(r"\.model\s+cmim_core\s+C\s*\((.*?)\)", text, re.S)
+    if not match:
+        raise SystemExit(f"oscillator.py: {capacitors} has no cmim_core model")
+    for key, name in (("tc1c", "TC1"), ("tc2c", "TC2"), ("cjsw", "CJSW")):
+        models[key] = param(match.group(1), name, capacitors)
+    return models
+
+
+# ----------------------------------------------------------------------------
+# Passives at a corner
+# ----------------------------------------------------------------------------
+
+TNOM = 27.0
+
+
+class Passives:
+    """rppd and cap_cmim values at one corner, from the kit's models: the
+    body at the corner's sheet resistance with tc1 and tc2, the two heads
+    of each unit with tc1rc, the MIM area density at the corner and its
+    fixed perimeter term, both with TC1 and TC2."""
+
+    def __init__(self, models, res="typ", cap="typ", temp=TNOM):
+        self.models = models
+        self.rsh = models["res"][res]
+        self.carea = models["cap"][cap] * 1e12
+        self.cap_ratio = models["cap"][cap] / models["cap"]["typ"]
+        dt = temp - TNOM
+        self.body_factor = 1 + models["tc1"] * dt + models["tc2"] * dt * dt
+        self.head_factor = 1 + models["tc1rc"] * dt
+        self.cap_factor = 1 + models["tc1c"] * dt + models["tc2c"] * dt * dt
+
+    def resistor(self, part):
+        body = self.rsh * part["length"] / (part["width"] + self.models["dw"] * 1e6)
+        heads = 2 * part["units"] * self.models["rzspec"] / (part["width"] * 1e-6)
+        return body * self.body_factor + heads * self.head_factor
+
+    def capacitor(self, part):
+        side = part["side"]
+        unit = self.carea * side * side * 1e-12 + self.models["cjsw"] * 4 * side
+        return part["units"] * unit * self.cap_factor
+
+
+def rppd_part(value, width, unit_length_max, models):
+    """Series rppd units of one width whose typical value is VALUE; the
+    body length is split into equal units of at most UNIT_LENGTH_MAX um,
+    on the 5 nm grid."""
+    typical = Passives(models)
+    units = 1
+    while True:
+        heads = 2 * units * models["rzspec"] / (width * 1e-6)
+        length = (value - heads) * (width + models["dw"] * 1e6) / typical.rsh
+        if length / units <= unit_length_max:
+            break
+        units += 1
+    unit_length = round(length / units / 0.005) * 0.005
+    return dict(width=width, units=units, unit_length=unit_length,
+                length=unit_length * units)
+
+
+def cmim_part(value, units, models):
+    """cap_cmim of UNITS square units whose typical value is VALUE; the side
+    is on the 5 nm grid."""
+    carea = models["cap"]["typ"] * 1e12
+    per_unit = value / units
+    side = 10.0
+    for _ in range(50):
+        side = math.sqrt((per_unit - models["cjsw"] * 4 * side) / (carea * 1e-12))
+    side = round(side / 0.005) * 0.005
+    return dict(units=units, side=side)
+
+
+# ----------------------------------------------------------------------------
+# Numeric oscillator at a corner
+# ----------------------------------------------------------------------------
+
+NUMERIC = sp.symbols("g1 g2 g3 g5 c1 c4 cl yma ymb rap ram rbp rbm")
+
+
+def numeric_matrix():
+    g1, g2, g3, g5, c1, c4, cl, yma, ymb, rap, ram, rbp, rbm = NUMERIC
+    net = Network()
+    net.resistor("R1", "v01", "x", g1)
+    net.capacitor("C1", "x", "am", c1)
+    net.resistor("R3", "v02", "am", g3)
+    net.resistor("R2", "v01", "bp", g2)
+    net.resistor("R5", "v02", "bp", g5)
+    net.capacitor("C4", "v02", "bm", c4)
+    net.capacitor("CL1", "v01", "gnd", cl)
+    net.capacitor("CL2", "v02", "gnd", cl)
+    net.otra("A", "ap", "am", "v01", ym=yma, rin_plus=rap, rin_minus=ram)
+    net.otra("B", "bp", "bm", "v02", ym=ymb, rin_plus=rbp, rin_minus=rbm)
+    matrix = net.matrix()
+    evaluate = sp.lambdify((s,) + NUMERIC, matrix, modules="mpmath")
+    return net, evaluate
+
+
+class Oscillator:
+    """The netlist at one set of values, solved in mpmath."""
+
+    network, evaluate = None, None
+
+    def __init__(self, values, otra):
+        if Oscillator.network is None:
+            Oscillator.network, Oscillator.evaluate = numeric_matrix()
+        self.values = values
+        self.otra = otra
+
+    def ym(self, sv):
+        otra = self.otra
+        return (1 / otra["r0"] + sv * otra["cp"]) * (1 + sv / (2 * mpmath.pi * otra["p2"]))
+
+    def matrix(self, sv, g5):
+        v = self.values
+        rin = self.otra["rin"]
+        ym = self.ym(sv)
+        return mpmath.matrix(Oscillator.evaluate(
+            sv, 1 / v["r1"], 1 / v["r2"], 1 / v["r3"], g5, v["c1"], v["c4"], v["cl"],
+            ym, ym, rin, rin, rin, rin))
+
+    def determinant(self, sv, g5):
+        return mpmath.det(self.matrix(sv, g5))
+
+    def g5_at(self, omega):
+        """G5 that puts a root at j omega; the determinant is affine in G5."""
+        sv = 1j * omega
+        d0 = self.determinant(sv, 0)
+        d1 = self.determinant(sv, 1) - d0
+        return -d0 / d1
+
+    def steady_state(self, omega_guess):
+        omega = mpmath.findroot(lambda x: mpmath.im(self.g5_at(x)), omega_guess)
+        return float(omega), float(mpmath.re(self.g5_at(omega)))
+
+    def root_near(self, omega_guess, g5):
+        return complex(mpmath.findroot(lambda x: self.determinant(x, g5),
+                                       mpmath.mpc(0, omega_guess), solver="muller"))
+
+    def voltages(self, omega, g5):
+        """Node voltages at the steady state, V01 = 1."""
+        sv = 1j * omega
+        matrix = self.matrix(sv, g5)
+        nodes = Oscillator.network.nodes()
+        index = nodes.index("v01")
+        size = len(nodes)
+        # Drop the equation of V01 and fix V01 = 1
+        rows = [r for r in range(size) if r != index]
+        reduced = mpmath.matrix(size - 1, size - 1)
+        right = mpmath.matrix(size - 1, 1)
+        columns = [c for c in range(size) if c != index]
+        for i, r in enumerate(rows):
+            right[i] = -matrix[r, index]
+            for j, c in enumerate(columns):
+                reduced[i, j] = matrix[r, c]
+        solution = mpmath.lu_solve(reduced, right)
+        result = {"v01": mpmath.mpc(1), "gnd": mpmath.mpc(0)}
+        for j, c in enumerate(columns):
+            result[nodes[c]] = solution[j]
+        return result
+
+    def currents(self, omega, g5, amplitude):
+        """Peak currents at the steady state with V02 at AMPLITUDE volts peak."""
+        nodes = self.voltages(omega, g5)
+        scale = amplitude / abs(nodes["v02"])
+        v = self.values
+        sv = 1j * omega
+        admittance = {"R1": 1 / v["r1"], "C1": sv * v["c1"], "R3": 1 / v["r3"],
+                      "R2": 1 / v["r2"], "R5": g5, "C4": sv * v["c4"],
+                      "CL1": sv * v["cl"], "CL2": sv * v["cl"]}
+        flows = {}
+        for name, a, b, _ in Oscillator.network.elements:
+            flows[name] = (a, b, (nodes[a] - nodes[b]) * admittance[name])
+        def leaving(node):
+            total = 0
+            for a, b, current in flows.values():
+                if a == node:
+                    total += current
+                elif b == node:
+                    total -= current
+            return abs(total) * scale
+        return dict(
+            out_a=float(leaving("v01")), out_b=float(leaving("v02")),
+            in_a=float(max(leaving("am"), leaving("ap"))),
+            in_b=float(max(leaving("bp"), leaving("bm"))),
+            v01=float(abs(nodes["v01"]) * scale), v02=float(abs(nodes["v02"]) * scale),
+            phase=float(mpmath.arg(nodes["v02"] / nodes["v01"]) * 180 / mpmath.pi))
+
+
+# ----------------------------------------------------------------------------
+# Sizing over the corners
+# ----------------------------------------------------------------------------
+
+# OTRA figures assumed until the OTRA is measured; the sizing is re-run then
+OTRA = dict(
+    r0=(5e6, 74e6),         # DC transresistance, ohm
+    cp=0.8e-12,             # Miller cap_cmim at the typical corner, F
+    p2=16e6,                # second pole with the 10 pF load, Hz
+    rin=(50.0, 400.0),      # input resistance at 1 MHz, ohm
+)
+
+TARGET = dict(
+    window=(0.75e6, 1.25e6),    # frequency row, Hz
+    c_total=5e-12,              # C1 + Cp and C4 + Cp at the typical corner, F
+    q_start=0.25,               # G5 / (w0 (C4 + Cp)) with the control off
+    g5_least=0.6e-6,            # least steady-state G5 over the corners, S
+    r1_step=100.0,              # grid of the R1 search, ohm
+    set_point=1.25,             # amplitude of V02, Vpp
+    load=10e-12,                # external load on each output, F
+    cap_units=4,                # units of C1 and C4
+    kick=0.01,                  # start disturbance of the benches, V
+)
+
+# rppd widths and longest unit, um
+RPPD = dict(r1=(1.0, 20.0), r2=(0.5, 20.0), r3=(0.5, 20.0), r5a=(0.5, 20.0), r5b=(0.5, 20.0))
+
+
+def read_corners(path):
+    import tomllib
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"oscillator.py: cannot read corners from {path}: {error}")
+    corners = limits.get("corner")
+    if not corners:
+        raise SystemExit(f"oscillator.py: {path} has no [[corner]]")
+    return [dict(name=c["name"], res=c.get("res", "typ"), cap=c.get("cap", "typ"),
+                 temp=float(c["temp"])) for c in corners]
+
+
+def realise(design, models):
+    parts = {}
+    for key in ("r1", "r2", "r3", "r5a", "r5b"):
+        width, longest = RPPD[key]
+        parts[key] = rppd_part(design[key], width, longest, models)
+    for key in ("c1", "c4"):
+        parts[key] = cmim_part(design[key], TARGET["cap_units"], models)
+    return parts
+
+
+def values_at(parts, passives):
+    values = {key: passives.resistor(parts[key]) for key in ("r1", "r2", "r3", "r5a", "r5b")}
+    values.update({key: passives.capacitor(parts[key]) for key in ("c1", "c4")})
+    values["cl"] = TARGET["load"]
+    return values
+
+
+def evaluate(parts, models, corners):
+    """Every corner at both ends of R0 and Rin."""
+    rows = []
+    for corner in corners:
+        passives = Passives(models, corner["res"], corner["cap"], corner["temp"])
+        values = values_at(parts, passives)
+        cp = OTRA["cp"] * passives.cap_ratio * passives.cap_factor
+        g5_off = 1 / (values["r5a"] + values["r5b"])
+        omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
+                                     * (values["c4"] + cp)))
+        for r0 in OTRA["r0"]:
+            for rin in OTRA["rin"]:
+                otra = dict(r0=r0, cp=cp, p2=OTRA["p2"], rin=rin)
+                oscillator = Oscillator(values, otra)
+                omega, g5 = oscillator.steady_state(omega_ideal)
+                root = oscillator.root_near(omega, g5_off)
+                flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
+                rows.append(dict(corner=corner["name"], r0=r0, rin=rin,
+                                 f=omega / (2 * math.pi), f_ideal=omega_ideal / (2 * math.pi),
+                                 g5=g5, g5_off=g5_off, growth=root.real / omega,
+                                 quadrature=abs(abs(flows["phase"]) - 90), **flows))
+    return rows
+
+
+def design_for(r, r1, models):
+    c = TARGET["c_total"] - OTRA["cp"]
+    omega = 2 * math.pi * math.sqrt(TARGET["window"][0] * TARGET["window"][1])
+    r5 = 1 / (TARGET["q_start"] * omega * TARGET["c_total"])
+    return dict(r1=r1, r2=r, r3=r, r5a=r5 / 2, r5b=r5 / 2, c1=c, c4=c)
+
+
+def size(models, corners, log):
+    """Centre the frequency in the window and pick R1; R2 = R3 for equal
+    amplitudes (C1 + Cp = C4 + Cp)."""
+    centre = math.sqrt(TARGET["window"][0] * TARGET["window"][1])
+    r = 1 / (2 * math.pi * centre * TARGET["c_total"])
+    r1 = TARGET["r1_step"] * 5
+    for _ in range(3):
+        # R1: least value on the grid that keeps the least G5 in range; the
+        # search starts a few steps below the last pass's value
+        r1 = max(TARGET["r1_step"] * 5, r1 - 3 * TARGET["r1_step"])
+        while True:
+            parts = realise(design_for(r, r1, models), models)
+            rows = evaluate_least(parts, models, corners)
+            if min(row["g5"] for row in rows) >= TARGET["g5_least"]:
+                break
+            r1 += TARGET["r1_step"]
+            if r1 > 20e3:
+                raise SystemExit("oscillator.py: no R1 up to 20 kOhm keeps the least G5 in range")
+        # R2 = R3: geometric centre of the corner frequencies on the window's
+        rows = evaluate(parts, models, corners)
+        f_low = min(row["f"] for row in rows)
+        f_high = max(row["f"] for row in rows)
+        r *= math.sqrt(f_low * f_high) / centre
+    parts = realise(design_for(r, r1, models), models)
+    rows = evaluate(parts, models, corners)
+    judge(log, rows)
+    log.add("")
+    return parts, rows
+
+
+def judge(log, rows):
+    """The sizing's own bounds on the rows of the budget."""
+    least = min(rows, key=lambda row: row["g5"])
+    low = min(rows, key=lambda row: row["f"])
+    high = max(rows, key=lambda row: row["f"])
+    worst = max(rows, key=lambda row: row["quadrature"])
+    slow = min(rows, key=lambda row: row["growth"])
+    log.check(f"least steady-state G5 over every corner, R0 and Rin is at least "
+              f"{TARGET['g5_least'] * 1e6:g} uS ({least['g5'] * 1e6:.3f} uS at {least['corner']})",
+              least["g5"] >= TARGET["g5_least"])
+    log.check(f"every frequency lies inside 0.75 to 1.25 MHz ({low['f'] / 1e6:.4f} MHz at "
+              f"{low['corner']} to {high['f'] / 1e6:.4f} MHz at {high['corner']})",
+              TARGET["window"][0] < low["f"] and high["f"] < TARGET["window"][1])
+    log.check(f"every quadrature error is under 5 degrees ({worst['quadrature']:.2f} at "
+              f"{worst['corner']})", worst["quadrature"] < 5)
+    log.check(f"every corner grows from rest with the control off (sigma / w "
+              f"{slow['growth']:.4f} at {slow['corner']})", slow["growth"] > 0)
+
+
+def judge_file(path):
+    """Judge rows given as lines 'corner f_hz g5_s quadrature_deg growth'."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if not line.strip() or line.startswith("#"):
+                    continue
+                fields = line.split()
+                if len(fields) != 5:
+                    raise SystemExit(f"oscillator.py: {path} line {number}: five fields expected")
+                try:
+                    f, g5, quadrature, growth = (float(field) for field in fields[1:])
+                except ValueError:
+                    raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
+                rows.append(dict(corner=fields[0], f=f, g5=g5, quadrature=quadrature,
+                                 growth=growth))
+    except OSError as error:
+        raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
+    if not rows:
+        raise SystemExit(f"oscillator.py: {path} holds no row")
+    log = Log()
+    judge(log, rows)
+    print("\n".join(log.lines))
+    return 1 if log.failures else 0
+
+
+def evaluate_least(parts, models, corners):
+    """The corners at the largest R0 and least Rin, where G5 is least."""
+    saved = OTRA["r0"], OTRA["rin"]
+    OTRA["r0"], OTRA["rin"] = (max(saved[0]),), (min(saved[1]),)
+    try:
+        return evaluate(parts, models, corners)
+    finally:
+        OTRA["r0"], OTRA["rin"] = saved
+
+
+# ----------------------------------------------------------------------------
+# Report and size file
+# ----------------------------------------------------------------------------
+
+def typical_values(parts, models):
+    return values_at(parts, Passives(models))
+
+
+def report_assumptions(log):
+    log.add("4 Sizing")
+    log.add("")
+    log.add("  OTRA figures assumed (inputs until the OTRA is measured):")
+    log.add(f"    R0 {OTRA['r0'][0] / 1e6:g} to {OTRA['r0'][1] / 1e6:g} MOhm, "
+            f"Cp {OTRA['cp'] * 1e12:g} pF (cap_cmim, follows cornerCAP), "
+            f"second pole {OTRA['p2'] / 1e6:g} MHz, Rin {OTRA['rin'][0]:g} to {OTRA['rin'][1]:g} Ohm, "
+            f"1/Rm(s) = (1/R0 + s Cp)(1 + s/(2 pi p2))")
+    log.add(f"    external load {TARGET['load'] * 1e12:g} pF on each output, "
+            f"set point {TARGET['set_point']:g} Vpp on V02")
+    log.add("  R2 = R3 and C1 = C4 for equal amplitudes; R1 is the least value on a "
+            f"{TARGET['r1_step']:g} Ohm grid whose least steady-state G5 is {TARGET['g5_least'] * 1e6:g} uS "
+            "or more;")
+    log.add(f"  R5a + R5b gives q = {TARGET['q_start']:g} with the control off; R2 centres the "
+            "corner frequencies on the window's geometric mean.")
+    log.add("")
+
+
+def report_budget(log, parts, models, rows):
+    values = typical_values(parts, models)
+    log.add("  Values at the typical corner and their rppd and cap_cmim units:")
+    log.add(f"    {'part':5s} {'value':>12s}   units")
+    for key in ("r1", "r2", "r3", "r5a", "r5b"):
+        part = parts[key]
+        log.add(f"    {key.upper():5s} {values[key] / 1e3:9.3f} kOhm  {part['units']:2d} x rppd "
+                f"w {part['width']:g} um, l {part['unit_length']:.3f} um")
+    for key in ("c1", "c4"):
+        part = parts[key]
+        log.add(f"    {key.upper():5s} {values[key] * 1e12:9.4f} pF    {part['units']:2d} x cap_cmim "
+                f"{part['side']:.3f} x {part['side']:.3f} um")
+    log.add("")
+
+    log.add("  Frequency budget at the steady state of the full model, with f0 of eq. (13) for C + Cp,")
+    log.add("  the start-up margin k = G5 with the control off over G5ss, and the growth rate")
+    log.add("  sigma / w of the pair near f0 with the control off:")
+    log.add(f"    {'corner':28s} {'R0 MOhm':>8s} {'Rin':>5s} {'f MHz':>8s} {'f0 MHz':>8s}"
+            f" {'G5ss uS':>8s} {'k':>6s} {'growth':>7s} {'quad deg':>8s}")
+    for row in rows:
+        log.add(f"    {row['corner']:28s} {row['r0'] / 1e6:8.0f} {row['rin']:5.0f} {row['f'] / 1e6:8.4f}"
+                f" {row['f_ideal'] / 1e6:8.4f} {row['g5'] * 1e6:8.3f} {row['g5_off'] / row['g5']:6.2f}"
+                f" {row['growth']:7.4f}"
+                f" {row['quadrature']:8.2f}")
+    f_low = min(rows, key=lambda row: row["f"])
+    f_high = max(rows, key=lambda row: row["f"])
+    g5_low = min(rows, key=lambda row: row["g5"])
+    quad = max(rows, key=lambda row: row["quadrature"])
+    slow = min(rows, key=lambda row: row["growth"])
+    log.add("")
+    log.add(f"    least frequency     {f_low['f'] / 1e6:.4f} MHz at {f_low['corner']} "
+            f"(margin {(f_low['f'] / TARGET['window'][0] - 1) * 100:.1f} % to 0.75 MHz)")
+    log.add(f"    greatest frequency  {f_high['f'] / 1e6:.4f} MHz at {f_high['corner']} "
+            f"(margin {(1 - f_high['f'] / TARGET['window'][1]) * 100:.1f} % to 1.25 MHz)")
+    log.add(f"    least G5ss          {g5_low['g5'] * 1e6:.3f} uS at {g5_low['corner']}, "
+            f"R0 {g5_low['r0'] / 1e6:g} MOhm, Rin {g5_low['rin']:g} Ohm (control off: "
+            f"{g5_low['g5_off'] * 1e6:.3f} uS)")
+    log.add(f"    worst quadrature    {quad['quadrature']:.2f} deg at {quad['corner']}")
+    log.add(f"    slowest growth      sigma / w = {slow['growth']:.4f} at {slow['corner']}, "
+            f"time constant {1 / (slow['growth'] * 2 * math.pi * slow['f']) * 1e6:.2f} us")
+    log.add("")
+
+    # Second calculation of G5ss: the approximation of the project's eq. (24)
+    row = next(r for r in rows if r["corner"] == "typical" and r["r0"] == max(OTRA["r0"])
+               and r["rin"] == min(OTRA["rin"]))
+    omega = 2 * math.pi * row["f"]
+    cp = OTRA["cp"]
+    g_otra = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * OTRA["p2"])
+    approximate = (2 * g_otra + omega**2 * values["c1"]**2 * values["r1"]
+                   + omega**2 * values["c4"]**2 * row["rin"])
+    log.add(f"  G5ss at typical, R0 {row['r0'] / 1e6:g} MOhm, Rin {row['rin']:g} Ohm: full model "
+            f"{row['g5'] * 1e6:.3f} uS, eq. (24) approximation {approximate * 1e6:.3f} uS")
+    log.check("the approximation lies within 5 % of the full model",
+              abs(approximate / row["g5"] - 1) < 0.05)
+    log.add("")
+
+    log.add(f"  Currents at the set point, peak, worst over R0 and Rin (uA):")
+    log.add(f"    {'corner':28s} {'out A':>7s} {'out B':>7s} {'in A':>7s} {'in B':>7s} {'V01 Vpp':>8s}")
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        group = [row for row in rows if row["corner"] == corner]
+        log.add(f"    {corner:28s} {max(r['out_a'] for r in group) * 1e6:7.1f}"
+                f" {max(r['out_b'] for r in group) * 1e6:7.1f}"
+                f" {max(r['in_a'] for r in group) * 1e6:7.1f}"
+                f" {max(r['in_b'] for r in group) * 1e6:7.1f}"
+                f" {max(r['v01'] for r in group) * 2:8.3f}")
+    log.add("")
+    return dict(f_low=f_low, f_high=f_high, g5_low=g5_low, quad=quad, slow=slow)
+
+
+def tcl_dict(name, entries):
+    lines = [f"dict set sizes {name} {{"]
+    width = max(len(key) for key, _ in entries)
+    for key, value in entries:
+        lines.append(f"    {key:{width}s}  {value}")
+    lines.append("}")
+    return "\n".join(lines)
+
+
+def write_sizes(path, parts, models, summary):
+    values = typical_values(parts, models)
+    banner = "# " + "-" * 76
+    text = [banner,
+            "# sizes.tcl    Quadrature oscillator sizes, written by sizing/oscillator.py",
+            banner,
+            "# Generated file: edit sizing/oscillator.py and run make sizing.",
+            "",
+            "# Network at the typical corner: ohm and farad",
+            tcl_dict("network", [(key, f"{values[key]:.6g}") for key in
+                                 ("r1", "r2", "r3", "r5a", "r5b", "c1", "c4")]),
+            "",
+            "# rppd units: width and unit length in um, units in series",
+            *[tcl_dict(f"rppd_{key}", [("w", f"{parts[key]['width']:g}"),
+                                       ("l", f"{parts[key]['unit_length']:.3f}"),
+                                       ("units", parts[key]["units"])])
+              for key in ("r1", "r2", "r3", "r5a", "r5b")],
+            "",
+            "# cap_cmim units: side in um, units in parallel",
+            *[tcl_dict(f"cmim_{key}", [("side", f"{parts[key]['side']:.3f}"),
+                                       ("units", parts[key]["units"])])
+              for key in ("c1", "c4")],
+            "",
+            "# OTRA figures the sizing assumed: ohm, farad, hertz",
+            tcl_dict("otra_model", [("r0_min", f"{OTRA['r0'][0]:g}"), ("r0_max", f"{OTRA['r0'][1]:g}"),
+                                    ("cp", f"{OTRA['cp']:g}"), ("p2", f"{OTRA['p2']:g}"),
+                                    ("rin_min", f"{OTRA['rin'][0]:g}"),
+                                    ("rin_max", f"{OTRA['rin'][1]:g}")]),
+            "",
+            "# Loads and set point: farad, volt peak-to-peak",
+            tcl_dict("operating", [("load", f"{TARGET['load']:g}"),
+                                   ("set_point", f"{TARGET['set_point']:g}")]),
+            "",
+            "# Ideal-OTRA study bench: start-up margin, transresistance in ohm,",
+            "# Cp in farad, start disturbance in volt",
+            tcl_dict("ideal_bench", [("k", "1.05"), ("rm", "1e9"), ("cp", "1e-18"),
+                                     ("kick", f"{TARGET['kick']:g}")]),
+            "",
+            "# Figures of the sizing: hertz and siemens",
+            tcl_dict("budget", [("f_least", f"{summary['f_low']['f']:.6g}"),
+                                ("f_greatest", f"{summary['f_high']['f']:.6g}"),
+                                ("g5_least", f"{summary['g5_low']['g5']:.6g}")]),
+            "",
+            "proc size {block key} {",
+            "    global sizes",
+            "    return [dict get $sizes $block $key]",
+            "}",
+            ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sizing of the OTRA quadrature oscillator")
+    parser.add_argument("--sizes")
+    parser.add_argument("--report")
+    parser.add_argument("--judge", help="judge budget rows from a file and exit")
+    parser.add_argument("--limits", default="signoff/quadrature_oscillator.limits.toml")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    arguments = parser.parse_args()
+    if arguments.judge:
+        return judge_file(arguments.judge)
+    if not arguments.sizes or not arguments.report:
+        parser.error("--sizes and --report are needed")
+
+    log = Log()
+    log.add("Sizing report of the OTRA quadrature oscillator")
+    log.add("Generated by sizing/oscillator.py; do not edit.")
+    log.add("")
+    ideal = derivations(log)
+    proof_points(log)
+    nonideal(log, ideal)
+    models = kit_models(arguments.pdk_root)
+    corners = read_corners(arguments.limits)
+    report_assumptions(log)
+    parts, rows = size(models, corners, log)
+    summary = report_budget(log, parts, models, rows)
+    log.add(f"Checks failed: {log.failures}")
+
+    with open(arguments.report, "w") as handle:
+        handle.write("\n".join(log.lines) + "\n")
+    write_sizes(arguments.sizes, parts, models, summary)
+    print("\n".join(log.lines))
+    return 1 if log.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

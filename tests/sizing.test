@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# sizing.test    Sizing script: derivations, proof points, outputs
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set python [expr {[file executable [file join $root .venv bin python]] \
+    ? [file join $root .venv bin python] : "python3"}]
+set script [file join $root sizing oscillator.py]
+set limits [file join $root signoff quadrature_oscillator.limits.toml]
+
+# Run the script into a folder of build/tests; returns {exit-code output folder}
+proc sizing_run {run args} {
+    global root python script limits
+    set folder [file join $root build tests $run]
+    file delete -force $folder
+    file mkdir $folder
+    set code [catch {exec $python $script --sizes [file join $folder sizes.tcl] \
+        --report [file join $folder report.txt] --limits $limits {*}$args 2>@1} output]
+    return [list $code $output $folder]
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The one full run that most tests read
+lassign [sizing_run sizing_full] full_code full_output full_folder
+set report [expr {[file exists $full_folder/report.txt] ? [read_text $full_folder/report.txt] : ""}]
+
+# Sizes of a size file, in a namespace of their own
+proc sizes_of {path} {
+    set interpreter [interp create]
+    $interpreter eval [list source $path]
+    set result [$interpreter eval {set sizes}]
+    interp delete $interpreter
+    return $result
+}
+
+# Derivations
+
+test sizing-1 {the script runs and no check fails} -body {
+    list $full_code [regexp {Checks failed: 0} $report] [regexp {FAIL} $report]
+} -result {0 1 0}
+
+test sizing-2 {the symbolic equalities of eqs. (4) to (9) and (12) to (14)} -body {
+    set found {}
+    foreach equation {4 5 6 7 8 9 12 13 14} {
+        lappend found [regexp "pass  \[^\n\]*is eq\\. \\($equation\\)" $report]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1}
+
+test sizing-3 {eqs. (15), (16) and the project's eq. (23) and (24) forms} -body {
+    list [regexp {pass  eq\. \(15\)} $report] [regexp {pass  eq\. \(16\)} $report] \
+        [regexp {pass  steady state: G5 = Y_B \+ G2 G3 / Y_A} $report] \
+        [regexp {pass  small R1} $report] [regexp {pass  full polynomial[^\n]*third order} $report]
+} -result {1 1 1 1 1}
+
+# Proof points within 0.1 %
+
+test sizing-4 {proof points of Figs. 3, 4(a) and 5} -body {
+    set errors {}
+    foreach {figure expected} {{Fig. 3} 159.2 {Fig. 4\(a\)} 3310 {Fig. 5} 2250} {
+        regexp "$figure +f = +(\[0-9.\]+) kHz" $report -> value
+        lappend errors [expr {abs($value / $expected - 1) < 1e-3}]
+    }
+    set errors
+} -result {1 1 1}
+
+test sizing-5 {discrepancies are printed, eq. (23) as inconsistent} -body {
+    list [regexp {states 3\.24 MHz} $report] [regexp {dimensionally inconsistent} $report] \
+        [regexp {G2 G3 exceeds G1 G5} $report]
+} -result {1 1 1}
+
+# Outputs
+
+test sizing-6 {the committed size file and report are the script's output} -body {
+    list [expr {[read_text $full_folder/sizes.tcl] eq \
+                [read_text [file join $root blocks quadrature_oscillator sizes.tcl]]}] \
+         [expr {$report eq [read_text [file join $root sizing report.txt]]}]
+} -result {1 1}
+
+test sizing-7 {the size file holds every network value} -body {
+    set sizes [sizes_of $full_folder/sizes.tcl]
+    lsort [dict keys [dict get $sizes network]]
+} -result {c1 c4 r1 r2 r3 r5a r5b}
+
+# Hand calculation of the typical f0 of eq. (13) with C + Cp, from the
+# size file, against the report's typical row
+test sizing-8 {typical f0 with C + Cp against a hand calculation} -body {
+    set sizes [sizes_of $full_folder/sizes.tcl]
+    set network [dict get $sizes network]
+    set cp [dict get $sizes otra_model cp]
+    set f0 [expr {1.0 / (2 * acos(-1) * sqrt([dict get $network r2] * [dict get $network r3] \
+        * ([dict get $network c1] + $cp) * ([dict get $network c4] + $cp)))}]
+    regexp {\n +typical +5 +50 +[0-9.]+ +([0-9.]+)} $report -> reported
+    expr {abs($reported * 1e6 / $f0 - 1) < 2e-4}
+} -result 1
+
+# Findings 6 and 16: both ends of R0 at every corner, least G5ss in range
+test sizing-9 {the budget covers R0 of 5 and 74 MOhm at each of nine corners} -body {
+    set rows [regexp -all -line {^ {4}[a-z_]+ +(5|74) +(50|400) +[0-9.]+ +[0-9.]+ } $report]
+} -result 36
+
+test sizing-10 {least steady-state G5 is 0.6 uS or more, at R0 of 74 MOhm} -body {
+    set sizes [sizes_of $full_folder/sizes.tcl]
+    regexp {least G5ss +([0-9.]+) uS at \S+, R0 ([0-9]+) MOhm} $report -> least r0
+    list [expr {[dict get $sizes budget g5_least] >= 0.6e-6}] \
+        [expr {abs($least * 1e-6 / [dict get $sizes budget g5_least] - 1) < 1e-3}] $r0
+} -result {1 1 74}
+
+# Missing and garbled inputs
+
+test sizing-11 {a kit root without the IHP models fails} -body {
+    lassign [sizing_run sizing_nokit --pdk-root /nonexistent/nokit] code output
+    list $code [regexp {cannot read} $output]
+} -result {1 1}
+
+test sizing-12 {a limits file without corners fails} -body {
+    set folder [file join $root build tests sizing_garbled_limits]
+    file mkdir $folder
+    set handle [open $folder/limits.toml w]
+    puts $handle "kind = \"analog\"\n\[\[spec\]\]\nname = \"frequency\""
+    close $handle
+    lassign [sizing_run sizing_garbled --limits $folder/limits.toml] code output
+    list $code [regexp {has no \[\[corner\]\]} $output]
+} -result {1 1}
+
+test sizing-13 {an unreadable limits file fails} -body {
+    lassign [sizing_run sizing_missing_limits --limits /nonexistent/limits.toml] code output
+    list $code [regexp {cannot read corners} $output]
+} -result {1 1}
+
+# The sizing's own bounds, judged on rows of tests/cases/sizing
+
+proc judge {name} {
+    global root python script
+    set code [catch {exec $python $script --judge [file join $root tests cases sizing $name] 2>@1} output]
+    return [list $code $output]
+}
+
+proc failed {output} {
+    return [lmap line [split $output \n] {
+        if {![regexp {^  FAIL  (.*)$} $line -> text]} continue
+        set text
+    }]
+}
+
+test sizing-14 {rows just inside every bound pass} -body {
+    lassign [judge inside.rows] code output
+    list $code [failed $output]
+} -result {0 {}}
+
+test sizing-15 {each bound just past fails alone} -body {
+    set result {}
+    foreach {file phrase} {g5_past.rows {least steady-state G5} low_past.rows {every frequency}
+            high_past.rows {every frequency} quadrature_past.rows {every quadrature}
+            decaying.rows {every corner grows}} {
+        lassign [judge $file] code output
+        set failures [failed $output]
+        lappend result [list $code [llength $failures] [string match "$phrase*" [lindex $failures 0]]]
+    }
+    set result
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+
+test sizing-16 {the worse row is named in both orders} -body {
+    set result {}
+    foreach file {order_first.rows order_second.rows} {
+        lassign [judge $file] code output
+        lappend result $code [regexp {0\.500 uS at slow_hot} $output] [regexp {5\.50 at slow_hot} $output]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test sizing-17 {garbled, short, missing and empty row files fail} -body {
+    set result {}
+    foreach file {garbled.rows short.rows nosuch.rows} {
+        lassign [judge $file] code output
+        lappend result $code
+    }
+    set empty [file join $root build tests sizing_empty.rows]
+    file mkdir [file dirname $empty]
+    close [open $empty w]
+    lappend result [catch {exec $python $script --judge $empty 2>@1}]
+} -result {1 1 1 1}
+
+cleanupTests
