@@ -1,0 +1,522 @@
+# ----------------------------------------------------------------------------
+# waveform.tcl    Oscillator figures from a two-output transient
+# ----------------------------------------------------------------------------
+
+# The input is ngspice wrdata output written with wr_singlescale and without
+# vector names: three columns, time V01 V02. -mid gives the mid-rail level
+# (0 where the deck writes the outputs relative to mid-rail). Every figure is
+# measured over the last N whole periods of V01. A figure that cannot be
+# measured is not printed, the reason goes to stderr and the exit code is 1.
+
+namespace eval waveform {
+    variable minimum_vpp  0.5
+    variable band         0.10
+    variable drift_limit  0.10
+    variable harmonics    10
+    variable per_period   128
+    variable hysteresis   0.01
+    # V02 / V01 = G2 / (jw C4 - G5) puts V02 behind V01 by 90 degrees
+    variable ideal_lag    90.0
+    variable failed       0
+}
+
+proc waveform::fail {message} {
+    variable failed
+    puts stderr "waveform: $message"
+    set failed 1
+}
+
+proc waveform::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+proc waveform::read_wave {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set times {}
+    set first {}
+    set second {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "$path line $number: [llength $fields] columns, time V01 V02 expected"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]
+                    || [catch {expr {double($field)}}]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        lassign $fields time v01 v02
+
+        # A repeated time point keeps its last values
+        if {[llength $times]} {
+            set last [lindex $times end]
+            if {$time < $last} {
+                error "$path line $number: time $time runs back from $last"
+            }
+            if {$time == $last} {
+                set times [lreplace $times end end]
+                set first [lreplace $first end end]
+                set second [lreplace $second end end]
+            }
+        }
+        lappend times [expr {double($time)}]
+        lappend first [expr {double($v01)}]
+        lappend second [expr {double($v02)}]
+    }
+    if {[llength $times] < 2} {
+        error "$path holds no waveform"
+    }
+    return [list $times $first $second]
+}
+
+# Samples at or after the start time
+proc waveform::after_start {times values start} {
+    set index 0
+    foreach time $times {
+        if {$time >= $start} {
+            break
+        }
+        incr index
+    }
+    return [list [lrange $times $index end] [lrange $values $index end]]
+}
+
+# ============================================================================
+# Crossings, extremes and envelope
+# ============================================================================
+
+# Mid-rail crossings as {time sense}, sense 1 rising and -1 falling. A
+# crossing counts once the output has moved a small band past mid-rail, so
+# that solver noise near mid-rail adds no crossings; its time is the linear
+# interpolation of the last pair of samples on either side of mid-rail.
+proc waveform::crossings {times values mid} {
+    variable hysteresis
+    set peak 0.0
+    foreach value $values {
+        set peak [expr {max($peak, abs($value - $mid))}]
+    }
+    set margin [expr {$hysteresis * $peak}]
+    if {$peak == 0.0} {
+        return {}
+    }
+
+    set result {}
+    set state 0
+    set candidate {}
+    set previous_time {}
+    set previous {}
+    foreach time $times value $values {
+        set level [expr {$value - $mid}]
+        if {$previous ne ""} {
+            if {($previous < 0.0 && $level >= 0.0) || ($previous >= 0.0 && $level < 0.0)} {
+                set candidate [expr {$previous_time + ($time - $previous_time) * (-$previous) / ($level - $previous)}]
+            }
+        }
+        if {$state <= 0 && $level > $margin} {
+            if {$state < 0} {
+                lappend result [list $candidate 1]
+            }
+            set state 1
+        } elseif {$state >= 0 && $level < -$margin} {
+            if {$state > 0} {
+                lappend result [list $candidate -1]
+            }
+            set state -1
+        }
+        set previous_time $time
+        set previous $level
+    }
+    return $result
+}
+
+proc waveform::rising {crossings} {
+    set result {}
+    foreach crossing $crossings {
+        lassign $crossing time sense
+        if {$sense > 0} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# The highest sample after each rising crossing and the lowest after each
+# falling one, up to the next crossing, as {time value}
+proc waveform::extremes {times values crossings} {
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach crossing [lrange $crossings 0 end-1] next [lrange $crossings 1 end] {
+        lassign $crossing begin sense
+        set end [lindex $next 0]
+        while {$index < $count && [lindex $times $index] < $begin} {
+            incr index
+        }
+        set best {}
+        while {$index < $count && [lindex $times $index] < $end} {
+            set value [lindex $values $index]
+            if {$best eq "" || $sense * $value > $sense * [lindex $best 1]} {
+                set best [list [lindex $times $index] $value]
+            }
+            incr index
+        }
+        if {$best ne ""} {
+            lappend result $best
+        }
+    }
+    return $result
+}
+
+# Peak-to-peak between neighbouring extremes, placed midway between them
+proc waveform::envelope {extremes} {
+    set result {}
+    foreach previous [lrange $extremes 0 end-1] extreme [lrange $extremes 1 end] {
+        lassign $previous time_a value_a
+        lassign $extreme time_b value_b
+        lappend result [list [expr {($time_a + $time_b) / 2.0}] [expr {abs($value_b - $value_a)}]]
+    }
+    return $result
+}
+
+# ============================================================================
+# Window figures
+# ============================================================================
+
+proc waveform::peak_to_peak {times values begin end} {
+    set low {}
+    set high {}
+    foreach time $times value $values {
+        if {$time < $begin || $time > $end} {
+            continue
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        return 0.0
+    }
+    return [expr {$high - $low}]
+}
+
+# Cubic interpolation through the four samples around each point, onto count
+# uniform points from begin; linear interpolation would take about 0.1 % off
+# a third harmonic at 200 samples a period
+proc waveform::resample {times values begin span count} {
+    set result {}
+    set index 0
+    set size [llength $times]
+    set last [expr {$size - 2}]
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$begin + $span * $point / double($count)}]
+        while {$index < $last && [lindex $times [expr {$index + 1}]] <= $time} {
+            incr index
+        }
+        set first [expr {min(max($index - 1, 0), max($size - 4, 0))}]
+        set stencil [lrange $times $first [expr {$first + 3}]]
+        set sum 0.0
+        foreach node $stencil value [lrange $values $first [expr {$first + 3}]] {
+            set weight 1.0
+            foreach other $stencil {
+                if {$other != $node} {
+                    set weight [expr {$weight * ($time - $other) / ($node - $other)}]
+                }
+            }
+            set sum [expr {$sum + $weight * $value}]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+# Harmonics 2 to 10 over the fundamental, in percent, by a DFT of a whole
+# number of periods resampled uniformly (ngspice steps are uneven)
+proc waveform::thd {times values begin period periods} {
+    variable harmonics
+    variable per_period
+    set count [expr {$per_period * $periods}]
+    set samples [resample $times $values $begin [expr {$period * $periods}] $count]
+    set pi [expr {acos(-1.0)}]
+    set power 0.0
+    for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
+        set real 0.0
+        set imaginary 0.0
+        set step [expr {2.0 * $pi * $harmonic / $per_period}]
+        set point 0
+        foreach sample $samples {
+            set angle [expr {$step * $point}]
+            set real [expr {$real + $sample * cos($angle)}]
+            set imaginary [expr {$imaginary - $sample * sin($angle)}]
+            incr point
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$harmonic == 1} {
+            set fundamental $magnitude
+        } else {
+            set power [expr {$power + $magnitude * $magnitude}]
+        }
+    }
+    if {$fundamental == 0.0} {
+        error "no fundamental"
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# Least-squares slope of ln(envelope) within the window, per second
+proc waveform::growth {envelope begin end} {
+    set count 0
+    set sum_t 0.0
+    set sum_y 0.0
+    set sum_tt 0.0
+    set sum_ty 0.0
+    foreach sample $envelope {
+        lassign $sample time value
+        if {$time < $begin || $time > $end || $value <= 0.0} {
+            continue
+        }
+        set y [expr {log($value)}]
+        set t [expr {$time - $begin}]
+        incr count
+        set sum_t [expr {$sum_t + $t}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_tt [expr {$sum_tt + $t * $t}]
+        set sum_ty [expr {$sum_ty + $t * $y}]
+    }
+    set spread [expr {$count * $sum_tt - $sum_t * $sum_t}]
+    if {$count < 3 || $spread <= 0.0} {
+        error "too few envelope samples in the window"
+    }
+    return [expr {($count * $sum_ty - $sum_t * $sum_y) / $spread}]
+}
+
+# Time at which the envelope last enters 10 % of final and stays there,
+# interpolated at the band edge it crossed
+proc waveform::entry_time {envelope final} {
+    variable band
+    set low [expr {(1.0 - $band) * $final}]
+    set high [expr {(1.0 + $band) * $final}]
+    set outside -1
+    set index 0
+    foreach sample $envelope {
+        set value [lindex $sample 1]
+        if {$value < $low || $value > $high} {
+            set outside $index
+        }
+        incr index
+    }
+    if {$outside == [llength $envelope] - 1} {
+        error "the envelope ends outside 10 % of its final value"
+    }
+    if {$outside < 0} {
+        return [lindex $envelope 0 0]
+    }
+    lassign [lindex $envelope $outside] time_a value_a
+    lassign [lindex $envelope [expr {$outside + 1}]] time_b value_b
+    set edge [expr {$value_a < $low ? $low : $high}]
+    return [expr {$time_a + ($time_b - $time_a) * ($edge - $value_a) / ($value_b - $value_a)}]
+}
+
+# ============================================================================
+# Main
+# ============================================================================
+
+proc waveform::usage {} {
+    puts stderr "usage: tclsh waveform.tcl ?-mid VOLTS? ?-start SECONDS? ?-periods N? ?-growth? FILE"
+    exit 2
+}
+
+proc waveform::main {arguments} {
+    variable failed
+    variable minimum_vpp
+    variable drift_limit
+    variable ideal_lag
+
+    # Options
+    set mid 0.0
+    set start 0.0
+    set periods 10
+    set show_growth 0
+    set path {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments argument]
+        switch -- $argument {
+            -mid - -start - -periods {
+                if {![llength $arguments]} {
+                    puts stderr "waveform: $argument needs a value"
+                    usage
+                }
+                set arguments [lassign $arguments value]
+                if {![string is double -strict $value]} {
+                    puts stderr "waveform: $argument '$value' is not a number"
+                    usage
+                }
+                set [string range $argument 1 end] $value
+            }
+            -growth {
+                set show_growth 1
+            }
+            default {
+                if {[string index $argument 0] eq "-" || $path ne ""} {
+                    puts stderr "waveform: unexpected argument '$argument'"
+                    usage
+                }
+                set path $argument
+            }
+        }
+    }
+    if {$path eq ""} {
+        usage
+    }
+    if {![string is integer -strict $periods] || $periods < 2} {
+        puts stderr "waveform: -periods must be a whole number of at least 2"
+        usage
+    }
+
+    if {[catch {read_wave $path} wave]} {
+        fail $wave
+        return 1
+    }
+    lassign $wave all_times all_first all_second
+    lassign [after_start $all_times $all_first $start] times first
+    lassign [after_start $all_times $all_second $start] times second
+
+    # Frequency from V01
+    set crossings_first [crossings $times $first $mid]
+    set rising_first [rising $crossings_first]
+    if {![llength $rising_first]} {
+        fail "V01 never crosses mid-rail ($mid V) after $start s"
+        return 1
+    }
+    if {[llength $rising_first] < $periods + 1} {
+        fail "V01 has [expr {max(0, [llength $rising_first] - 1)}] whole periods after $start s, $periods needed"
+        return 1
+    }
+    set begin [lindex $rising_first end-$periods]
+    set end [lindex $rising_first end]
+    set period [expr {($end - $begin) / $periods}]
+    figure frequency_mhz [expr {1e-6 / $period}]
+
+    set crossings_second [crossings $times $second $mid]
+    set rising_second [rising $crossings_second]
+    if {![llength $rising_second]} {
+        fail "V02 never crosses mid-rail ($mid V) after $start s"
+        return 1
+    }
+
+    # Phase: delay from each rising V01 crossing to the next rising V02
+    # crossing, as the lag of V02 in (-180, 180], averaged on the circle. The
+    # error is its distance from the ideal lag, so swapped outputs read 180.
+    set pi [expr {acos(-1.0)}]
+    set sum_cos 0.0
+    set sum_sin 0.0
+    set delays 0
+    set next 0
+    foreach time [lrange $rising_first end-$periods end-1] {
+        while {$next < [llength $rising_second] && [lindex $rising_second $next] < $time} {
+            incr next
+        }
+        if {$next == [llength $rising_second]} {
+            break
+        }
+        set delay [expr {[lindex $rising_second $next] - $time}]
+        if {$delay > 1.5 * $period} {
+            continue
+        }
+        set angle [expr {2.0 * $pi * $delay / $period}]
+        set sum_cos [expr {$sum_cos + cos($angle)}]
+        set sum_sin [expr {$sum_sin + sin($angle)}]
+        incr delays
+    }
+    if {$delays < $periods} {
+        fail "V02 has $delays rising crossings within a period of V01's last $periods, $periods needed"
+    } else {
+        set lag [expr {atan2($sum_sin, $sum_cos) * 180.0 / $pi}]
+        set error [expr {$lag - $ideal_lag}]
+        set error [expr {abs($error - 360.0 * round($error / 360.0))}]
+        figure phase_error_deg $error
+    }
+
+    # Amplitude, the lesser output
+    set swing_first [peak_to_peak $times $first $begin $end]
+    set swing_second [peak_to_peak $times $second $begin $end]
+    set amplitude [expr {min($swing_first, $swing_second)}]
+    figure amplitude_vpp $amplitude
+
+    # Distortion, the worse output
+    if {[catch {
+        set distortion [expr {max([thd $times $first $begin $period $periods], [thd $times $second $begin $period $periods])}]
+    } message]} {
+        fail "thd: $message"
+    } else {
+        figure thd_percent $distortion
+    }
+
+    # Growth of each output's envelope over the window
+    set envelopes [list [envelope [extremes $times $first $crossings_first]] \
+        [envelope [extremes $times $second $crossings_second]]]
+    set rates {}
+    foreach envelope $envelopes name {V01 V02} {
+        if {[catch {growth $envelope $begin $end} rate]} {
+            fail "$name growth: $rate"
+            return 1
+        }
+        lappend rates $rate
+    }
+    if {$show_growth} {
+        figure growth_per_us [expr {([lindex $rates 0] + [lindex $rates 1]) / 2e6}]
+    }
+
+    # Start-up, only for a run of at least 0.5 Vpp that drifts by 10 % or
+    # less over the window. An envelope inside the band from its first point
+    # on is timed at that point, about a period after the start.
+    set settled 1
+    if {$amplitude < $minimum_vpp} {
+        fail [format "startup: final amplitude %.4g Vpp is under %g Vpp" $amplitude $minimum_vpp]
+        set settled 0
+    }
+    foreach rate $rates name {V01 V02} {
+        set drift [expr {exp($rate * ($end - $begin)) - 1.0}]
+        if {abs($drift) > $drift_limit} {
+            set sense [expr {$drift > 0 ? "grows" : "decays"}]
+            fail [format "startup: %s still %s by %.1f %% over the last %d periods" \
+                $name $sense [expr {100.0 * abs($drift)}] $periods]
+            set settled 0
+        }
+    }
+    if {$settled} {
+        set latest $start
+        foreach envelope $envelopes final [list $swing_first $swing_second] name {V01 V02} {
+            if {[catch {entry_time $envelope $final} time]} {
+                fail "startup: $name $time"
+                set settled 0
+                break
+            }
+            set latest [expr {max($latest, $time)}]
+        }
+        if {$settled} {
+            figure startup_us [expr {($latest - $start) * 1e6}]
+        }
+    }
+    return $failed
+}
+
+exit [waveform::main $argv]
