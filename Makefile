@@ -22,6 +22,7 @@ PRIMITIVE_CELLS += resistor_array resistor_array_narrow resistor_array_wide
 PRIMITIVE_CELLS += capacitor_array capacitor_array_12 capacitor_array_30
 PRIMITIVE_TBS   := primitives_tb_mirror primitives_tb_pair
 PRIMITIVE_TBS   += primitives_tb_resistor primitives_tb_capacitor
+OSC_STUDY_TBS   := quadrature_oscillator_tb_ideal
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
@@ -29,13 +30,22 @@ CELL_NETLISTS   := $(PRIMITIVE_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS  := $(PRIMITIVE_TBS:%=$(BUILD)/bench/%.spice)
 LAYOUTS         := $(PRIMITIVE_CELLS:%=$(BUILD)/gds/%.gds)
 
+OSC_DIR         := blocks/quadrature_oscillator
+OSC_SRC         := $(OSC_DIR)/sizes.tcl $(OSC_DIR)/otra_ideal.sym $(OSC_DIR)/otra_ideal.spice
+STUDY_NETLISTS  := $(OSC_STUDY_TBS:%=$(BUILD)/bench/%.spice)
+
 # xschem settings go in one --tcl string, because only the last one is kept.
 # A memory undo buffer avoids clashing temporary folders between parallel runs.
 XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(PRIMITIVE_DIR); source $(PRIMITIVE_DIR)/sizes.tcl
+OSC_TCL          = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(OSC_DIR); source $(OSC_DIR)/sizes.tcl
 
 # xschem exits 0 when a symbol is missing, so the netlist is read for it
 NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
 	|| { cat $@.log; echo "netlist $@ is empty or has a missing symbol"; rm -f $@; exit 1; }
+
+# xschem also exits 0 when a tcleval attribute fails, and writes '?' as its value
+VALUES_OK        = ! grep -Eq '(^|[ =])[?]$$' $@ \
+	|| { cat $@.log; echo "netlist $@ has a value that failed in Tcl: check $(OSC_DIR)/sizes.tcl"; rm -f $@; exit 1; }
 
 .PHONY: all netlists layouts signoff test own-tests pending help clean
 .DELETE_ON_ERROR:
@@ -44,7 +54,7 @@ all: netlists layouts signoff
 
 help:
 	@echo "make            netlists, layouts, then signoff run on every configuration"
-	@echo "make netlists   xschem netlists of the cells and testbenches"
+	@echo "make netlists   xschem netlists of the cells, testbenches and study benches"
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
 	@echo "make test       own tests, then the same sign-off"
@@ -52,7 +62,7 @@ help:
 	@echo "make pending    print the open items of signoff/pending"
 	@echo "make clean      remove $(BUILD)/"
 
-netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS)
+netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS) $(STUDY_NETLISTS)
 
 layouts: $(LAYOUTS)
 
@@ -67,6 +77,17 @@ $(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $(@F) $< >$@.log 2>&1
 	@$(NETLIST_OK)
+
+# Study benches are never signed off
+$(STUDY_NETLISTS): $(BUILD)/bench/%.spice: $(OSC_DIR)/%.sch $(OSC_SRC)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) --tcl '$(OSC_TCL)' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@$(NETLIST_OK)
+	@$(VALUES_OK)
+
+$(OSC_DIR)/sizes.tcl:
+	@echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2
+	@exit 1
 
 # Layouts
 
