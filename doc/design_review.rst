@@ -110,8 +110,9 @@ cover each one are listed in the table below.
      - medium
      - R0 of at least 5 MOhm at all corners as a design target,
        R2 = R3 = 33 kOhm, the term inside the sizing estimate.
-     - Budget table of the sizing report and oscillation bench
-       ``frequency_mhz``. Pending.
+     - Budget table of the sizing report, at R0 of 5 and 74 MOhm at every
+       corner (``tests/sizing.test`` sizing-9, run in CI). The oscillation
+       bench ``frequency_mhz`` is pending.
    * - 7
      - OTRA offset current sets the DC level of V02
      - 0.53 uA sigma through R3 = 66 kOhm put the worst of 40 samples near
@@ -191,8 +192,12 @@ cover each one are listed in the table below.
      - medium
      - OTRA benches print the real and imaginary parts of 1 / Rm at f0, and
        both enter eq. (23) and the centring.
-     - Transistor-level comparison with eq. (23) in the sizing study, and
-       oscillation bench ``frequency_mhz``. Pending.
+     - The sizing's full model takes 1 / Rm = (G0 + s Cp)(1 + s / p2), and
+       the project's eqs. (23) and (24) take its real and imaginary parts at
+       f0 (``tests/sizing.test`` sizing-3 and sizing-8, and the report's
+       check of its G5 approximation against the full model, run in CI).
+       The transistor-level comparison and the oscillation bench
+       ``frequency_mhz`` are pending until the OTRA exists.
    * - 15
      - Integrating amplitude control cannot settle
      - The envelope is an integrator, so any detector lag gives
@@ -210,8 +215,11 @@ cover each one are listed in the table below.
      - R1 near 2.4 kOhm keeps the least steady-state G5 above 0.6 uS at all
        corners for R0 from 5 to 74 MOhm. The sizing checks that figure, not
        k.
-     - Corner table of the sizing report, oscillation bench ``startup_us``
-       and ``phase_error_deg``. Pending.
+     - Corner table of the sizing report: the least steady-state G5 is
+       checked at R0 of 74 MOhm and every corner (``tests/sizing.test``
+       sizing-10, with the bound tested just past and in both orders in
+       sizing-15 and sizing-16, run in CI). The oscillation bench
+       ``startup_us`` and ``phase_error_deg`` are pending.
    * - 17
      - Neither OTRA position has a DC operating point alone
      - A has no DC feedback (V01 = R0 Ios, 2.5 V at 0.5 uA and 5 MOhm). B
@@ -439,8 +447,13 @@ are listed below.
      - pending
    * - sizing script and report
      - ``sizing/``
-     - ``sizing/oscillator.py``, generated ``sizing/report.txt``
-     - pending
+     - ``sizing/oscillator.py``, generated ``sizing/report.txt`` and
+       ``blocks/quadrature_oscillator/sizes.tcl``
+     - built
+   * - ideal-OTRA study bench and waveform measurements
+     - ``blocks/quadrature_oscillator/``
+     - ``quadrature_oscillator_tb_ideal.sch``, ``waveform.tcl``
+     - built
    * - amplitude-control and high-frequency damping studies
      - ``sizing/``
      - study scripts
@@ -489,12 +502,14 @@ bound to two cores (taskset), the smallest machine that CI may get.
 6 Coverage Now
 ==============
 
-Findings 8 and 10 have coverage that is built now, and only in part. Of
-finding 8's four fault entries, the open capacitor is built and caught. The
-CI wall time is recorded at each landing, starting with the primitives
-landing, while the benchmark of the extracted oscillator transient is still
-pending. The mirror, pair, resistor and capacitor benches of the primitives
-are built, but they cover none of the other findings. Findings 1 to 7, 9 and
-11 to 29 are covered only by benches, studies and runs that are not yet
-built, and each of them stays open until its covering bench lands and
-passes.
+Findings 6, 8, 10, 14 and 16 have coverage that is built now, and only in
+part. The sizing script covers findings 6, 14 and 16 in its model and
+report, and ``tests/sizing.test`` holds the tests named in their rows; their
+oscillation benches are pending. Of finding 8's four fault entries, the open
+capacitor is built and caught. The CI wall time is recorded at each landing,
+starting with the primitives landing, while the benchmark of the extracted
+oscillator transient is still pending. The mirror, pair, resistor and
+capacitor benches of the primitives are built, but they cover none of the
+other findings. Findings 1 to 5, 7, 9, 11 to 13, 15 and 17 to 29 are
+covered only by benches, studies and runs that are not yet built, and each
+of them stays open until its covering bench lands and passes.

@@ -313,4 +313,13 @@ test waveform-42 {a missing option value fails} -body {
     list $code [regexp { = } $output] [string match "*-start needs a value*" $output]
 } -result {1 0 1}
 
+# A sustained oscillator has no trend in its envelope. A decay of 0.5 %
+# a period (tau 200 us) at 1.2 Vpp drifts 4.9 % over ten periods, inside the
+# 10 % drift rule, so the run reads as settled although it dies away.
+test waveform-slow-decay {a slow decay above 0.5 Vpp prints no start-up time} -body {
+    lassign [synthetic slow_decay {-stop 40e-6 -a1 1.2 -a2 1.2 -envelope {exp -200e-6}} -start 1e-6] \
+        code figures message
+    list $code [figure $figures startup_us 2]
+} -result {1 none}
+
 cleanupTests

@@ -11,7 +11,7 @@ The state of each part is given in the table below.
 | hv mirror, substrate ring, n-well ring | signoff/primitives.toml | built, signed off as test cells |
 | common-centroid pair, rppd array, cap_cmim array | signoff/primitives.toml | built, signed off as test cells |
 | OTRA and bias generator | signoff/otra.toml | pending |
-| quadrature oscillator | signoff/quadrature_oscillator.toml | pending |
+| quadrature oscillator | signoff/quadrature_oscillator.toml | sized by the sizing script; schematic, layout and benches pending |
 | relaxation oscillator | none | next release |
 
 Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints.
@@ -198,7 +198,82 @@ The fault below is applied by `signoff run` to a copy of the project, and its ch
 
 The sign-off's lvs is Magic and Netgen. The kit's KLayout LVS (`run_lvs.py --run_mode=deep`) was run once outside CI on all 13 test cells, against xschem netlists written with `lvs_netlist 1`, and matched every cell with its dummies. For the rppd arrays the schematic lines had to be rewritten as `R name a b SUB rppd w= l= b= m=`, because the kit's xschem rppd symbol writes its LVS line with an `expr_eng(...)` value and `$SUB=`, which the deck's netlist reader takes for a model name or refuses. The flat mode of the deck is not used, because it merges the labels of subcells into the net names.
 
-## 6 Planned Blocks
+## 6 Oscillator Sizing
+
+The oscillator's values come from `sizing/oscillator.py`, a sympy script and the project's only Python, which writes the size file `blocks/quadrature_oscillator/sizes.tcl` (read by the schematics and layouts) and the report `sizing/report.txt`. Both are generated and committed, and `make sizing` writes them again. The script reads the corners from the locked oscillator limits, and the rppd and cap_cmim corner values and temperature coefficients from the kit's ngspice model files. The figures below are those of the committed report.
+
+### 6.1 Derivations
+
+The script solves each circuit by nodal analysis with the OTRA matrix of eq. (1) and checks every characteristic equation, oscillation condition and frequency against the paper symbolically. The figures of the paper are lost, so Figs. 3 and 4(a) are reconstructed as listed below. Fig. 5 is the netlist of the architecture, section 3.1.
+
+| Circuit | Reconstruction | Checked |
+|---|---|---|
+| Fig. 3 | R1 output to Y, R3 Y to minus input, C2 Y to plus input, C4 output to minus input | eqs. (4), (5), (6) |
+| Fig. 4(a) | R1 output to Y, R2 Y to Z, R4 output to plus input, C2 Z to minus input, R3 and C3 Y to ground | eqs. (7), (8), (9) |
+| Fig. 5 | R1 V01 to X, C1 X to A minus, R3 V02 to A minus, R2 V01 to B plus, R5 V02 to B plus, C4 V02 to B minus | eqs. (12), (13), (14) |
+
+The proof points from the component values of the paper's section 3 are given below. The script prints the paper's discrepancies as such. The paper gives 3.24 MHz for Fig. 4(a), 2.1 % below its own eq. (9). The values of Fig. 3 miss eq. (5), and those of Fig. 5 miss eq. (14) (G2 G3 exceeds G1 G5), so both decay in the ideal model. The printed eq. (23) adds terms in S F2 to terms in F2.
+
+| Circuit | Computed | Paper |
+|---|---|---|
+| Fig. 3 | 159.15 kHz | 161.5 kHz simulated |
+| Fig. 4(a) | 3.308 MHz | 3.24 MHz theoretical |
+| Fig. 5 | 2.251 MHz | 2.4 MHz simulated |
+
+With the single-pole transresistance of eq. (15), Rm(s) = 1 / (G0 + s Cp), the characteristic polynomial of Fig. 5 is of the third order, and an input resistance in series with C4 adds a fourth root far above f0. The steady state of the netlist is G5 = Y_B + G2 G3 / Y_A at s = j w, where Y_A = 1 / Rm_A + 1 / (R1 + 1 / (j w C1)) and Y_B = 1 / Rm_B + j w C4, with 1 / Rm read at f0 as g + j w c. The project's eq. (23) is the frequency at which the imaginary part of the right side vanishes, about sqrt(G2 G3 / ((C1 + c_A)(C4 + c_B))) / (2 pi) for a small R1. The project's eq. (24) is its real part, the steady-state G5 that the amplitude control must hold, about g_A + g_B + w^2 C1^2 R1 + w^2 C4^2 Rin. A second OTRA pole p2 makes g = G0 - w^2 Cp / p2.
+
+### 6.2 Sizing
+
+The script sizes the network against the OTRA figures below, which are assumed until the OTRA is measured, and is run again then.
+
+| OTRA figure | Assumed |
+|---|---|
+| DC transresistance R0 | 5 to 74 MOhm |
+| Cp | 0.8 pF, a cap_cmim Miller capacitor that follows cornerCAP |
+| second pole p2 | 16 MHz with the 10 pF load |
+| input resistance | 50 to 400 Ohm |
+| model | 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)) |
+
+C1 + Cp and C4 + Cp are 5 pF, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5, over every corner and both ends of R0 and Rin, is at least 0.6 uS. R5a + R5b gives q = 0.25 with the control off. The values at the typical corner are listed below, with the units that realise them.
+
+| Part | Value | Units |
+|---|---|---|
+| R1 | 1.900 kOhm | 1 rppd, 1 um by 7.08 um |
+| R2, R3 | 32.911 kOhm | 4 rppd in series, 0.5 um by 15.74 um |
+| R5a, R5b | 65.741 kOhm | 7 rppd in series, 0.5 um by 18.005 um |
+| C1, C4 | 4.2002 pF | 4 cap_cmim in parallel, 26.405 um square |
+
+The budget over the nine locked corners, at the steady state of the full model, is summarised below.
+
+| Figure | Result | Where |
+|---|---|---|
+| least frequency | 0.7805 MHz, 4.1 % inside the window | slow_hot, R0 5 MOhm, Rin 400 Ohm |
+| greatest frequency | 1.2009 MHz, 3.9 % inside the window | fast_cold, R0 74 MOhm, Rin 50 Ohm |
+| least steady-state G5 | 0.631 uS, against 8.28 uS with the control off | fast_hot, R0 74 MOhm, Rin 50 Ohm |
+| worst quadrature error | 2.28 degrees | slow_hot |
+| slowest growth with the control off | sigma / w = 0.10, a time constant of 2.0 us | slow_hot |
+| peak output current at 1.25 Vpp | 68.7 uA (A), 68.5 uA (B), 10 pF load included | fast_cold |
+| peak input current | 21.2 uA (B), 3.4 uA (A) | fast_cold |
+
+The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (0.709 against 0.702 uS).
+
+## 7 Oscillator Measurements
+
+The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads three columns (time, V01, V02), takes the mid-rail level and the start time as arguments, and measures over the last N + 1 rising crossings of V01 (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
+
+| Figure | Definition |
+|---|---|
+| frequency_mhz | N over the time from the first to the last rising mid-rail crossing of V01 in the window, crossings interpolated |
+| phase_error_deg | distance from 90 degrees of the mean lag of V02 behind V01 (rising crossings), wrapped to (-180, 180], so swapped outputs read 180 |
+| amplitude_vpp | the lesser peak-to-peak of the two outputs in the window |
+| thd_percent | the greater of the two outputs' harmonics 2 to 10 over the fundamental, by a DFT of exactly N periods resampled at 128 points a period |
+| startup_us | from the start time until the later output's envelope last enters and stays within 10 % of its final peak-to-peak |
+
+A start-up time is printed only for a run whose final amplitude is 0.5 Vpp or more and whose envelope drifts by 10 % or less across the window. A missing, empty or garbled file, too few periods, or an output that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
+
+The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. It ran at 1.1513 MHz against 1.1514 MHz from eq. (13), and grew at 0.0102 /us against 0.0104 /us from sigma = G5 (1 - 1/k) / (2 C4) (tests/ideal_bench.test). It is a study, never signed off.
+
+## 8 Planned Blocks
 
 The rules below are fixed now for the blocks that are not built yet, and each is a row of `signoff/pending`.
 
@@ -208,7 +283,7 @@ The rules below are fixed now for the blocks that are not built yet, and each is
 | Oscillator | Each output drives an external load of 10 pF to ground. The sizing script models the OTRA's output stage (gm2, Co, Go) with it, every oscillation, loop, yield, stability and impedance bench carries it, and the OTRA's second pole and Cp are measured with it. Output buffers are added if the core cannot drive it, measured at the loaded pins, with rows of their own. |
 | OTRA stability | The loop gain T at each probe is defined so that the closed loop goes as 1 / (1 + T), and is swept to 2 GHz at least. phase_margin_deg is the least of 180 - abs(arg T), with arg T wrapped to (-180, 180] degrees, over every 0 dB crossing above 2 f0 at both probes, because the loop gain of a sustained oscillator is -1 at f0. The measure fails where abs(T) is still above 0 dB at the end of the sweep, and the bench states the shunt value that it holds. |
 
-## 7 Build and Test
+## 9 Build and Test
 
 On a fresh machine of the project's kind, two commands set up and run everything.
 
@@ -217,16 +292,18 @@ On a fresh machine of the project's kind, two commands set up and run everything
 | `make` | builds every netlist (xschem) and layout (Magic), then runs `signoff run` on each configuration |
 | `make test` | runs the own tests, then the same sign-off |
 
-`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make), checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
+`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
 
-## 8 Repository
+## 10 Repository
 
 The repository is laid out by block, as listed below. Build output goes to `build/` and is never committed.
 
 | Path | Content |
 |---|---|
+| sizing/ | the sympy sizing script, its pinned packages and its generated report |
 | primitives/ | the Magic Tcl package, one file per primitive |
 | blocks/primitives/ | test-cell schematics, symbols, size file, layout script, EXTBlock script and testbenches |
+| blocks/quadrature_oscillator/ | generated size file, waveform measurements, ideal-OTRA model and study bench |
 | signoff/ | configurations, locked copies of the specification, pending list |
 | tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/faults (planted faults), tests/misses |
 | doc/ | design review table |
