@@ -217,31 +217,24 @@ def derivations(log):
     log.add("1 Ideal OTRA derivations (eq. (1): V+ = V- = 0, Rm infinite)")
     log.add("")
 
-    poly3 = fig3().characteristic()
-    log.check("Fig. 3, one inner node: characteristic equation is eq. (4)",
-              proportional(poly3, PAPER["eq4"]))
-    condition, omega2 = quadratic_conditions(poly3)
-    log.check("Fig. 3: oscillation condition is eq. (5)",
-              sp.simplify(condition + PAPER["eq5"]) == 0 or sp.simplify(condition - PAPER["eq5"]) == 0)
-    log.check("Fig. 3: frequency is eq. (6)", sp.simplify(omega2 - PAPER["eq6"]) == 0)
-
-    poly4 = fig4a().characteristic()
-    log.check("Fig. 4(a), two inner nodes, R3 and C3 grounded: characteristic equation is eq. (7)",
-              proportional(poly4, PAPER["eq7"]))
-    condition, omega2 = quadratic_conditions(poly4)
-    log.check("Fig. 4(a): oscillation condition is eq. (8)",
-              proportional_condition(condition, PAPER["eq8"]))
-    log.check("Fig. 4(a): frequency is eq. (9)", sp.simplify(omega2 - PAPER["eq9"]) == 0)
-
-    poly5 = fig5().characteristic()
-    log.check("Fig. 5, netlist of the architecture: characteristic equation is eq. (12)",
-              proportional(poly5, PAPER["eq12"]))
-    condition, omega2 = quadratic_conditions(poly5)
-    log.check("Fig. 5: oscillation condition is eq. (14)",
-              proportional_condition(condition, PAPER["eq14"]))
-    log.check("Fig. 5: frequency is eq. (13)", sp.simplify(omega2 - PAPER["eq13"]) == 0)
+    circuits = (
+        ("Fig. 3, one inner node", fig3(), "eq4", "eq5", "eq6"),
+        ("Fig. 4(a), two inner nodes, R3 and C3 grounded", fig4a(), "eq7", "eq8", "eq9"),
+        ("Fig. 5, netlist of the architecture", fig5(), "eq12", "eq14", "eq13"),
+    )
+    number = {key: key[2:] for key in PAPER}
+    for label, network, equation, condition_of, frequency_of in circuits:
+        polynomial = network.characteristic()
+        name = label.split(",")[0]
+        log.check(f"{label}: characteristic equation is eq. ({number[equation]})",
+                  proportional(polynomial, PAPER[equation]))
+        condition, omega2 = quadratic_conditions(polynomial)
+        log.check(f"{name}: oscillation condition is eq. ({number[condition_of]})",
+                  proportional_condition(condition, PAPER[condition_of]))
+        log.check(f"{name}: frequency is eq. ({number[frequency_of]})",
+                  sp.simplify(omega2 - PAPER[frequency_of]) == 0)
     log.add("")
-    return poly5
+    return polynomial
 
 
 def proportional_condition(derived, paper):
