@@ -498,6 +498,10 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 8
      - 69 s
      - 15 s
+   * - sizing script, waveform measurements and ideal-OTRA study bench
+     - 2
+     - 161 s (of which about 10 s set up the Python packages)
+     - 49 s
 
 6 Coverage Now
 ==============
