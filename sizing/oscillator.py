@@ -631,6 +631,17 @@ TARGET = dict(
     kick=0.01,                  # start disturbance of the benches, V
 )
 
+# Amplitude control, chosen with the behavioural study bench: the shunt
+# conductance from node T to mid-rail is kp (e + 2 pi zero \int e dt), held
+# between 0 (NMOS off, the anti-wind-up clamp) and gmax, where e is the
+# detected amplitude over the set point, in volt
+CONTROL = dict(
+    kp=1.6e-3,              # proportional gain, S/V
+    zero=20e3,              # zero of the PI controller, Hz
+    ripple=200e3,           # ripple pole of the peak detector, Hz
+    gmax=1e-3,              # greatest shunt conductance, S
+)
+
 # rppd widths and longest unit, um
 RPPD = dict(r1=(1.0, 20.0), r2=(0.5, 20.0), r3=(0.5, 20.0), r5a=(0.5, 20.0), r5b=(0.5, 20.0))
 
@@ -919,6 +930,10 @@ def write_sizes(path, parts, models, summary):
             "# Loads and set point: farad, volt peak-to-peak",
             tcl_dict("operating", [("load", f"{TARGET['load']:g}"),
                                    ("set_point", f"{TARGET['set_point']:g}")]),
+            "",
+            "# Amplitude control: S/V, hertz, hertz, siemens",
+            tcl_dict("amplitude_control", [(key, f"{CONTROL[key]:g}") for key in
+                                           ("kp", "zero", "ripple", "gmax")]),
             "",
             "# Ideal-OTRA study bench: start-up margin, transresistance in ohm,",
             "# Cp in farad, start disturbance in volt",

@@ -67,6 +67,14 @@ dict set sizes operating {
     set_point  1.25
 }
 
+# Amplitude control: S/V, hertz, hertz, siemens
+dict set sizes amplitude_control {
+    kp      0.0016
+    zero    20000
+    ripple  200000
+    gmax    0.001
+}
+
 # Ideal-OTRA study bench: start-up margin, transresistance in ohm,
 # Cp in farad, start disturbance in volt
 dict set sizes ideal_bench {
