@@ -5,6 +5,7 @@
 #
 #   python3 sizing/oscillator.py --sizes FILE --report FILE [--pdk-root DIR]
 #   python3 sizing/oscillator.py --judge ROWS
+#   python3 sizing/oscillator.py --judge-roots ROOTS
 #
 # Exits 1 when a derivation does not reproduce the paper or a kit model file
 # cannot be read.
@@ -527,17 +528,39 @@ class Oscillator:
         self.values = values
         self.otra = otra
 
-    def ym(self, sv):
+    def ym(self, sv, p2):
         otra = self.otra
-        return (1 / otra["r0"] + sv * otra["cp"]) * (1 + sv / (2 * mpmath.pi * otra["p2"]))
+        return (1 / otra["r0"] + sv * otra["cp"]) * (1 + sv / (2 * mpmath.pi * p2))
 
     def matrix(self, sv, g5):
         v = self.values
-        rin = self.otra["rin"]
-        ym = self.ym(sv)
+        otra = self.otra
+        rin = otra["rin"]
+        ym_a = self.ym(sv, otra.get("p2a", otra.get("p2")))
+        ym_b = self.ym(sv, otra.get("p2b", otra.get("p2")))
         return mpmath.matrix(Oscillator.evaluate(
             sv, 1 / v["r1"], 1 / v["r2"], 1 / v["r3"], g5, v["c1"], v["c4"], v["cl"],
-            ym, ym, rin, rin, rin, rin))
+            ym_a, ym_b, rin, rin, rin, rin))
+
+    def roots(self, g5, radius=2 * math.pi * 50e6, points=16):
+        """Every root of the characteristic polynomial, whose coefficients
+        come from the determinant on a circle of RADIUS (an inverse DFT)."""
+        samples = [self.determinant(radius * mpmath.expjpi(2 * mpmath.mpf(k) / points), g5)
+                   for k in range(points)]
+        coefficients = []
+        for j in range(points):
+            total = mpmath.fsum(samples[k] * mpmath.expjpi(-2 * mpmath.mpf(j * k) / points)
+                                for k in range(points))
+            coefficients.append(total / points)
+        scale = max(abs(c) for c in coefficients)
+        # Entries in double precision leave residues near 1e-18 of the scale
+        degree = max(j for j, c in enumerate(coefficients) if abs(c) > scale * mpmath.mpf(10)**-12)
+        if degree >= points // 2:
+            raise SystemExit("oscillator.py: the characteristic polynomial needs more points")
+        # Roots of the polynomial in z = s / radius
+        found = mpmath.polyroots([coefficients[j] for j in range(degree, -1, -1)],
+                                 maxsteps=400, extraprec=400)
+        return [complex(root * radius) for root in found]
 
     def determinant(self, sv, g5):
         return mpmath.det(self.matrix(sv, g5))
@@ -795,6 +818,220 @@ def evaluate_least(parts, models, corners):
 
 
 # ----------------------------------------------------------------------------
+# High-frequency damping
+# ----------------------------------------------------------------------------
+
+STUDY = dict(
+    above=10e6,                                 # resonances above this, Hz
+    damping=0.3,                                # damping row
+    quadrature=5.0,                             # quadrature row, degrees
+    cp=(0.3e-12, 0.5e-12, 0.7e-12, 0.8e-12, 1.0e-12, 1.5e-12),
+    gm2=(0.4e-3, 0.7e-3, 1.0e-3, 1.4e-3, 2.0e-3),
+    r1_scale=(0.5, 0.75, 1.0, 1.5, 2.0),
+    corners=("typical", "slow_hot", "fast_cold"),
+    chosen_gm2=1.4e-3,                          # output stage of each OTRA, S
+)
+
+
+def second_poles(gm2, c4):
+    """Second poles of A and B from the output stage's gm2 and its load:
+    the external load alone in A, the load and C4 in B."""
+    return gm2 / (2 * math.pi * TARGET["load"]), gm2 / (2 * math.pi * (TARGET["load"] + c4))
+
+
+def least_damping_of(roots):
+    """Least damping ratio of the roots above STUDY['above'] (None if there
+    is none); a real root in the right half plane reads -1."""
+    least = None
+    for root in roots:
+        if abs(root) < 2 * math.pi * STUDY["above"]:
+            continue
+        damping = -root.real / abs(root)
+        if least is None or damping < least:
+            least = damping
+    return least
+
+
+def least_damping(oscillator, g5_values):
+    """Least damping over the roots at each G5 given."""
+    roots = [root for g5 in g5_values for root in oscillator.roots(g5)]
+    least = least_damping_of(roots)
+    if least is None:
+        raise SystemExit("oscillator.py: no root above the damping study's frequency")
+    return least
+
+
+def judge_roots(path):
+    """Least damping of roots given as lines 'real imaginary' in rad/s."""
+    roots = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if not line.strip() or line.startswith("#"):
+                    continue
+                fields = line.split()
+                if len(fields) != 2:
+                    raise SystemExit(f"oscillator.py: {path} line {number}: two fields expected")
+                try:
+                    roots.append(complex(float(fields[0]), float(fields[1])))
+                except ValueError:
+                    raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
+    except OSError as error:
+        raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
+    least = least_damping_of(roots)
+    if least is None:
+        raise SystemExit(f"oscillator.py: {path} holds no root above {STUDY['above'] / 1e6:g} MHz")
+    print(f"damping = {least:.6g}")
+    return 0 if least >= STUDY["damping"] else 1
+
+
+def study_point(parts, models, corner, cp_typical, gm2, r0, rin, r1_scale=1.0):
+    """One corner of the two-pole model with C + Cp held at the sizing's total."""
+    passives = Passives(models, corner["res"], corner["cap"], corner["temp"])
+    values = values_at(parts, passives)
+    values["r1"] *= r1_scale
+    ratio = passives.cap_ratio * passives.cap_factor
+    drawn = TARGET["c_total"] - cp_typical
+    values["c1"] = values["c4"] = drawn * ratio
+    cp = cp_typical * ratio
+    p2a, p2b = second_poles(gm2, values["c4"])
+    oscillator = Oscillator(values, dict(r0=r0, cp=cp, p2a=p2a, p2b=p2b, rin=rin))
+    omega_guess = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
+                                 * (values["c4"] + cp)))
+    omega, g5 = oscillator.steady_state(omega_guess)
+    g5_off = 1 / (values["r5a"] + values["r5b"])
+    flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
+    return dict(corner=corner["name"], damping=least_damping(oscillator, (g5, g5_off)),
+                g5=g5, quadrature=abs(abs(flows["phase"]) - 90), f=omega / (2 * math.pi),
+                p2a=p2a, p2b=p2b)
+
+
+def worst_of(points):
+    return dict(damping=min(p["damping"] for p in points),
+                quadrature=max(p["quadrature"] for p in points),
+                g5=min(p["g5"] for p in points))
+
+
+def meets(worst):
+    return (worst["damping"] >= STUDY["damping"] and worst["quadrature"] < STUDY["quadrature"]
+            and worst["g5"] >= TARGET["g5_least"])
+
+
+def damping_study(log, parts, models, corners):
+    """Least damping above 10 MHz, worst quadrature and least G5ss against
+    Cp, the output stage's gm2 and R1, at the corners of STUDY and at the
+    largest R0 and least Rin."""
+    chosen = [c for c in corners if c["name"] in STUDY["corners"]]
+    r0 = max(OTRA["r0"])
+    rin = min(OTRA["rin"])
+    log.add("5 High-frequency damping")
+    log.add("")
+    log.add("  Two-pole OTRA, 1/Rm(s) = (1/R0 + s Cp)(1 + s/p2), with p2 = gm2 / (2 pi CL):")
+    log.add(f"  CL is the {TARGET['load'] * 1e12:g} pF load in A and the load plus C4 in B. "
+            f"C + Cp stays {TARGET['c_total'] * 1e12:g} pF, and each cell below is the worst over "
+            f"{', '.join(STUDY['corners'])}")
+    log.add(f"  at R0 {r0 / 1e6:g} MOhm and Rin {rin:g} Ohm. Damping is the least of every root above "
+            f"{STUDY['above'] / 1e6:g} MHz, with the control off and at the steady state.")
+    log.add("")
+    log.add("  Against Cp and gm2 at the sized R1: least damping / worst quadrature deg / least G5ss uS")
+    header = "    " + f"{'Cp pF':>6s}" + "".join(f"{'gm2 ' + format(g * 1e3, 'g') + ' mS':>22s}"
+                                              for g in STUDY["gm2"])
+    log.add(header)
+    grid = {}
+    for cp in STUDY["cp"]:
+        cells = []
+        for gm2 in STUDY["gm2"]:
+            worst = worst_of([study_point(parts, models, corner, cp, gm2, r0, rin)
+                              for corner in chosen])
+            grid[(cp, gm2)] = worst
+            mark = "" if meets(worst) else "*"
+            cells.append(f"{worst['damping']:5.2f} /{worst['quadrature']:5.2f} /{worst['g5'] * 1e6:6.2f}{mark:1s}")
+        log.add(f"    {cp * 1e12:6.2f}" + "".join(f"{cell:>22s}" for cell in cells))
+    log.add("  (* misses damping 0.3, quadrature 5 deg or least G5ss 0.6 uS)")
+    log.add("")
+
+    # Second calculation: A's own loop is damped about 1 / sqrt(1 + C1 / Cp)
+    strongest = max(STUDY["gm2"])
+    log.add(f"  Least damping at gm2 {strongest * 1e3:g} mS against 1 / sqrt(1 + C1 / Cp) of A's own loop:")
+    for cp in STUDY["cp"]:
+        bound = 1 / math.sqrt(1 + (TARGET["c_total"] - cp) / cp)
+        found = grid[(cp, strongest)]["damping"]
+        log.add(f"    Cp {cp * 1e12:4.2f} pF: {found:.3f} against {bound:.3f}")
+    log.check("each lies within 5 % of A's own loop",
+              all(abs(grid[(cp, strongest)]["damping"] / (1 / math.sqrt(1 + (TARGET["c_total"] - cp) / cp)) - 1)
+                  < 0.05 for cp in STUDY["cp"]))
+    log.add("")
+
+    gm2 = STUDY["chosen_gm2"]
+    cp_typical = OTRA["cp"]
+    log.add(f"  Against R1 at Cp {cp_typical * 1e12:g} pF and gm2 {gm2 * 1e3:g} mS:")
+    log.add(f"    {'R1 kOhm':>8s} {'damping':>8s} {'quad deg':>9s} {'G5ss uS':>8s}")
+    typical_r1 = typical_values(parts, models)["r1"]
+    for scale in STUDY["r1_scale"]:
+        worst = worst_of([study_point(parts, models, corner, cp_typical, gm2, r0, rin, scale)
+                          for corner in chosen])
+        mark = "" if meets(worst) else "  misses"
+        log.add(f"    {typical_r1 * scale / 1e3:8.3f} {worst['damping']:8.3f} {worst['quadrature']:9.2f}"
+                f" {worst['g5'] * 1e6:8.3f}{mark}")
+    log.add("")
+
+    # Conclusions
+    least_cp = next((cp for cp in STUDY["cp"] if meets(grid[(cp, gm2)])), None)
+    least_gm2 = next((g for g in STUDY["gm2"] if meets(grid[(cp_typical, g)])), None)
+    both = [key for key, worst in grid.items() if meets(worst)]
+    if least_cp is None:
+        log.add(f"  At gm2 {gm2 * 1e3:g} mS no Cp of the grid meets damping, quadrature and G5 together.")
+    else:
+        log.add(f"  At gm2 {gm2 * 1e3:g} mS the least Cp of the grid that meets damping "
+                f"{STUDY['damping']:g}, quadrature {STUDY['quadrature']:g} deg and G5ss "
+                f"{TARGET['g5_least'] * 1e6:g} uS is {least_cp * 1e12:g} pF.")
+    log.check("the design rule holds: every Cp of 0.7 pF or more gives damping "
+              f"{STUDY['damping']:g} or more at every gm2 of the grid",
+              all(grid[(cp, g)]["damping"] >= STUDY["damping"]
+                  for cp in STUDY["cp"] if cp >= 0.7e-12 - 1e-18 for g in STUDY["gm2"]))
+    log.add("  The negative conductance w^2 Cp / p2 bounds Cp from above for each gm2; the")
+    log.add("  greatest Cp of the grid that meets all three rows is:")
+    for g in STUDY["gm2"]:
+        fitting = [cp for cp in STUDY["cp"] if meets(grid[(cp, g)])]
+        text = f"{max(fitting) * 1e12:g} pF (from {min(fitting) * 1e12:g} pF)" if fitting else "none"
+        log.add(f"    gm2 {g * 1e3:4.2g} mS: {text}")
+    if least_gm2 is None:
+        log.add(f"  At Cp {cp_typical * 1e12:g} pF no gm2 of the grid meets the rows.")
+    else:
+        p2a, p2b = second_poles(least_gm2, TARGET["c_total"] - cp_typical)
+        log.add(f"  At Cp {cp_typical * 1e12:g} pF the OTRA must reach gm2 {least_gm2 * 1e3:g} mS: "
+                f"gm2 / CL of {least_gm2 / TARGET['load'] / 1e6:.0f} /us into "
+                f"{TARGET['load'] * 1e12:g} pF, second poles {p2a / 1e6:.1f} MHz (A) and "
+                f"{p2b / 1e6:.1f} MHz (B).")
+    log.add(f"  {len(both)} of the {len(grid)} points of the grid meet all three rows; no damping "
+            "element beyond the cap_cmim Miller capacitor is needed where they are met.")
+    log.add("")
+
+    # The chosen OTRA at every corner and both ends of R0 and Rin
+    log.add(f"  Chosen: Cp {cp_typical * 1e12:g} pF, gm2 {gm2 * 1e3:g} mS, at every corner:")
+    log.add(f"    {'corner':28s} {'R0 MOhm':>8s} {'Rin':>5s} {'damping':>8s} {'quad deg':>9s} "
+            f"{'G5ss uS':>8s} {'p2A MHz':>8s} {'p2B MHz':>8s}")
+    rows = []
+    for corner in corners:
+        for r0_value in OTRA["r0"]:
+            for rin_value in OTRA["rin"]:
+                point = study_point(parts, models, corner, cp_typical, gm2, r0_value, rin_value)
+                rows.append(point)
+                log.add(f"    {corner['name']:28s} {r0_value / 1e6:8.0f} {rin_value:5.0f}"
+                        f" {point['damping']:8.3f} {point['quadrature']:9.2f} {point['g5'] * 1e6:8.3f}"
+                        f" {point['p2a'] / 1e6:8.2f} {point['p2b'] / 1e6:8.2f}")
+    worst = worst_of(rows)
+    log.check(f"the chosen OTRA meets damping {STUDY['damping']:g} at every corner "
+              f"(least {worst['damping']:.3f})", worst["damping"] >= STUDY["damping"])
+    log.check(f"the chosen OTRA meets quadrature {STUDY['quadrature']:g} deg at every corner "
+              f"(worst {worst['quadrature']:.2f})", worst["quadrature"] < STUDY["quadrature"])
+    log.check(f"the chosen OTRA keeps G5ss at {TARGET['g5_least'] * 1e6:g} uS or more "
+              f"(least {worst['g5'] * 1e6:.3f})", worst["g5"] >= TARGET["g5_least"])
+    log.add("")
+    return dict(least_cp=least_cp, least_gm2=least_gm2, worst=worst)
+
+
+# ----------------------------------------------------------------------------
 # Report and size file
 # ----------------------------------------------------------------------------
 
@@ -931,6 +1168,13 @@ def write_sizes(path, parts, models, summary):
             tcl_dict("operating", [("load", f"{TARGET['load']:g}"),
                                    ("set_point", f"{TARGET['set_point']:g}")]),
             "",
+            "# High-frequency damping: the cap_cmim Miller capacitor sets Cp (farad),",
+            "# the output stage's transconductance (siemens) and the second poles (hertz)",
+            tcl_dict("damping", [("cp", f"{OTRA['cp']:g}"), ("gm2", f"{STUDY['chosen_gm2']:g}"),
+                                 ("p2a", f"{second_poles(STUDY['chosen_gm2'], TARGET['c_total'] - OTRA['cp'])[0]:.4g}"),
+                                 ("p2b", f"{second_poles(STUDY['chosen_gm2'], TARGET['c_total'] - OTRA['cp'])[1]:.4g}"),
+                                 ("least", f"{summary['damping']['worst']['damping']:.4g}")]),
+            "",
             "# Amplitude control: S/V, hertz, hertz, siemens",
             tcl_dict("amplitude_control", [(key, f"{CONTROL[key]:g}") for key in
                                            ("kp", "zero", "ripple", "gmax")]),
@@ -959,11 +1203,14 @@ def main():
     parser.add_argument("--sizes")
     parser.add_argument("--report")
     parser.add_argument("--judge", help="judge budget rows from a file and exit")
+    parser.add_argument("--judge-roots", help="least damping of roots from a file, and exit")
     parser.add_argument("--limits", default="signoff/quadrature_oscillator.limits.toml")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     arguments = parser.parse_args()
     if arguments.judge:
         return judge_file(arguments.judge)
+    if arguments.judge_roots:
+        return judge_roots(arguments.judge_roots)
     if not arguments.sizes or not arguments.report:
         parser.error("--sizes and --report are needed")
 
@@ -979,6 +1226,7 @@ def main():
     report_assumptions(log)
     parts, rows = size(models, corners, log)
     summary = report_budget(log, parts, models, rows)
+    summary["damping"] = damping_study(log, parts, models, corners)
     log.add(f"Checks failed: {log.failures}")
 
     with open(arguments.report, "w") as handle:

@@ -105,7 +105,10 @@ test sizing-8 {typical f0 with C + Cp against a hand calculation} -body {
 
 # Findings 6 and 16: both ends of R0 at every corner, least G5ss in range
 test sizing-9 {the budget covers R0 of 5 and 74 MOhm at each of nine corners} -body {
-    set rows [regexp -all -line {^ {4}[a-z_]+ +(5|74) +(50|400) +[0-9.]+ +[0-9.]+ } $report]
+    set start [string first "Frequency budget" $report]
+    set end [string first "least frequency" $report]
+    set budget [string range $report $start $end]
+    set rows [regexp -all -line {^ {4}[a-z_]+ +(5|74) +(50|400) +[0-9.]+ +[0-9.]+ } $budget]
 } -result 36
 
 test sizing-10 {least steady-state G5 is 0.6 uS or more, at R0 of 74 MOhm} -body {
@@ -189,5 +192,44 @@ test sizing-17 {garbled, short, missing and empty row files fail} -body {
     close [open $empty w]
     lappend result [catch {exec $python $script --judge $empty 2>@1}]
 } -result {1 1 1 1}
+
+# Least damping above 10 MHz, judged on roots of tests/cases/sizing
+
+proc judge_roots {name} {
+    global root python script
+    set code [catch {exec $python $script --judge-roots [file join $root tests cases sizing $name] 2>@1} output]
+    regexp {damping = (\S+)} $output -> damping
+    return [list $code [expr {[info exists damping] ? $damping : "none"}]]
+}
+
+# Hand calculation: a pair at 20 MHz with damping 0.3 has the real part
+# -0.3 wn and the imaginary part wn sqrt(0.91), wn = 2 pi 20 MHz
+test sizing-18 {a constructed pair reads its damping; a pair just under 0.3 fails} -body {
+    concat [judge_roots damping_hand.roots] [judge_roots damping_past.roots]
+} -result {0 0.3 1 0.299}
+
+test sizing-19 {the least of two pairs in both orders} -body {
+    concat [judge_roots damping_first.roots] [judge_roots damping_second.roots]
+} -result {0 0.31 0 0.31}
+
+test sizing-20 {roots under 10 MHz are left out; a growing real root reads -1} -body {
+    concat [judge_roots damping_below.roots] [judge_roots damping_growing.roots]
+} -result {0 0.5 1 -1}
+
+test sizing-21 {garbled and missing root files fail} -body {
+    concat [judge_roots damping_garbled.roots] [judge_roots nosuch.roots]
+} -result {1 none 1 none}
+
+test sizing-22 {the damping study confirms the Cp rule and the chosen OTRA} -body {
+    list [regexp {pass  the design rule holds} $report] \
+        [regexp {pass  each lies within 5 % of A's own loop} $report] \
+        [regexp {pass  the chosen OTRA meets damping 0\.3} $report] \
+        [regexp {must reach gm2 1\.4 mS} $report]
+} -result {1 1 1 1}
+
+test sizing-23 {the size file holds the damping choice} -body {
+    set sizes [sizes_of $full_folder/sizes.tcl]
+    list [lsort [dict keys [dict get $sizes damping]]] [expr {[dict get $sizes damping least] >= 0.3}]
+} -result {{cp gm2 least p2a p2b} 1}
 
 cleanupTests

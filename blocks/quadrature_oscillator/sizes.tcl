@@ -67,6 +67,16 @@ dict set sizes operating {
     set_point  1.25
 }
 
+# High-frequency damping: the cap_cmim Miller capacitor sets Cp (farad),
+# the output stage's transconductance (siemens) and the second poles (hertz)
+dict set sizes damping {
+    cp     8e-13
+    gm2    0.0014
+    p2a    2.228e+07
+    p2b    1.569e+07
+    least  0.4005
+}
+
 # Amplitude control: S/V, hertz, hertz, siemens
 dict set sizes amplitude_control {
     kp      0.0016
