@@ -257,6 +257,21 @@ The budget over the nine locked corners, at the steady state of the full model, 
 
 The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (0.709 against 0.702 uS).
 
+### 6.3 High-frequency Damping
+
+With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF, and then takes the chosen OTRA through every corner and both ends of R0 and Rin. The results below are those of the committed report.
+
+| Figure | Result |
+|---|---|
+| least damping against Cp | 0.25, 0.32, 0.38, 0.40, 0.45 and 0.55 at Cp of 0.3, 0.5, 0.7, 0.8, 1.0 and 1.5 pF, within 2 % of A's own loop, 1 / sqrt(1 + C1 / Cp) |
+| design rule Cp of at least 0.7 pF | holds: damping 0.37 or more at every gm2 of the grid |
+| upper bound on Cp | the negative conductance w^2 Cp / p2 takes G5ss below 0.6 uS above 0.5, 0.7, 0.8 and 1.0 pF at gm2 of 0.7, 1, 1.4 and 2 mS |
+| OTRA target at Cp = 0.8 pF | gm2 of 1.4 mS (gm2 / CL of 140 /us into 10 pF), second poles 22.3 MHz in A and 15.7 MHz in B |
+| chosen OTRA at every corner | least damping 0.40, worst quadrature error 2.41 degrees, least G5ss 0.74 uS |
+| R1 | 1.9 kOhm is the least of the map that keeps G5ss at 0.6 uS; 3.8 kOhm raises the quadrature error to 4.3 degrees |
+
+No damping element beyond the cap_cmim Miller capacitor is needed. The Cp window of the OTRA's stretch row (0.7 to 1.5 pF) is wider than the oscillator allows at gm2 = 1.4 mS, where Cp above about 0.8 pF leaves the amplitude control without range, so the OTRA must hold Cp near 0.8 pF or raise gm2. The size file carries the choice (block `damping`).
+
 ## 7 Oscillator Measurements
 
 The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads three columns (time, V01, V02), takes the mid-rail level and the start time as arguments, and measures over the last N + 1 rising crossings of V01 (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
