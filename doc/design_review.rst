@@ -93,8 +93,10 @@ cover each one are listed in the table below.
      - Binding OTRA phase margin row in both positions, binding oscillator
        damping row above 10 MHz, 0.5 ns step limit in the first
        microseconds.
-     - OTRA stability bench and oscillator loop bench (``damping``).
-       Pending.
+     - Root analysis of the two-pole model in the sizing script: least
+       damping above 10 MHz at every corner (``tests/sizing.test``
+       sizing-18 to sizing-22, run in CI). The OTRA stability bench and the
+       oscillator loop bench (``damping``) are pending.
    * - 5
      - No check of each OTRA's feedback loop
      - A through R2 crosses unity near 241 MHz. B through R3 with 10 pF
@@ -163,7 +165,10 @@ cover each one are listed in the table below.
      - high
      - Ccomp is no longer a lever, unless the stability bench sweeps
        Ccomp / Cc.
-     - OTRA stability bench. Pending.
+     - The sizing script's damping map over gm2 covers a lowered second
+       pole, which is what self-compensation does (``tests/sizing.test``
+       sizing-22). The design uses no self-compensation. The OTRA stability
+       bench is pending.
    * - 12
      - High-frequency loop forms a second oscillator
      - Loop gain near C1 C4 / (Cp1 Cp2), 25 at 1 pF and 280 at 0.3 pF. The
@@ -173,8 +178,10 @@ cover each one are listed in the table below.
      - Damping element above 10 MHz found by the sizing study from the full
        model, with any remaining conflict recorded with its numbers. Reduced
        to the damping margin at small Cp by the new netlist.
-     - Root analysis of the sizing script and the loop bench
-       (``damping``). Pending.
+     - Root analysis of the sizing script, which finds no conflict between
+       the damping and quadrature rows at Cp of 0.5 to 0.8 pF and gm2 of
+       1.4 mS (``tests/sizing.test`` sizing-18 to sizing-22, run in CI). The
+       loop bench (``damping``) is pending.
    * - 13
      - Impedance table assumed a fixed Cp
      - The 45 deg condition sets Cp near G CL / (sqrt(2) gm2), so the Cp
@@ -183,7 +190,10 @@ cover each one are listed in the table below.
      - high
      - Table removed. gm2 / CL is the trade variable, and about 830 uS at
        5 pF keeps the share under 1.5 deg.
-     - Sizing report and the OTRA stability and impedance benches. Pending.
+     - The sizing report names gm2 / CL (140 /us into 10 pF, 1.4 mS) and
+       the quadrature error at every corner with it (``tests/sizing.test``
+       sizing-22, run in CI). The OTRA stability and impedance benches are
+       pending.
    * - 14
      - Single-pole model misses a frequency shift of about 4 %
      - Second pole adds about w^2 Cc / p2 of negative conductance. The
@@ -254,7 +264,11 @@ cover each one are listed in the table below.
      - low
      - Cp of at least 0.7 pF as a design rule. The OTRA's Cp stretch row is
        the window 0.7 to 1.5 pF instead of at most 40 fF.
-     - Loop bench (``damping``) and OTRA stability bench. Pending.
+     - The sizing script's damping map confirms the rule: damping of 0.37
+       or more at every gm2 for Cp of 0.7 pF or more, within 5 % of
+       1 / sqrt(1 + C1 / Cp) (``tests/sizing.test`` sizing-22, run in CI).
+       It also finds an upper bound on Cp for each gm2. The loop bench
+       (``damping``) and OTRA stability bench are pending.
    * - 21
      - Bias generator stuck at zero current on a slow cold supply ramp
      - At slow_cold (ss, -40 C, 2.7 V) with a weak start-up branch, the
