@@ -1111,6 +1111,21 @@ def report_budget(log, parts, models, rows):
             f"{row['g5'] * 1e6:.3f} uS, eq. (24) approximation {approximate * 1e6:.3f} uS")
     log.check("the approximation lies within 5 % of the full model",
               abs(approximate / row["g5"] - 1) < 0.05)
+
+    # Second calculations of quadrature, growth and A's output current
+    c_b = values["c4"] + cp
+    quadrature = math.degrees(math.atan((row["g5"] - g_otra) / (omega * c_b)))
+    growth = (row["g5_off"] - row["g5"]) / (2 * c_b) / omega
+    peak = TARGET["set_point"] / 2 * row["v01"] / row["v02"]
+    branch = 1 / complex(values["r1"], -1 / (omega * values["c1"]))
+    current_a = peak * abs(1 / values["r2"] + 1j * omega * TARGET["load"] + branch)
+    for label, full, simple, tolerance in (
+            ("quadrature error, atan((G5ss - g) / (w (C4 + Cp)))", row["quadrature"], quadrature, 0.05),
+            ("growth, (G5off - G5ss) / (2 (C4 + Cp) w)", row["growth"], growth, 0.05),
+            ("A's output current, V01 |G2 + j w CL + 1 / (R1 + 1 / (j w C1))|",
+             row["out_a"], current_a, 0.05)):
+        log.add(f"  {label}: full model {full:.4g}, hand calculation {simple:.4g}")
+        log.check(f"within {tolerance * 100:g} %", abs(simple / full - 1) < tolerance)
     log.add("")
 
     log.add(f"  Currents at the set point, peak, worst over R0 and Rin (uA):")
