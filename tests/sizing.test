@@ -232,4 +232,9 @@ test sizing-23 {the size file holds the damping choice} -body {
     list [lsort [dict keys [dict get $sizes damping]]] [expr {[dict get $sizes damping least] >= 0.3}]
 } -result {{cp gm2 least p2a p2b} 1}
 
+test sizing-24 {G5ss, quadrature, growth and A's current against hand calculations} -body {
+    list [regexp {pass  the approximation lies within 5 % of the full model} $report] \
+        [regexp -all {hand calculation[^\n]*\n  pass  within 5 %} $report]
+} -result {1 3}
+
 cleanupTests
