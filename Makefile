@@ -24,6 +24,7 @@ PRIMITIVE_CELLS += capacitor_array capacitor_array_12 capacitor_array_30
 PRIMITIVE_TBS   := primitives_tb_mirror primitives_tb_pair
 PRIMITIVE_TBS   += primitives_tb_resistor primitives_tb_capacitor
 OSC_STUDY_TBS   := quadrature_oscillator_tb_ideal
+OSC_STUDY_TBS   += quadrature_oscillator_tb_agc
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
@@ -34,6 +35,8 @@ LAYOUTS         := $(PRIMITIVE_CELLS:%=$(BUILD)/gds/%.gds)
 OSC_DIR         := blocks/quadrature_oscillator
 SIZING          := sizing/oscillator.py
 OSC_SRC         := $(OSC_DIR)/sizes.tcl $(OSC_DIR)/otra_ideal.sym $(OSC_DIR)/otra_ideal.spice
+OSC_SRC         += $(OSC_DIR)/otra_model.sym $(OSC_DIR)/otra_model.spice
+OSC_SRC         += $(OSC_DIR)/agc_model.sym $(OSC_DIR)/agc_model.spice
 STUDY_NETLISTS  := $(OSC_STUDY_TBS:%=$(BUILD)/bench/%.spice)
 
 # xschem settings go in one --tcl string, because only the last one is kept.
