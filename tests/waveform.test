@@ -313,6 +313,33 @@ test waveform-42 {a missing option value fails} -body {
     list $code [regexp { = } $output] [string match "*-start needs a value*" $output]
 } -result {1 0 1}
 
+# ============================================================================
+# Window ending at -stop
+# ============================================================================
+
+# 1 Vpp up to 20 us and 1.5 Vpp after it
+test waveform-43 {-stop measures the periods before it} -body {
+    lassign [synthetic stepped {-stop 32e-6 -envelope {steps 1.0 20e-6 1.5}} -stop 20e-6] code figures
+    lassign [measure [file join $folder stepped.txt]] code_all figures_all
+    list $code [figure $figures amplitude_vpp 3] [figure $figures frequency_mhz 4] \
+        [figure $figures_all amplitude_vpp 3]
+} -result {0 1.000 1.0000 1.500}
+
+test waveform-44 {-stop at or before -start fails} -body {
+    lassign [measure [file join $folder clean.txt] -start 10e-6 -stop 10e-6] code figures message
+    list $code $figures [string match "*-stop 10e-6 is not after -start 10e-6*" $message]
+} -result {1 {} 1}
+
+test waveform-45 {a garbled -stop fails} -body {
+    lassign [measure [file join $folder clean.txt] -stop 20us] code figures message
+    list $code $figures [string match "*-stop '20us' is not a number*" $message]
+} -result {1 {} 1}
+
+test waveform-46 {-stop before ten periods fails} -body {
+    lassign [measure [file join $folder clean.txt] -stop 8e-6] code figures message
+    list $code $figures [string match "*whole periods*10 needed*" $message]
+} -result {1 {} 1}
+
 # A sustained oscillator has no trend in its envelope. A decay of 0.5 %
 # a period (tau 200 us) at 1.2 Vpp drifts 4.9 % over ten periods, inside the
 # 10 % drift rule, so the run reads as settled although it dies away.

@@ -5,8 +5,9 @@
 # The input is ngspice wrdata output written with wr_singlescale and without
 # vector names: three columns, time V01 V02. -mid gives the mid-rail level
 # (0 where the deck writes the outputs relative to mid-rail). Every figure is
-# measured over the last N whole periods of V01. A figure that cannot be
-# measured is not printed, the reason goes to stderr and the exit code is 1.
+# measured over the last N whole periods of V01, up to -stop when it is given,
+# and start-up from -start. A figure that cannot be measured is not printed,
+# the reason goes to stderr and the exit code is 1.
 
 namespace eval waveform {
     variable minimum_vpp  0.5
@@ -85,16 +86,22 @@ proc waveform::read_wave {path} {
     return [list $times $first $second]
 }
 
-# Samples at or after the start time
-proc waveform::after_start {times values start} {
-    set index 0
+# Samples from the start time up to the stop time, if one is given
+proc waveform::between {times values start {stop {}}} {
+    set first 0
     foreach time $times {
         if {$time >= $start} {
             break
         }
-        incr index
+        incr first
     }
-    return [list [lrange $times $index end] [lrange $values $index end]]
+    set last [expr {[llength $times] - 1}]
+    if {$stop ne ""} {
+        while {$last >= $first && [lindex $times $last] > $stop} {
+            incr last -1
+        }
+    }
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
 }
 
 # ============================================================================
@@ -340,7 +347,7 @@ proc waveform::entry_time {envelope final} {
 # ============================================================================
 
 proc waveform::usage {} {
-    puts stderr "usage: tclsh waveform.tcl ?-mid VOLTS? ?-start SECONDS? ?-periods N? ?-growth? FILE"
+    puts stderr "usage: tclsh waveform.tcl ?-mid VOLTS? ?-start SECONDS? ?-stop SECONDS? ?-periods N? ?-growth? FILE"
     exit 2
 }
 
@@ -353,13 +360,14 @@ proc waveform::main {arguments} {
     # Options
     set mid 0.0
     set start 0.0
+    set stop {}
     set periods 10
     set show_growth 0
     set path {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
-            -mid - -start - -periods {
+            -mid - -start - -stop - -periods {
                 if {![llength $arguments]} {
                     puts stderr "waveform: $argument needs a value"
                     usage
@@ -396,8 +404,12 @@ proc waveform::main {arguments} {
         return 1
     }
     lassign $wave all_times all_first all_second
-    lassign [after_start $all_times $all_first $start] times first
-    lassign [after_start $all_times $all_second $start] times second
+    if {$stop ne "" && $stop <= $start} {
+        fail "-stop $stop is not after -start $start"
+        return 1
+    }
+    lassign [between $all_times $all_first $start $stop] times first
+    lassign [between $all_times $all_second $start $stop] times second
 
     # Frequency from V01
     set crossings_first [crossings $times $first $mid]
@@ -519,4 +531,7 @@ proc waveform::main {arguments} {
     return $failed
 }
 
-exit [waveform::main $argv]
+# The procedures can be sourced by other measurement scripts
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [waveform::main $argv]
+}

@@ -11,6 +11,7 @@
 #   flat             1
 #   rise T0 TAU      0 before T0, then 1 - exp(-(t - T0) / TAU)
 #   exp TAU          exp((t - stop) / TAU), 1 at the end, decaying for TAU < 0
+#   steps E0 T1 E1 ...  E0 before T1, E1 from T1 to the next time, and so on
 
 proc synthetic_envelope {shape time stop} {
     lassign $shape kind first second
@@ -23,6 +24,15 @@ proc synthetic_envelope {shape time stop} {
         }
         exp {
             return [expr {exp(($time - $stop) / $first)}]
+        }
+        steps {
+            set level $first
+            foreach {edge value} [lrange $shape 2 end] {
+                if {$time >= $edge} {
+                    set level $value
+                }
+            }
+            return $level
         }
     }
     error "unknown envelope $kind"

@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------
+# agc_bench.test    Amplitude-control study bench at the chosen values
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set env(PDK) ihp-sg13g2
+
+set block blocks/quadrature_oscillator
+set deck build/bench/quadrature_oscillator_tb_agc.spice
+source [file join $root $block sizes.tcl]
+
+# Bounds of the study: start-up budgets of the typical and slow_hot RC
+# products, hunting after the budget, clip headroom and the ripple's share
+set budget_typical  35e-6
+set budget_slow     50e-6
+set hunting_bound   2.0
+set headroom_bound  0.1
+set ripple_bound    1.0
+
+# Bench runs: parameters of the deck, the freeze time (or none) and the
+# start-up budget. The 2.7 V supply leaves the least headroom.
+set cases {
+    typical {
+        params  {vdd 2.7 cscale 1 tfreeze 48u stop 61u}
+        freeze  48e-6
+        budget  35e-6
+    }
+    slow_hot {
+        params  {vdd 2.7 cscale 1.235 stop 65u}
+        freeze  {}
+        budget  50e-6
+    }
+}
+
+# The deck with its .param values replaced
+proc edited_deck {path params} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set index [lsearch -regexp $lines {^\.param vdd=}]
+    if {$index < 0} {
+        error "no bench parameters in $path"
+    }
+    set line [lindex $lines $index]
+    foreach {name value} $params {
+        if {![regsub "(^| )$name=\\S+" $line "\\1$name=$value" line]} {
+            error "no parameter $name in $path"
+        }
+    }
+    return [join [lreplace $lines $index $index $line] \n]
+}
+
+# Runs one case of the bench and measures it; returns {ngspice-code figures
+# messages}, once for each case
+proc run_case {name} {
+    global root deck cases block runs
+    if {[info exists runs($name)]} {
+        return $runs($name)
+    }
+    set case [dict get $cases $name]
+    set folder [file join $root build tests agc_bench $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.spice] w]
+    puts -nonewline $handle [edited_deck [file join $root $deck] [dict get $case params]]
+    close $handle
+    set code [catch {exec sh -c {cd "$1" && exec ngspice -b deck.spice} sh $folder 2>@1} output]
+    if {$code} {
+        return [set runs($name) [list $code {} $output]]
+    }
+
+    set vdd [dict get [dict get $case params] vdd]
+    set wave [file join $folder oscillation.txt]
+    set stop [expr {[dict get $case freeze] eq "" ? {} : [list -stop [dict get $case freeze]]}]
+    set freeze [expr {[dict get $case freeze] eq "" ? {} : [list -freeze [dict get $case freeze]]}]
+    set figures {}
+    set messages {}
+    foreach command [list \
+            [list [file join $root $block waveform.tcl] {*}$stop $wave] \
+            [list [file join $root $block agc.tcl] -clip [expr {$vdd / 2.0 - 0.35}] \
+                -after [dict get $case budget] {*}$freeze \
+                -control [file join $folder control.txt] \
+                -r5a [size network r5a] -r5b [size network r5b] $wave]] {
+        catch {exec [info nameofexecutable] {*}$command 2>@1} output
+        foreach line [split $output \n] {
+            if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> figure value]} {
+                dict set figures $figure $value
+            } elseif {$line ne "child process exited abnormally"} {
+                lappend messages $line
+            }
+        }
+    }
+    return [set runs($name) [list 0 $figures [join $messages \n]]]
+}
+
+# The figure against a bound, or the word none
+proc judged {name figure bound sense} {
+    lassign [run_case $name] code figures
+    if {![dict exists $figures $figure]} {
+        return none
+    }
+    set value [dict get $figures $figure]
+    if {$sense eq "max"} {
+        return [expr {$value < $bound ? "inside" : "past: $value"}]
+    }
+    return [expr {$value >= $bound ? "inside" : "past: $value"}]
+}
+
+# Project's eq. (23) with the bench's Cp and C of the size file
+proc eq23_mhz {scale} {
+    set c1 [expr {$scale * ([size network c1] + [size otra_model cp])}]
+    set c4 [expr {$scale * ([size network c4] + [size otra_model cp])}]
+    return [expr {1e-6 / (2.0 * acos(-1.0) * sqrt([size network r2] * [size network r3] * $c1 * $c4))}]
+}
+
+# ============================================================================
+# Typical RC product at 2.7 V
+# ============================================================================
+
+test agc-bench-1 {typical: start-up under 35 us} -body {
+    judged typical startup_us [expr {$budget_typical * 1e6}] max
+} -result inside
+
+test agc-bench-2 {typical: amplitude within 3 % of the set point} -body {
+    lassign [run_case typical] code figures
+    set ratio [expr {[dict get $figures amplitude_vpp] / [size operating set_point]}]
+    expr {abs($ratio - 1.0) <= 0.03 ? "near" : $ratio}
+} -result near
+
+test agc-bench-3 {typical: quadrature error under 5 degrees} -body {
+    judged typical phase_error_deg 5.0 max
+} -result inside
+
+test agc-bench-4 {typical: both outputs 0.1 V or more below the clip level} -body {
+    judged typical headroom_v $headroom_bound min
+} -result inside
+
+test agc-bench-5 {typical: hunting under 2 % after the start-up budget} -body {
+    judged typical hunting_percent $hunting_bound max
+} -result inside
+
+test agc-bench-6 {typical: the mean shunt lies inside the control's range} -body {
+    lassign [run_case typical] code figures
+    set shunt [expr {1e-6 * [dict get $figures shunt_us]}]
+    expr {$shunt > 0.0 && $shunt < [size amplitude_control gmax] ? "inside" : $shunt}
+} -result inside
+
+test agc-bench-7 {typical: ripple's share of THD under 1 %, none without it} -body {
+    lassign [run_case typical] code figures
+    list [judged typical ripple_thd_percent $ripple_bound max] \
+        [expr {[dict get $figures thd_frozen_percent] < 0.01 ? "clean" : [dict get $figures thd_frozen_percent]}]
+} -result {inside clean}
+
+test agc-bench-8 {typical: frequency within 1 % of the project's eq. (23)} -body {
+    lassign [run_case typical] code figures
+    set ratio [expr {[dict get $figures frequency_mhz] / [eq23_mhz 1.0]}]
+    expr {abs($ratio - 1.0) <= 0.01 ? "near" : $ratio}
+} -result near
+
+# ============================================================================
+# Slow_hot RC product at 2.7 V
+# ============================================================================
+
+test agc-bench-9 {slow_hot RC: start-up under 50 us} -body {
+    judged slow_hot startup_us [expr {$budget_slow * 1e6}] max
+} -result inside
+
+test agc-bench-10 {slow_hot RC: hunting under 2 % and no clipping} -body {
+    list [judged slow_hot hunting_percent $hunting_bound max] \
+        [judged slow_hot headroom_v $headroom_bound min]
+} -result {inside inside}
+
+test agc-bench-11 {slow_hot RC: frequency within 1 % of the project's eq. (23)} -body {
+    lassign [run_case slow_hot] code figures
+    set ratio [expr {[dict get $figures frequency_mhz] / [eq23_mhz 1.235]}]
+    expr {abs($ratio - 1.0) <= 0.01 ? "near" : $ratio}
+} -result near
+
+# ============================================================================
+# Patched size files
+# ============================================================================
+
+# Copies the block and the Makefile, lets EDIT change the size file (the
+# path is appended), and builds the deck there; returns {code output deck}
+proc build_copy {run edit} {
+    global root block deck
+    set folder [file join $root build tests agc_bench $run tree]
+    file delete -force $folder
+    file mkdir [file join $folder blocks]
+    file copy [file join $root Makefile] $folder
+    file copy [file join $root $block] [file join $folder blocks]
+    {*}$edit [file join $folder $block sizes.tcl]
+    set code [catch {exec make -C $folder $deck 2>@1} output]
+    return [list $code $output [file join $folder $deck]]
+}
+
+proc replace_matching {pattern to path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub $pattern $text $to text]} {
+        error "no match for '$pattern' in $path"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+test agc-bench-12 {a missing size file fails the netlist} -body {
+    lassign [build_copy missing {file delete}] code output copy
+    list $code [string match "*sizes.tcl is missing*" $output] [file exists $copy]
+} -result {1 1 0}
+
+test agc-bench-13 {a garbled gain fails the netlist} -body {
+    lassign [build_copy garbled_gain {replace_matching {(\n    kp +)[^\n]+} {\12m0}}] code output copy
+    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+} -result {1 1 0}
+
+test agc-bench-14 {a missing gmax fails the netlist} -body {
+    lassign [build_copy missing_gmax {replace_matching {\n    gmax +[^\n]+} {}}] code output copy
+    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+} -result {1 1 0}
+
+test agc-bench-15 {a ripple pole of 159 kHz fails the netlist} -body {
+    lassign [build_copy ripple_past {replace_matching {(\n    ripple +)[^\n]+} {\1159000}}] code output copy
+    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+} -result {1 1 0}
+
+test agc-bench-16 {a ripple pole of 160 kHz builds} -body {
+    lassign [build_copy ripple_inside {replace_matching {(\n    ripple +)[^\n]+} {\1160000}}] code output copy
+    set handle [open $copy]
+    set text [read $handle]
+    close $handle
+    list $code [regexp {ripple=160000(\.0)? } $text]
+} -result {0 1}
+
+test agc-bench-17 {a missing OTRA figure fails the netlist} -body {
+    lassign [build_copy missing_p2 {replace_matching {\n    p2 +[^\n]+} {}}] code output copy
+    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+} -result {1 1 0}
+
+cleanupTests
