@@ -636,9 +636,9 @@ TARGET = dict(
 # between 0 (NMOS off, the anti-wind-up clamp) and gmax, where e is the
 # detected amplitude over the set point, in volt
 CONTROL = dict(
-    kp=1.6e-3,              # proportional gain, S/V
-    zero=20e3,              # zero of the PI controller, Hz
-    ripple=200e3,           # ripple pole of the peak detector, Hz
+    kp=2e-3,                # proportional gain, S/V
+    zero=15e3,              # zero of the PI controller, Hz
+    ripple=400e3,           # ripple pole of the peak detector, Hz
     gmax=1e-3,              # greatest shunt conductance, S
 )
 

@@ -69,9 +69,9 @@ dict set sizes operating {
 
 # Amplitude control: S/V, hertz, hertz, siemens
 dict set sizes amplitude_control {
-    kp      0.0016
-    zero    20000
-    ripple  200000
+    kp      0.002
+    zero    15000
+    ripple  400000
     gmax    0.001
 }
 
