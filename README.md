@@ -259,7 +259,7 @@ The script's own bounds (least G5, the window, 5 degrees of quadrature error and
 
 ## 7 Oscillator Measurements
 
-The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads three columns (time, V01, V02), takes the mid-rail level and the start time as arguments, and measures over the last N + 1 rising crossings of V01 (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
+The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads three columns (time, V01, V02), takes the mid-rail level, the start time and an optional stop time as arguments, and measures over the last N + 1 rising crossings of V01 before the stop time (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
 
 | Figure | Definition |
 |---|---|
@@ -272,6 +272,32 @@ The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_o
 A start-up time is printed only for a run whose final amplitude is 0.5 Vpp or more and whose envelope drifts by 10 % or less across the window. A missing, empty or garbled file, too few periods, or an output that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
 
 The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. It ran at 1.1513 MHz against 1.1514 MHz from eq. (13), and grew at 0.0102 /us against 0.0104 /us from sigma = G5 (1 - 1/k) / (2 C4) (tests/ideal_bench.test). It is a study, never signed off.
+
+### 7.1 Amplitude-Control Study
+
+The amplitude-control study bench (`quadrature_oscillator_tb_agc.sch`) runs the netlist of the architecture, section 3.1, with R1, R2, R3, C1, C4, R5a and R5b from the size file and 10 pF on each output. Each OTRA is the behavioural model `otra_model.spice`, with 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)), R0 = r0_max, Cp and p2 from the size file, 200 Ohm from each input to mid-rail, an output that stops 0.35 V from either rail (a soft clamp 10 mV wide on the gain node), and an optional output current limit (ilim_b on OTRA B). The mid-rail is VDD / 2. The shunt from node T of the R5 T-network to mid-rail is a behavioural conductance set by `agc_model.spice`, a full-wave rectifier of V02 scaled by pi / 2 with one pole at the ripple frequency, and a PI control of gain kp and zero, clamped between 0 and gmax, whose integrator stops while the output is clamped. From tfreeze on, the proportional term and the integrator stop, so the shunt holds kp times the integrator. The bench has no supply ramp: it starts from 10 mV on C1 at t = 0, and cscale multiplies C1, C4 and Cp (1.235 gives the RC product of slow_hot). It is a study, never signed off.
+
+The control's values were chosen with the bench and are listed below.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| kp | 2 mS/V | start-up near 16 us, ripple share of THD under 0.5 % |
+| zero | 15 kHz | no hunting, 2 % settling near 25 us |
+| ripple | 400 kHz | the detector's lag sets the start-up overshoot (33 %), which must stay clear of the 2.7 V clip level; 200 kHz reached it |
+| gmax | 1 mS | above the shunt's peak with ripple, so the upper clamp does not act in steady state |
+
+`blocks/quadrature_oscillator/agc.tcl` reads the same file and, with -control, the control record (time, detected peak, shunt in mS). Its figures are defined below, over the window of waveform.tcl.
+
+| Figure | Definition | Bound of the study |
+|---|---|---|
+| headroom_v | the clip level (-clip, from mid-rail) less the greatest excursion of either output from mid-rail over the whole run | 0.1 V or more |
+| hunting_percent | the largest distance of either output's envelope from its final peak-to-peak, in percent of it, from the start-up budget (-after) to the window end | under 2 % |
+| shunt_us | the time-weighted mean of the shunt conductance over the window | between 0 and gmax |
+| g5_us | 1 / (R5a + R5b + R5a R5b g) at that mean | |
+| thd_frozen_percent | THD of the last N periods after -freeze, each output divided by its envelope's exponential trend first | |
+| ripple_thd_percent | THD of the live window less thd_frozen_percent | under 1 % |
+
+tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23).
 
 ## 8 Planned Blocks
 
@@ -303,7 +329,7 @@ The repository is laid out by block, as listed below. Build output goes to `buil
 | sizing/ | the sympy sizing script, its pinned packages and its generated report |
 | primitives/ | the Magic Tcl package, one file per primitive |
 | blocks/primitives/ | test-cell schematics, symbols, size file, layout script, EXTBlock script and testbenches |
-| blocks/quadrature_oscillator/ | generated size file, waveform measurements, ideal-OTRA model and study bench |
+| blocks/quadrature_oscillator/ | generated size file, waveform and amplitude-control measurements, behavioural OTRA and control models, study benches |
 | signoff/ | configurations, locked copies of the specification, pending list |
 | tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/faults (planted faults), tests/misses |
 | doc/ | design review table |
