@@ -62,8 +62,12 @@ cover each one are listed in the table below.
      - Amplitude control on G5 as the baseline (architecture section 3.3),
        both OTRAs linear, w0 C1 (R1 + Rin) = 0.03, atan(w0 Cp R3) in the
        quadrature budget.
-     - Oscillation bench, ``phase_error_deg`` at all corners, and a case with
-       B's output current limited. Pending.
+     - Amplitude-control study bench with both OTRAs linear (quadrature
+       1.83 and 2.04 degrees) and with B's output current limited above and
+       below its peak (``tests/agc_bench.test`` agc-bench-3, -19 and -20, run
+       in CI). B must deliver about 1.35 times its steady peak, or the start-up
+       overshoot locks the loop at its current limit. The oscillation bench
+       ``phase_error_deg`` is pending.
    * - 2
      - Clipping moves the frequency out of the window
      - Clipped loop runs at up to sqrt(k) f0. The tanh model gave 1.086 MHz
@@ -72,8 +76,10 @@ cover each one are listed in the table below.
      - high
      - Amplitude control keeps OTRA nodes clear of clipping, so the
        frequency returns to the project's eq. (23).
-     - Oscillation bench, ``frequency_mhz`` at all corners, and the sizing
-       study's comparison with eq. (23). Pending.
+     - Amplitude-control study bench: frequency within 1 % of the project's
+       eq. (23) at the typical and slow_hot RC products, with no node at its
+       clip level (``tests/agc_bench.test`` agc-bench-4, -8, -10 and -11, run
+       in CI). The oscillation bench ``frequency_mhz`` is pending.
    * - 3
      - Start-up misses 50 us at the slow-passive corners
      - 44 us from a 10 mV disturbance became 53 to 54 us at slow_hot (RC
@@ -82,8 +88,10 @@ cover each one are listed in the table below.
      - q near 0.25 at start-up, brought back to k = 1 by the control.
        Start-up under 35 us at typical. A 100 us supply ramp at slow_hot
        outside CI, and a start-up aid if needed.
-     - Oscillation bench, ``startup_us`` at all corners, and the crossings
-       run. Pending.
+     - Amplitude-control study bench: start-up 16.5 us at the typical RC
+       product and 17.9 us at slow_hot's, 19.8 us from 1 mV
+       (``tests/agc_bench.test`` agc-bench-1, -9 and -18, run in CI). The
+       oscillation bench ``startup_us`` and the crossings run are pending.
    * - 4
      - Unstable high-frequency loop
      - Loop through Cp1 and Cp2 with a Q near 28 at 4.75 GHz (single pole).
@@ -145,8 +153,12 @@ cover each one are listed in the table below.
      - medium
      - One shared bias generator, a 160 uA OTRA target, C1 = C4 = 5 pF and
        an amplitude held by the control.
-     - Oscillation bench, ``supply_current_ua`` at fast_cold and 3.6 V.
-       Pending.
+     - The fixed set point (1.25 Vpp) is held at 2.7 V and 3.6 V by the
+       amplitude-control study bench (``tests/agc_bench.test`` agc-bench-2),
+       and the sizing report gives B's input current at it (21.2 uA at
+       fast_cold; the report is regenerated and compared in CI,
+       ``tests/sizing.test`` sizing-6). The oscillation bench
+       ``supply_current_ua`` is pending.
    * - 10
      - CI time budget had no margin
      - 71 transients of 64 to 75 us and about 20 min of extraction, DRC and
@@ -215,8 +227,11 @@ cover each one are listed in the table below.
      - medium
      - Proportional-integral control with anti-wind-up and a ripple pole of
        at least 160 kHz. An envelope model settled in 31 us at slow_hot.
-     - Amplitude-control study in sizing and oscillation bench
-       ``startup_us``. Pending.
+     - Amplitude-control study bench with the PI control and its clamp:
+       hunting under 2 % after the start-up budget at both RC products
+       (``tests/agc_bench.test`` agc-bench-5 and -10, and ``tests/agc.test``
+       for the hunting figure, run in CI). The oscillation bench
+       ``startup_us`` is pending.
    * - 16
      - No control range at Cp = 1 pF with a 16 MHz second pole
      - w0^2 Cp / p2 in each OTRA drove the steady-state G5 below zero at
@@ -246,8 +261,12 @@ cover each one are listed in the table below.
      - medium
      - Fixed set point near 1.25 Vpp (at most 21 uA), and a lower input
        bias for A, whose inputs carry about 4 uA.
-     - Oscillation bench, ``supply_current_ua`` at fast_cold and 3.6 V.
-       Pending.
+     - The fixed set point (1.25 Vpp) is held at 2.7 V and 3.6 V by the
+       amplitude-control study bench (``tests/agc_bench.test`` agc-bench-2),
+       and the sizing report gives B's input current at it (21.2 uA at
+       fast_cold; the report is regenerated and compared in CI,
+       ``tests/sizing.test`` sizing-6). The oscillation bench
+       ``supply_current_ua`` is pending.
    * - 19
      - Weak-tail fault may escape the amplitude row
      - A halved tail moves the second pole to 8 to 11 MHz and the amplitude
@@ -469,9 +488,10 @@ are listed below.
      - ``quadrature_oscillator_tb_ideal.sch``, ``waveform.tcl``
      - built
    * - amplitude-control and high-frequency damping studies
-     - ``sizing/``
-     - study scripts
-     - pending
+     - ``sizing/``, ``blocks/quadrature_oscillator/``
+     - damping study in ``sizing/oscillator.py``,
+       ``quadrature_oscillator_tb_agc.sch`` and ``agc.tcl``
+     - built
    * - crossings run (architecture section 7)
      - outside CI
      - shortest bench of each block at the extreme crossings
@@ -520,14 +540,14 @@ bound to two cores (taskset), the smallest machine that CI may get.
 6 Coverage Now
 ==============
 
-Findings 6, 8, 10, 14 and 16 have coverage that is built now, and only in
-part. The sizing script covers findings 6, 14 and 16 in its model and
-report, and ``tests/sizing.test`` holds the tests named in their rows; their
-oscillation benches are pending. Of finding 8's four fault entries, the open
+Findings 1 to 4, 6, 8, 10 to 16, 18 and 20 have coverage that is built now,
+and only in part. The sizing script covers findings 4, 6, 11 to 14, 16 and
+20 in its model and report, and the amplitude-control study bench covers
+findings 1 to 3, 15 and 18; ``tests/sizing.test``, ``tests/agc_bench.test``
+and ``tests/agc.test`` hold the tests named in their rows. Their oscillation,
+loop and OTRA benches are pending. Of finding 8's four fault entries, the open
 capacitor is built and caught. The CI wall time is recorded at each landing,
 starting with the primitives landing, while the benchmark of the extracted
-oscillator transient is still pending. The mirror, pair, resistor and
-capacitor benches of the primitives are built, but they cover none of the
-other findings. Findings 1 to 5, 7, 9, 11 to 13, 15 and 17 to 29 are
-covered only by benches, studies and runs that are not yet built, and each
-of them stays open until its covering bench lands and passes.
+oscillator transient is still pending. Findings 5, 7, 9, 17, 19 and 21 to 29
+are covered only by benches, studies and runs that are not yet built, and
+each of them stays open until its covering bench lands and passes.

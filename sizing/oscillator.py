@@ -665,6 +665,24 @@ CONTROL = dict(
     gmax=1e-3,              # greatest shunt conductance, S
 )
 
+# Runs of the amplitude-control study bench (quadrature_oscillator_tb_agc)
+# that chose CONTROL, at 2.7 V with the typical and slow_hot RC products:
+# kp mS/V, zero kHz, ripple kHz, gmax mS, start-up overshoot %, start-up us,
+# hunting %, clip headroom V, THD %
+CONTROL_RUNS = (
+    ("first guess", 1.6, 20, 200, 1.0, "54 / 49", "16.5 / 17.9", "3.5 / 0.2", "0.036 / 0.069", "0.10 / 0.16"),
+    ("2", 1.6, 20, 160, 1.0, "55 / 53", "16.7 / 30.1", "3.6 / 0.2", "0.030 / 0.038", "0.08 / 0.13"),
+    ("3", 1.6, 20, 300, 1.0, "45 / 36", "16.4 / 17.5", "2.6 / 0.1", "0.091 / 0.145", "0.15 / 0.25"),
+    ("4", 1.0, 20, 400, 1.0, "40 / 34", "20.9 / 21.9", "6.9 / 1.1", "0.118 / 0.156", "0.14 / 0.20"),
+    ("5", 4.0, 20, 200, 1.0, "53 / 44", "13.7 / 14.9", "0.3 / 0.0", "0.038 / 0.093", "0.25 / 0.41"),
+    ("6", 1.6, 5, 400, 1.0, "29 / 27", "24.5 / 28.9", "4.6 / 2.2", "0.151 / 0.182", "0.20 / 0.33"),
+    ("8", 2.5, 20, 400, 0.5, "28 / 20", "16.6 / 16.1", "1.5 / 0.4", "0.171 / 0.200", "0.33 / 0.56"),
+    ("9", 2.5, 20, 400, 1.0, "32 / 27", "13.6 / 15.1", "0.1 / 0.0", "0.171 / 0.204", "0.32 / 0.55"),
+    ("12", 2.5, 20, 500, 1.0, "27 / 25", "14.0 / 16.0", "0.0 / 0.0", "0.201 / 0.214", "0.42 / 0.71"),
+    ("16", 3.2, 20, 600, 1.0, "26 / 27", "14.4 / 26.0", "0.2 / 0.4", "0.210 / 0.213", "0.67 / 1.11"),
+    ("chosen", 2.0, 15, 400, 1.0, "33 / 28", "16.4 / 17.9", "0.04 / 0.03", "0.165 / 0.195", "0.26 / 0.43"),
+)
+
 # rppd widths and longest unit, um
 RPPD = dict(r1=(1.0, 20.0), r2=(0.5, 20.0), r3=(0.5, 20.0), r5a=(0.5, 20.0), r5b=(0.5, 20.0))
 
@@ -1141,6 +1159,26 @@ def report_budget(log, parts, models, rows):
     return dict(f_low=f_low, f_high=f_high, g5_low=g5_low, quad=quad, slow=slow)
 
 
+def report_control(log):
+    log.add("6 Amplitude control")
+    log.add("")
+    log.add("  Chosen with the behavioural study bench quadrature_oscillator_tb_agc (tests/agc_bench.test):")
+    log.add(f"    kp {CONTROL['kp'] * 1e3:g} mS/V, zero {CONTROL['zero'] / 1e3:g} kHz, ripple pole "
+            f"{CONTROL['ripple'] / 1e3:g} kHz, gmax {CONTROL['gmax'] * 1e3:g} mS")
+    log.check("the ripple pole is 160 kHz or more", CONTROL["ripple"] >= 160e3)
+    log.add("  Runs at 2.7 V, typical / slow_hot RC product:")
+    log.add(f"    {'run':12s} {'kp':>4s} {'zero':>5s} {'ripple':>6s} {'gmax':>5s} {'overshoot %':>12s}"
+            f" {'start-up us':>12s} {'hunting %':>10s} {'headroom V':>14s} {'THD %':>12s}")
+    for run in CONTROL_RUNS:
+        log.add(f"    {run[0]:12s} {run[1]:4g} {run[2]:5g} {run[3]:6g} {run[4]:5g} {run[5]:>12s}"
+                f" {run[6]:>12s} {run[7]:>10s} {run[8]:>14s} {run[9]:>12s}")
+    chosen = CONTROL_RUNS[-1]
+    log.check("the chosen run holds the size file's values",
+              (chosen[1] * 1e-3, chosen[2] * 1e3, chosen[3] * 1e3, chosen[4] * 1e-3) ==
+              (CONTROL["kp"], CONTROL["zero"], CONTROL["ripple"], CONTROL["gmax"]))
+    log.add("")
+
+
 def tcl_dict(name, entries):
     lines = [f"dict set sizes {name} {{"]
     width = max(len(key) for key, _ in entries)
@@ -1242,6 +1280,7 @@ def main():
     parts, rows = size(models, corners, log)
     summary = report_budget(log, parts, models, rows)
     summary["damping"] = damping_study(log, parts, models, corners)
+    report_control(log)
     log.add(f"Checks failed: {log.failures}")
 
     with open(arguments.report, "w") as handle:

@@ -33,25 +33,39 @@ set cases {
         freeze  {}
         budget  50e-6
     }
+    small_kick {
+        params  {vdd 2.7 cscale 1 stop 61u kick 0.001}
+        freeze  {}
+        budget  35e-6
+    }
+    limit_above {
+        params  {vdd 3.3 cscale 1 stop 61u ilim_b 100u}
+        freeze  {}
+        budget  35e-6
+    }
+    limit_below {
+        params  {vdd 3.3 cscale 1 stop 61u ilim_b 45u}
+        freeze  {}
+        budget  35e-6
+    }
 }
 
-# The deck with its .param values replaced
+# The deck with its .param values replaced, on whichever .param line holds each
 proc edited_deck {path params} {
     set handle [open $path]
     set text [read $handle]
     close $handle
     set lines [split $text \n]
-    set index [lsearch -regexp $lines {^\.param vdd=}]
-    if {$index < 0} {
-        error "no bench parameters in $path"
-    }
-    set line [lindex $lines $index]
     foreach {name value} $params {
-        if {![regsub "(^| )$name=\\S+" $line "\\1$name=$value" line]} {
+        set index [lsearch -regexp $lines "^\\.param (.* )?$name="]
+        if {$index < 0} {
             error "no parameter $name in $path"
         }
+        set line [lindex $lines $index]
+        regsub "(^\\.param | )$name=\\S+" $line "\\1$name=$value" line
+        set lines [lreplace $lines $index $index $line]
     }
-    return [join [lreplace $lines $index $index $line] \n]
+    return [join $lines \n]
 }
 
 # Runs one case of the bench and measures it; returns {ngspice-code figures
@@ -242,5 +256,31 @@ test agc-bench-17 {a missing OTRA figure fails the netlist} -body {
     lassign [build_copy missing_p2 {replace_matching {\n    p2 +[^\n]+} {}}] code output copy
     list $code [string match "*failed in Tcl*" $output] [file exists $copy]
 } -result {1 1 0}
+
+# ============================================================================
+# Start from 1 mV, and OTRA B's output current limited
+# ============================================================================
+
+test agc-bench-18 {from a 1 mV disturbance: start-up under 35 us, amplitude held} -body {
+    lassign [run_case small_kick] code figures
+    list [judged small_kick startup_us [expr {$budget_typical * 1e6}] max] \
+        [expr {abs([dict get $figures amplitude_vpp] / [size operating set_point] - 1) < 0.03}]
+} -result {inside 1}
+
+# B peaks near 81 uA in the start-up overshoot, so a 100 uA limit must not act
+test agc-bench-19 {B limited to 100 uA runs as unlimited} -body {
+    lassign [run_case typical] code unlimited
+    lassign [run_case limit_above] code limited
+    list [expr {abs([dict get $limited frequency_mhz] / [dict get $unlimited frequency_mhz] - 1) < 1e-3}] \
+        [expr {abs([dict get $limited amplitude_vpp] / [size operating set_point] - 1) < 0.03}]
+} -result {1 1}
+
+# Under its steady peak (about 61 uA) the limit takes over: the loop locks
+# at a larger amplitude, out of the control's reach, below eq. (23)
+test agc-bench-20 {B limited to 45 uA leaves eq. (23) and distorts} -body {
+    lassign [run_case limit_below] code figures
+    list [expr {[dict get $figures frequency_mhz] < 0.95 * [eq23_mhz 1]}] \
+        [expr {[dict get $figures thd_percent] > 3}]
+} -result {1 1}
 
 cleanupTests

@@ -312,7 +312,23 @@ The control's values were chosen with the bench and are listed below.
 | thd_frozen_percent | THD of the last N periods after -freeze, each output divided by its envelope's exponential trend first | |
 | ripple_thd_percent | THD of the live window less thd_frozen_percent | under 1 % |
 
-tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23).
+tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23). It also runs the start from 1 mV and OTRA B's output current limited above and below its peak. The runs that chose the values are listed in section 6 of the sizing report.
+
+The results at the chosen values are given below. The two supplies differ only in headroom, because the clip level is the model's only dependence on the supply, and all of the THD is the ripple's share (the frozen control gives under 1e-5 %).
+
+| Figure | typical RC, 2.7 V | typical RC, 3.6 V | slow_hot RC, 2.7 V | slow_hot RC, 3.6 V |
+|---|---|---|---|---|
+| frequency, against the project's eq. (23) | 0.9664 MHz (-0.07 %) | 0.9664 MHz | 0.7843 MHz (+0.16 %) | 0.7843 MHz |
+| quadrature error | 1.83 deg | 1.83 deg | 2.04 deg | 2.04 deg |
+| THD | 0.26 % | 0.26 % | 0.43 % | 0.43 % |
+| start-up | 16.5 us | 16.5 us | 17.9 us | 17.9 us |
+| amplitude | 1.251 Vpp | 1.251 Vpp | 1.249 Vpp | 1.249 Vpp |
+| headroom to the clip level | 0.165 V | 0.615 V | 0.195 V | 0.645 V |
+| mean shunt, G5 at it | 298 uS, 0.70 uS | same | 283 uS, 0.74 uS | same |
+
+The ripple raises the frequency by 0.37 % (typical) and 0.6 % (slow_hot) against the frozen control and adds 0.15 to 0.3 degrees of quadrature error. From a 1 mV disturbance the start-up is 19.8 us (typical RC) and 22.1 us (slow_hot RC), with every other figure unchanged. OTRA B peaks at 61 uA in steady state and at 81 uA in the start-up overshoot (72 uA at slow_hot). With B's output current limited to 80 uA or more nothing changes. From 57 to 75 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach (at 70 uA: 1.79 Vpp, 0.926 MHz, THD 5.0 %, shunt at gmax). At 45 uA the loop runs at 0.850 MHz (-12 %) with 5.3 degrees of quadrature error and 9.4 % THD. B's output stage must therefore deliver about 1.35 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
+
+The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V the headroom falls to 0.113 V, because the start-up overshoot grows with the growth rate. The hunting figure leaves out the start-up overshoot (33 % at typical), which the headroom bound covers.
 
 ## 8 Planned Blocks
 
