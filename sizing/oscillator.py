@@ -798,25 +798,37 @@ def judge(log, rows):
               f"{slow['growth']:.4f} at {slow['corner']})", slow["growth"] > 0)
 
 
-def judge_file(path):
-    """Judge rows given as lines 'corner f_hz g5_s quadrature_deg growth'."""
-    rows = []
+def table_lines(path, count):
+    """Lines of COUNT fields, blank lines and # comments left out, with
+    their numbers."""
+    lines = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
                 if not line.strip() or line.startswith("#"):
                     continue
                 fields = line.split()
-                if len(fields) != 5:
-                    raise SystemExit(f"oscillator.py: {path} line {number}: five fields expected")
-                try:
-                    f, g5, quadrature, growth = (float(field) for field in fields[1:])
-                except ValueError:
-                    raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
-                rows.append(dict(corner=fields[0], f=f, g5=g5, quadrature=quadrature,
-                                 growth=growth))
+                if len(fields) != count:
+                    raise SystemExit(f"oscillator.py: {path} line {number}: {count} fields expected")
+                lines.append((number, fields))
     except OSError as error:
         raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
+    return lines
+
+
+def numbers(path, number, fields):
+    try:
+        return [float(field) for field in fields]
+    except ValueError:
+        raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
+
+
+def judge_file(path):
+    """Judge rows given as lines 'corner f_hz g5_s quadrature_deg growth'."""
+    rows = []
+    for number, fields in table_lines(path, 5):
+        f, g5, quadrature, growth = numbers(path, number, fields[1:])
+        rows.append(dict(corner=fields[0], f=f, g5=g5, quadrature=quadrature, growth=growth))
     if not rows:
         raise SystemExit(f"oscillator.py: {path} holds no row")
     log = Log()
@@ -881,21 +893,7 @@ def least_damping(oscillator, g5_values):
 
 def judge_roots(path):
     """Least damping of roots given as lines 'real imaginary' in rad/s."""
-    roots = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                if not line.strip() or line.startswith("#"):
-                    continue
-                fields = line.split()
-                if len(fields) != 2:
-                    raise SystemExit(f"oscillator.py: {path} line {number}: two fields expected")
-                try:
-                    roots.append(complex(float(fields[0]), float(fields[1])))
-                except ValueError:
-                    raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
-    except OSError as error:
-        raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
+    roots = [complex(*numbers(path, number, fields)) for number, fields in table_lines(path, 2)]
     least = least_damping_of(roots)
     if least is None:
         raise SystemExit(f"oscillator.py: {path} holds no root above {STUDY['above'] / 1e6:g} MHz")

@@ -26,35 +26,11 @@ proc agc::fail {message} {
 
 # Control file: time, detected peak, conductance in mS
 proc agc::read_control {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set times {}
     set conductances {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != 3} {
-            error "$path line $number: [llength $fields] columns, time detected conductance expected"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || ![regexp {^[-+0-9.eE]+$} $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        lassign $fields time detected conductance
-        if {[llength $times] && $time < [lindex $times end]} {
-            error "$path line $number: time $time runs back from [lindex $times end]"
-        }
-        lappend times [expr {double($time)}]
+    foreach row [waveform::read_columns $path {time detected conductance}] {
+        lassign $row time detected conductance
+        lappend times $time
         lappend conductances [expr {1e-3 * $conductance}]
     }
     if {[llength $times] < 2} {

@@ -35,7 +35,9 @@ proc waveform::figure {name value} {
 # Reading
 # ============================================================================
 
-proc waveform::read_wave {path} {
+# Rows of numbers with the given column names, the first being time, which
+# must not run back
+proc waveform::read_columns {path names} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
@@ -43,9 +45,7 @@ proc waveform::read_wave {path} {
     set text [read $handle]
     close $handle
 
-    set times {}
-    set first {}
-    set second {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -53,8 +53,8 @@ proc waveform::read_wave {path} {
         if {[llength $fields] == 0} {
             continue
         }
-        if {[llength $fields] != 3} {
-            error "$path line $number: [llength $fields] columns, time V01 V02 expected"
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $number: [llength $fields] columns, $names expected"
         }
         foreach field $fields {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]
@@ -62,23 +62,31 @@ proc waveform::read_wave {path} {
                 error "$path line $number: '$field' is not a number"
             }
         }
-        lassign $fields time v01 v02
+        set time [lindex $fields 0]
+        if {[llength $rows] && $time < [lindex $rows end 0]} {
+            error "$path line $number: time $time runs back from [lindex $rows end 0]"
+        }
+        lappend rows [lmap field $fields {expr {double($field)}}]
+    }
+    return $rows
+}
+
+proc waveform::read_wave {path} {
+    set times {}
+    set first {}
+    set second {}
+    foreach row [read_columns $path {time V01 V02}] {
+        lassign $row time v01 v02
 
         # A repeated time point keeps its last values
-        if {[llength $times]} {
-            set last [lindex $times end]
-            if {$time < $last} {
-                error "$path line $number: time $time runs back from $last"
-            }
-            if {$time == $last} {
-                set times [lreplace $times end end]
-                set first [lreplace $first end end]
-                set second [lreplace $second end end]
-            }
+        if {[llength $times] && $time == [lindex $times end]} {
+            set times [lreplace $times end end]
+            set first [lreplace $first end end]
+            set second [lreplace $second end end]
         }
-        lappend times [expr {double($time)}]
-        lappend first [expr {double($v01)}]
-        lappend second [expr {double($v02)}]
+        lappend times $time
+        lappend first $v01
+        lappend second $v02
     }
     if {[llength $times] < 2} {
         error "$path holds no waveform"
