@@ -501,17 +501,9 @@ NUMERIC = sp.symbols("g1 g2 g3 g5 c1 c4 cl yma ymb rap ram rbp rbm")
 
 def numeric_matrix():
     g1, g2, g3, g5, c1, c4, cl, yma, ymb, rap, ram, rbp, rbm = NUMERIC
-    net = Network()
-    net.resistor("R1", "v01", "x", g1)
-    net.capacitor("C1", "x", "am", c1)
-    net.resistor("R3", "v02", "am", g3)
-    net.resistor("R2", "v01", "bp", g2)
-    net.resistor("R5", "v02", "bp", g5)
-    net.capacitor("C4", "v02", "bm", c4)
-    net.capacitor("CL1", "v01", "gnd", cl)
-    net.capacitor("CL2", "v02", "gnd", cl)
-    net.otra("A", "ap", "am", "v01", ym=yma, rin_plus=rap, rin_minus=ram)
-    net.otra("B", "bp", "bm", "v02", ym=ymb, rin_plus=rbp, rin_minus=rbm)
+    net = fig5(ym_a=yma, ym_b=ymb, rin=(rap, ram, rbp, rbm), g5=g5, c4=c4, load=cl)
+    net.elements = [(name, a, b, admittance.subs({G1: g1, G2: g2, G3: g3, C1: c1}))
+                    for name, a, b, admittance in net.elements]
     matrix = net.matrix()
     evaluate = sp.lambdify((s,) + NUMERIC, matrix, modules="mpmath")
     return net, evaluate
