@@ -536,6 +536,10 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 2
      - 161 s (of which about 10 s set up the Python packages)
      - 49 s
+   * - damping and amplitude-control studies
+     - 2
+     - 201 s
+     - 49 s (the primitives sign-off is unchanged)
 
 6 Coverage Now
 ==============
