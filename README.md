@@ -338,6 +338,7 @@ The rules below are fixed now for the blocks that are not built yet, and each is
 |---|---|
 | OTRA bias | A start-up bench ramps the supply from zero over 10 ms at the locked slow_cold and fast_cold corners, with no initial conditions or node sets, on the bias cell with a model load. Its figure is the bias current 50 us after the ramp ends over the DC operating-point value at the same corner, which must lie within 0.95 to 1.05. A planted fault removes the start-up device and must fail it. Where that fault cannot be made to fail, the bench is a DC broken-loop sweep from 1 fA to the normal current, whose return ratio must stay above 1.2 below the normal point at -40 C and 125 C. |
 | Oscillator | Each output drives an external load of 10 pF to ground. The sizing script models the OTRA's output stage (gm2, Co, Go) with it, every oscillation, loop, yield, stability and impedance bench carries it, and the OTRA's second pole and Cp are measured with it. Output buffers are added if the core cannot drive it, measured at the loaded pins, with rows of their own. |
+| OTRA output stage | The sizing's damping study asks gm2 of 1.4 mS in each output stage (second poles of 22 MHz in A and 16 MHz in B with the 10 pF load) and Cp near 0.8 pF, because a larger Cp leaves the amplitude control without range at that gm2. The amplitude-control study asks B to deliver about 81 uA, 1.35 times its steady peak, or the start-up overshoot locks the loop at B's current limit. |
 | OTRA stability | The loop gain T at each probe is defined so that the closed loop goes as 1 / (1 + T), and is swept to 2 GHz at least. phase_margin_deg is the least of 180 - abs(arg T), with arg T wrapped to (-180, 180] degrees, over every 0 dB crossing above 2 f0 at both probes, because the loop gain of a sustained oscillator is -1 at f0. The measure fails where abs(T) is still above 0 dB at the end of the sweep, and the bench states the shunt value that it holds. |
 
 ## 9 Build and Test
