@@ -14,6 +14,9 @@ TCLSH           := tclsh
 PYTHON          := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD           := build
 
+# Own layout checks
+CHECKS          :=
+
 # Blocks and their cells
 CONFIGS         := primitives
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
@@ -52,15 +55,16 @@ NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
 VALUES_OK        = ! grep -Eq '(^|[ =])[?]$$' $@ \
 	|| { cat $@.log; echo "netlist $@ has a value that failed in Tcl: check the size file"; rm -f $@; exit 1; }
 
-.PHONY: all netlists layouts signoff test own-tests pending help clean sizing
+.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing
 .DELETE_ON_ERROR:
 
-all: netlists layouts signoff
+all: netlists layouts checks signoff
 
 help:
 	@echo "make            netlists, layouts, then signoff run on every configuration"
 	@echo "make netlists   xschem netlists of the cells, testbenches and study benches"
 	@echo "make layouts    Magic layouts of the cells, as GDS"
+	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
 	@echo "make test       own tests, then the same sign-off"
@@ -107,6 +111,24 @@ $(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl $(PRIMITIVE_DIR
 	$(KLAYOUT) -r $(PRIMITIVE_DIR)/extblock.rb -rd gds=$@ >>$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 
+# Own layout checks: each rules/NAME.drc runs in KLayout on one GDS, prints
+# its result and exits non-zero on a violation or when it cannot run
+
+checks: $(LAYOUTS)
+	@mkdir -p $(BUILD)/checks
+	@status=0; \
+	for check in $(CHECKS); do \
+		for gds in $(LAYOUTS); do \
+			cell=$$(basename $$gds .gds); \
+			$(KLAYOUT) -r rules/$$check.drc -rd input=$$gds -rd cell=$$cell \
+				-rd report=$(BUILD)/checks/$$check.$$cell.lyrdb \
+				>$(BUILD)/checks/$$check.$$cell.log 2>&1 || status=1; \
+			grep '^check ' $(BUILD)/checks/$$check.$$cell.log \
+				|| { echo "check $$check $$cell: no result (see $(BUILD)/checks/$$check.$$cell.log)"; status=1; }; \
+		done; \
+	done; \
+	exit $$status
+
 # Sizing, whose outputs are committed
 
 sizing:
@@ -128,7 +150,7 @@ pending:
 own-tests: netlists
 	$(TCLSH) tests/all.tcl
 
-test: own-tests signoff
+test: own-tests checks signoff
 
 clean:
 	rm -rf $(BUILD)
