@@ -16,6 +16,7 @@ BUILD           := build
 
 # Own layout checks
 CHECKS          :=
+CHECKS          += wide_metal
 
 # Blocks and their cells
 CONFIGS         := primitives
