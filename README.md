@@ -198,6 +198,30 @@ The fault below is applied by `signoff run` to a copy of the project, and its ch
 
 The sign-off's lvs is Magic and Netgen. The kit's KLayout LVS (`run_lvs.py --run_mode=deep`) was run once outside CI on all 13 test cells, against xschem netlists written with `lvs_netlist 1`, and matched every cell with its dummies. For the rppd arrays the schematic lines had to be rewritten as `R name a b SUB rppd w= l= b= m=`, because the kit's xschem rppd symbol writes its LVS line with an `expr_eng(...)` value and `$SUB=`, which the deck's netlist reader takes for a model name or refuses. The flat mode of the deck is not used, because it merges the labels of subcells into the net names.
 
+### 5.6 Wide-Metal Check
+
+`rules/wide_metal.drc` checks the wide-metal spacing of the architecture, section 6, in KLayout on one GDS, and `make checks` runs it on every test cell. The rules are listed below, with the kit's GDS layers.
+
+| Layer | GDS | Space at least | Beside a line wider than | Over a run above |
+|---|---|---|---|---|
+| Metal1 | 8/0 | 0.22 um | 0.3 um | 1 um |
+| Metal2 to Metal5 | 10/0, 30/0, 50/0, 67/0 | 0.24 um | 0.39 um | 1 um |
+| Metal2 to Metal5 | 10/0, 30/0, 50/0, 67/0 | 0.6 um | 10 um | 10 um |
+| TopMetal2 | 134/0 | 5 um | 5 um | 50 um |
+
+The wide part of a layer is its metal opened by half the width limit (shrunk and grown back), so a line of exactly the limit is not wide. The space is measured with projection metrics from the edges of the wide part to the facing edges of any metal of the same layer, notches included. A pair counts where its parallel run is above the run limit and its space is under the space limit, so a space of exactly the limit passes. Shielding is turned off, because one wide line would otherwise hide the wide part of its neighbour. A gap that is found from both sides, or by both rules of a layer, is one violation. The run is that of one pair of straight edges, so a neighbour drawn in steps is judged step by step.
+
+The check prints one line, `check wide_metal CELL: pass (least space S um on LAYER beside a wide line)` or `check wide_metal CELL: fail N violations, least space S um on LAYER beside a wide line (limit L um)`, and writes the markers to the report given with `-rd report=`. It exits 1 on a violation, and with an error line when the input, the cell or the report folder is missing or the GDS cannot be read. The least space is taken over the metal within 20 um of a wide line, over runs above the layer's smaller run limit. The results on the test cells are listed below.
+
+| Cells | Least space | Layer | Limit there |
+|---|---|---|---|
+| mirrors and pairs | 0.300 um | Metal2 | 0.24 um |
+| rppd arrays | 0.400 um | Metal2 | 0.24 um |
+| capacitor_array | 0.600 um | Metal5 | 0.24 um |
+| capacitor_array_12, capacitor_array_30 | 0.600 um | Metal5 | 0.6 um |
+
+The Metal5 bottom plates of neighbouring cap_cmim units lie 0.6 um apart (the array's column gap), which is exactly the limit once a plate is wider than 10 um (units above 8.8 um). The column gap must therefore not shrink. The own tests (`tests/wide_metal.test`) draw their layouts with `tests/cases/wide_metal.rb` in KLayout.
+
 ## 6 Oscillator Sizing
 
 The oscillator's values come from `sizing/oscillator.py`, a sympy script and the project's only Python, which writes the size file `blocks/quadrature_oscillator/sizes.tcl` (read by the schematics and layouts) and the report `sizing/report.txt`. Both are generated and committed, and `make sizing` writes them again. The script reads the corners from the locked oscillator limits, and the rppd and cap_cmim corner values and temperature coefficients from the kit's ngspice model files. The figures below are those of the committed report.
