@@ -16,6 +16,7 @@ BUILD           := build
 
 # Own layout checks
 CHECKS          :=
+CHECKS          += ring latch_up
 
 # Blocks and their cells
 CONFIGS         := primitives
