@@ -188,15 +188,49 @@ The own stretch rows take the limit of the nearest row of the specification (the
 
 ### 5.3 Planted Faults
 
-The fault below is applied by `signoff run` to a copy of the project, and its check must fail.
+The faults below are applied by `signoff run` to a copy of the project, and their checks must fail.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | open capacitor | `tests/faults/open_capacitor.patch` cuts the top-plate strap of one B unit of capacitor_array in the layout script | lvs:capacitor_array |
+| missing ring | `tests/faults/missing_ring.patch` deletes the substrate ring of pair_nmos in the layout script | the ring check on pair_nmos (`check ring pair_nmos: fail (0 rings): no closed substrate ring`) |
 
 ### 5.4 Kit LVS
 
 The sign-off's lvs is Magic and Netgen. The kit's KLayout LVS (`run_lvs.py --run_mode=deep`) was run once outside CI on all 13 test cells, against xschem netlists written with `lvs_netlist 1`, and matched every cell with its dummies. For the rppd arrays the schematic lines had to be rewritten as `R name a b SUB rppd w= l= b= m=`, because the kit's xschem rppd symbol writes its LVS line with an `expr_eng(...)` value and `$SUB=`, which the deck's netlist reader takes for a model name or refuses. The flat mode of the deck is not used, because it merges the labels of subcells into the net names.
+
+### 5.5 Own Layout Checks
+
+The project's own layout checks are KLayout DRC scripts in `rules/`, which `make checks` runs on the GDS of every test cell (`make test` runs them too). Each prints one line `check NAME CELL: pass (...)` or `check NAME CELL: fail (...)` with its figures, writes its markers to `build/checks/NAME.CELL.lyrdb` and exits non-zero on a violation or on an input that it cannot read. One check on one cell is run as `make checks CHECKS=ring LAYOUTS=build/gds/pair_nmos.gds`. The kit's own decks run inside `signoff run` and are not repeated here. The checks are listed below.
+
+| Check | Script | Rule | Figure printed |
+|---|---|---|---|
+| ring | `rules/ring.drc` | every tap loop is one polygon with one hole and Metal1 over all of it, with at least `-rd contacts=N` contacts on each side (2 unless given), and a closed substrate ring holds every MOS gate, rppd body and MIM plate | number of rings, least contacts on a side, and which side of which ring |
+| latch-up | `rules/latch_up.drc` | every part of N+ outside an n-well lies within 20 um of a substrate tie (LU.b) | farthest N+ from a tie, in um |
+
+A substrate tap is Activ with pSD outside NWell and an n-well tap is Activ without pSD inside NWell, neither under GatPoly. A tap polygon with a hole is a ring. One without a hole is an open ring when its extent reaches over a device, and a plain tie otherwise. Contacts count on the side of the hole that they sit beside, with the corners on the south and north sides as the rings are drawn (section 3.5).
+
+N+ is Activ without pSD, as in the kit's deck, because Magic writes no nSD. A substrate tie is p+ Activ outside NWell with a contact on it. The farthest distance is found by halving, with the ties grown by a 256-sided polygon inside the circle, so a distance is never read short and at most 0.002 um long at 25 um. A cell without N+ outside an n-well passes with no distance.
+
+The results on the test cells are given below (`make checks`).
+
+| Cell | Rings | Least contacts on a side | Farthest N+ |
+|---|---|---|---|
+| mirror_nmos | 1 | 12, west of the substrate ring | 3.15 um |
+| mirror_pmos | 2 | 25, west of the n-well ring | no N+ |
+| mirror_nmos_short | 1 | 16, west of the substrate ring | 4.15 um |
+| mirror_pmos_wide | 2 | 16, west of the n-well ring | no N+ |
+| pair_nmos | 1 | 36, west of the substrate ring | 7.13 um |
+| pair_nmos_small | 1 | 13, west of the substrate ring | 3.38 um |
+| pair_pmos | 2 | 88, west of the n-well ring | no N+ |
+| resistor_array | 1 | 26, west of the substrate ring | no N+ |
+| resistor_array_narrow | 1 | 49, west of the substrate ring | no N+ |
+| resistor_array_wide | 1 | 67, west of the substrate ring | no N+ |
+| capacitor_array | 1 | 108, south of the substrate ring | no N+ |
+| capacitor_array_12 | 1 | 233, south of the substrate ring | no N+ |
+| capacitor_array_30 | 1 | 305, west of the substrate ring | no N+ |
+
+In mirror_nmos, mirror_nmos_short and pair_nmos_small the N+ row crosses the middle of the ring's hole, so the farthest N+ lies half the height of the hole from the ring (mirror_nmos: 6.3 um, so 3.15 um). The two rows of pair_nmos leave the middle free, and its farthest N+ is the top edge of the lower row, 7.13 um above the bottom of the hole.
 
 ## 6 Oscillator Sizing
 
