@@ -16,7 +16,7 @@ BUILD           := build
 
 # Own layout checks
 CHECKS          :=
-CHECKS          += wide_metal
+CHECKS          += ring latch_up wide_metal
 
 # Blocks and their cells
 CONFIGS         := primitives
