@@ -116,7 +116,7 @@ test ring-check-14 {an n-well ring with a gap fails} -body {
 proc drawn_ring {options} {
     set folder [file join $::tests_root build tests checks_drawn]
     if {![file exists [file join $folder case.gds]]} {
-        run_magic $folder [file join $::tests_root tests cases draw_gds.tcl] \
+        run_magic $folder [file join $::tests_root tests cases draw.tcl] \
             [list ROOT $::tests_root PRIMITIVE substrate_ring \
             OPTIONS {-box {0 0 10 5} -width 0.5 -pitch 0.5}]
     }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# draw.tcl    Draws one primitive from the environment, for layout.test
+# draw.tcl    Draws one primitive as .mag and GDS, for the tests
 # ----------------------------------------------------------------------------
 
 lappend auto_path [file join $env(ROOT) primitives]
@@ -9,6 +9,8 @@ set code [catch {
     set result [primitives::$env(PRIMITIVE)::draw case {*}$env(OPTIONS)]
     puts "result value $result"
     load case
+    select top cell
+    gds write [file join [pwd] case.gds]
     save [file join [pwd] case.mag]
 } message]
 if {$code} {
