@@ -144,8 +144,9 @@ cover each one are listed in the table below.
        miss.
      - The four fault entries (start-up margin, weak tail, open capacitor,
        missing ring) and the benches' tests. The open-capacitor entry is
-       built and caught by lvs in the faults check of ``signoff run
-       signoff/primitives.toml``; the other three are pending.
+       built and caught by lvs, and the missing-ring entry by the ring check, in
+       the faults check of ``signoff run signoff/primitives.toml``; the
+       start-up margin and weak-tail entries are pending.
    * - 9
      - Supply current had no room for the output stages
      - At fast_cold and 1.0 Vpp, two 180 uA OTRAs with class-AB drive
@@ -476,8 +477,8 @@ are listed below.
      - built
    * - missing ring fault
      - ``signoff/primitives.toml``
-     - caught by the ring check
-     - pending
+     - caught by the ring check on pair_nmos
+     - built
    * - sizing script and report
      - ``sizing/``
      - ``sizing/oscillator.py``, generated ``sizing/report.txt`` and
@@ -540,6 +541,10 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 2
      - 201 s
      - 49 s (the primitives sign-off is unchanged)
+   * - own layout checks (ring, latch-up, wide metal) and missing-ring fault
+     - 2
+     - 484 s, of which the checks' own tests take about 140 s and make checks about 120 s
+     - 60 s
 
 6 Coverage Now
 ==============
@@ -550,7 +555,7 @@ and only in part. The sizing script covers findings 4, 6, 11 to 14, 16 and
 findings 1 to 3, 15 and 18; ``tests/sizing.test``, ``tests/agc_bench.test``
 and ``tests/agc.test`` hold the tests named in their rows. Their oscillation,
 loop and OTRA benches are pending. Of finding 8's four fault entries, the open
-capacitor is built and caught. The CI wall time is recorded at each landing,
+capacitor and the missing ring are built and caught. The CI wall time is recorded at each landing,
 starting with the primitives landing, while the benchmark of the extracted
 oscillator transient is still pending. Findings 5, 7, 9, 17, 19 and 21 to 29
 are covered only by benches, studies and runs that are not yet built, and
