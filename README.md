@@ -14,7 +14,7 @@ The state of each part is given in the table below.
 | quadrature oscillator | signoff/quadrature_oscillator.toml | sized by the sizing script; schematic, layout and benches pending |
 | relaxation oscillator | none | next release |
 
-Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints.
+`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
 
 ## 2 Sign-off
 
