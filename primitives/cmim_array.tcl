@@ -146,6 +146,27 @@ proc primitives::cmim_array::stack {x y} {
     }
 }
 
+# One spine at X with a trunk in each channel it reaches, out to the
+# farthest strap of that channel; a dummy spine runs down to the tie bar.
+# Returns the lowest and highest level of the spine.
+proc primitives::cmim_array::spine {x trunks width via via_size trunk_layer spine_layer tie_y dummy} {
+    set levels {}
+    foreach level [lsort -unique [lmap entry $trunks {lindex $entry 0}]] {
+        set ends [concat $x [lmap entry $trunks {
+            expr {[lindex $entry 0] == $level ? [lindex $entry 1] : $x}}]]
+        primitives::rect $trunk_layer [expr {[tcl::mathfunc::min {*}$ends] - $width / 2.0}] \
+            [expr {$level - $width / 2.0}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + $width / 2.0}] [expr {$level + $width / 2.0}]
+        primitives::centred $via $x $level $via_size $via_size
+        lappend levels $level
+    }
+    set low [expr {$dummy ? $tie_y : [tcl::mathfunc::min {*}$levels]}]
+    set high [tcl::mathfunc::max {*}$levels]
+    primitives::rect $spine_layer [expr {$x - $width / 2.0}] [expr {$low - $width / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$high + $width / 2.0}]
+    return [list $low $high]
+}
+
 # Draw the array as cell NAME. Top trunks end on spines west of the array
 # and bottom trunks on spines east of it, so no capacitor's top wiring
 # runs over its own bottom wiring and the coupling between its plates
@@ -249,48 +270,17 @@ proc primitives::cmim_array::draw {name args} {
     set ports [dict create]
     set tie_y [expr {-$channel_clear - $bottom_width / 2.0}]
     foreach net $nets {
+        set dummy [expr {$net eq "D"}]
         set west [dict get $spine_x $net top]
-        set levels {}
-        foreach level [lsort -unique [lmap entry [dict get $top_trunks $net] {lindex $entry 0}]] {
-            set reach [tcl::mathfunc::max {*}[lmap entry [dict get $top_trunks $net] {
-                expr {[lindex $entry 0] == $level ? [lindex $entry 1] : $west}}]]
-            primitives::rect metal7 [expr {$west - $top_width / 2.0}] \
-                [expr {$level - $top_width / 2.0}] \
-                [expr {$reach + $top_width / 2.0}] [expr {$level + $top_width / 2.0}]
-            primitives::centred via6 $west $level $top_via $top_via
-            lappend levels $level
-        }
-        set low [tcl::mathfunc::min {*}$levels]
-        set high [tcl::mathfunc::max {*}$levels]
-        if {$net eq "D"} {
-            set low $tie_y
-        }
-        primitives::rect metal6 [expr {$west - $top_width / 2.0}] [expr {$low - $top_width / 2.0}] \
-            [expr {$west + $top_width / 2.0}] [expr {$high + $top_width / 2.0}]
-        if {$net ne "D"} {
+        lassign [spine $west [dict get $top_trunks $net] $top_width via6 $top_via \
+            metal7 metal6 $tie_y $dummy] low high
+        if {!$dummy} {
             dict set ports TOP$net [list metal6 [tidy $west] [tidy [expr {($low + $high) / 2.0}]]]
         }
-
         set east [dict get $spine_x $net bottom]
-        set levels {}
-        foreach level [lsort -unique [lmap entry [dict get $bottom_trunks $net] {lindex $entry 0}]] {
-            set reach [tcl::mathfunc::min {*}[lmap entry [dict get $bottom_trunks $net] {
-                expr {[lindex $entry 0] == $level ? [lindex $entry 1] : $east}}]]
-            primitives::rect metal4 [expr {$reach - $bottom_width / 2.0}] \
-                [expr {$level - $bottom_width / 2.0}] \
-                [expr {$east + $bottom_width / 2.0}] [expr {$level + $bottom_width / 2.0}]
-            primitives::centred via4 $east $level $bottom_width $bottom_width
-            lappend levels $level
-        }
-        set low [tcl::mathfunc::min {*}$levels]
-        set high [tcl::mathfunc::max {*}$levels]
-        if {$net eq "D"} {
-            set low $tie_y
-        }
-        primitives::rect metal5 [expr {$east - $bottom_width / 2.0}] \
-            [expr {$low - $bottom_width / 2.0}] \
-            [expr {$east + $bottom_width / 2.0}] [expr {$high + $bottom_width / 2.0}]
-        if {$net ne "D"} {
+        lassign [spine $east [dict get $bottom_trunks $net] $bottom_width via4 $bottom_width \
+            metal4 metal5 $tie_y $dummy] low high
+        if {!$dummy} {
             dict set ports BOT$net [list metal5 [tidy $east] [tidy [expr {($low + $high) / 2.0}]]]
         }
     }
