@@ -15,8 +15,7 @@ PYTHON          := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD           := build
 
 # Own layout checks
-CHECKS          :=
-CHECKS          += ring latch_up wide_metal
+CHECKS          := ring latch_up wide_metal
 
 # Blocks and their cells
 CONFIGS         := primitives
@@ -56,19 +55,27 @@ NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
 VALUES_OK        = ! grep -Eq '(^|[ =])[?]$$' $@ \
 	|| { cat $@.log; echo "netlist $@ has a value that failed in Tcl: check the size file"; rm -f $@; exit 1; }
 
+# One netlist from the schematic $< with the xschem settings $(1)
+define XSCHEM_NETLIST
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) --tcl '$(1)' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@$(NETLIST_OK)
+	@$(VALUES_OK)
+endef
+
 .PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing
 .DELETE_ON_ERROR:
 
 all: netlists layouts checks signoff
 
 help:
-	@echo "make            netlists, layouts, then signoff run on every configuration"
+	@echo "make            netlists, layouts, own layout checks, then signoff run on every configuration"
 	@echo "make netlists   xschem netlists of the cells, testbenches and study benches"
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
-	@echo "make test       own tests, then the same sign-off"
+	@echo "make test       own tests, own layout checks, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
 	@echo "make pending    print the open items of signoff/pending"
 	@echo "make clean      remove $(BUILD)/"
@@ -80,23 +87,14 @@ layouts: $(LAYOUTS)
 # Netlists
 
 $(BUILD)/netlist/%.spice: $(PRIMITIVE_DIR)/%.sch $(PRIMITIVE_DIR)/%.sym $(PRIMITIVE_SRC)
-	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o $(@D) -N $(@F) $< >$@.log 2>&1
-	@$(NETLIST_OK)
-	@$(VALUES_OK)
+	$(call XSCHEM_NETLIST,$(XSCHEM_TCL); set top_is_subckt 1)
 
 $(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
-	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $(@F) $< >$@.log 2>&1
-	@$(NETLIST_OK)
-	@$(VALUES_OK)
+	$(call XSCHEM_NETLIST,$(XSCHEM_TCL))
 
 # Study benches are never signed off
 $(STUDY_NETLISTS): $(BUILD)/bench/%.spice: $(OSC_DIR)/%.sch $(OSC_SRC)
-	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) --tcl '$(OSC_TCL)' -o $(@D) -N $(@F) $< >$@.log 2>&1
-	@$(NETLIST_OK)
-	@$(VALUES_OK)
+	$(call XSCHEM_NETLIST,$(OSC_TCL))
 
 $(OSC_DIR)/sizes.tcl:
 	@echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2

@@ -15,7 +15,7 @@ C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CA
 model=cap_cmim
 w="tcleval([size capacitor_array w]e-6)"
 l="tcleval([size capacitor_array l]e-6)"
-m="tcleval([cap_units capacitor_array A])"
+m="tcleval([letter_count capacitor_array A])"
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l1 lab=TOPA}
@@ -24,7 +24,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CB
 model=cap_cmim
 w="tcleval([size capacitor_array w]e-6)"
 l="tcleval([size capacitor_array l]e-6)"
-m="tcleval([cap_units capacitor_array B])"
+m="tcleval([letter_count capacitor_array B])"
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=TOPB}
@@ -33,7 +33,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CDUMMY
 model=cap_cmim
 w="tcleval([size capacitor_array w]e-6)"
 l="tcleval([size capacitor_array l]e-6)"
-m="tcleval([cap_units capacitor_array D])"
+m="tcleval([letter_count capacitor_array D])"
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l5 lab=SUB}

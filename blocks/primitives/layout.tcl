@@ -51,6 +51,13 @@ proc ringed {name core labels well} {
     }
 }
 
+# Distance from a core's bounding box to the middle of its substrate ring,
+# where no n-well ring lies between
+proc ring_inset {name} {
+    set ring [ring_size $name]
+    return [expr {[dict get $ring clearance] + [dict get $ring width] / 2.0}]
+}
+
 # Label and place pairs for the named ports of a drawn core
 proc port_labels {core ports} {
     return [concat {*}[lmap port $ports {list $port [dict get $core ports $port]}]]
@@ -94,10 +101,8 @@ proc capacitor_cell {name} {
     set labels [port_labels $array {TOPA BOTA TOPB BOTB}]
     ringed $name $array $labels 0
 
-    set ring [ring_size $name]
     lassign [dict get $array ports D] layer x y
-    set ring_middle [expr {[lindex [dict get $array bbox] 1] - [dict get $ring clearance] \
-        - [dict get $ring width] / 2.0}]
+    set ring_middle [expr {[lindex [dict get $array bbox] 1] - [ring_inset $name]}]
     primitives::rect metal1 [expr {$x - 0.31}] $ring_middle [expr {$x + 0.31}] $y
 }
 
@@ -110,10 +115,8 @@ proc resistor_cell {name} {
     ringed $name $array $labels 0
 
     if {[dict exists $array ports D]} {
-        set ring [ring_size $name]
         lassign [dict get $array ports D] layer x y
-        set ring_x [expr {[lindex [dict get $array bbox] 0] - [dict get $ring clearance] \
-            - [dict get $ring width] / 2.0}]
+        set ring_x [expr {[lindex [dict get $array bbox] 0] - [ring_inset $name]}]
         primitives::rect metal2 [expr {$ring_x - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
         primitives::via via1 $ring_x $y
     }

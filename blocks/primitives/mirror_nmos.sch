@@ -14,7 +14,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF
 w="tcleval([size mirror_nmos w]u)"
 l="tcleval([size mirror_nmos l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos A])"
+m="tcleval([letter_count mirror_nmos A])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -26,7 +26,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MOUT
 w="tcleval([size mirror_nmos w]u)"
 l="tcleval([size mirror_nmos l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos B])"
+m="tcleval([letter_count mirror_nmos B])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -38,7 +38,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size mirror_nmos w]u)"
 l="tcleval([size mirror_nmos l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos D])"
+m="tcleval([letter_count mirror_nmos D])"
 model=sg13_hv_nmos
 spiceprefix=X
 }

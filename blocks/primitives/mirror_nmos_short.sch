@@ -14,7 +14,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF
 w="tcleval([size mirror_nmos_short w]u)"
 l="tcleval([size mirror_nmos_short l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos_short A])"
+m="tcleval([letter_count mirror_nmos_short A])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -26,7 +26,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MOUT
 w="tcleval([size mirror_nmos_short w]u)"
 l="tcleval([size mirror_nmos_short l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos_short B])"
+m="tcleval([letter_count mirror_nmos_short B])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -38,7 +38,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size mirror_nmos_short w]u)"
 l="tcleval([size mirror_nmos_short l]u)"
 ng=1
-m="tcleval([fingers mirror_nmos_short D])"
+m="tcleval([letter_count mirror_nmos_short D])"
 model=sg13_hv_nmos
 spiceprefix=X
 }

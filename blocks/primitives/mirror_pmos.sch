@@ -15,7 +15,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF
 w="tcleval([size mirror_pmos w]u)"
 l="tcleval([size mirror_pmos l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos A])"
+m="tcleval([letter_count mirror_pmos A])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -27,7 +27,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MOUT
 w="tcleval([size mirror_pmos w]u)"
 l="tcleval([size mirror_pmos l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos B])"
+m="tcleval([letter_count mirror_pmos B])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -39,7 +39,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size mirror_pmos w]u)"
 l="tcleval([size mirror_pmos l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos D])"
+m="tcleval([letter_count mirror_pmos D])"
 model=sg13_hv_pmos
 spiceprefix=X
 }

@@ -16,7 +16,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF
 w="tcleval([size mirror_pmos_wide w]u)"
 l="tcleval([size mirror_pmos_wide l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos_wide A])"
+m="tcleval([letter_count mirror_pmos_wide A])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -28,7 +28,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MOUT
 w="tcleval([size mirror_pmos_wide w]u)"
 l="tcleval([size mirror_pmos_wide l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos_wide B])"
+m="tcleval([letter_count mirror_pmos_wide B])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size mirror_pmos_wide w]u)"
 l="tcleval([size mirror_pmos_wide l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos_wide D])"
+m="tcleval([letter_count mirror_pmos_wide D])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -52,7 +52,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MOUT2
 w="tcleval([size mirror_pmos_wide w]u)"
 l="tcleval([size mirror_pmos_wide l]u)"
 ng=1
-m="tcleval([fingers mirror_pmos_wide C])"
+m="tcleval([letter_count mirror_pmos_wide C])"
 model=sg13_hv_pmos
 spiceprefix=X
 }

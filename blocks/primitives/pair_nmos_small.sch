@@ -16,7 +16,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MA
 w="tcleval([size pair_nmos_small w]u)"
 l="tcleval([size pair_nmos_small l]u)"
 ng=1
-m="tcleval([fingers pair_nmos_small A])"
+m="tcleval([letter_count pair_nmos_small A])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -28,7 +28,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB
 w="tcleval([size pair_nmos_small w]u)"
 l="tcleval([size pair_nmos_small l]u)"
 ng=1
-m="tcleval([fingers pair_nmos_small B])"
+m="tcleval([letter_count pair_nmos_small B])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size pair_nmos_small w]u)"
 l="tcleval([size pair_nmos_small l]u)"
 ng=1
-m="tcleval([fingers pair_nmos_small D])"
+m="tcleval([letter_count pair_nmos_small D])"
 model=sg13_hv_nmos
 spiceprefix=X
 }

@@ -17,7 +17,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA
 w="tcleval([size pair_pmos w]u)"
 l="tcleval([size pair_pmos l]u)"
 ng=1
-m="tcleval([fingers pair_pmos A])"
+m="tcleval([letter_count pair_pmos A])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -29,7 +29,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MB
 w="tcleval([size pair_pmos w]u)"
 l="tcleval([size pair_pmos l]u)"
 ng=1
-m="tcleval([fingers pair_pmos B])"
+m="tcleval([letter_count pair_pmos B])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -41,7 +41,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MDUMMY
 w="tcleval([size pair_pmos w]u)"
 l="tcleval([size pair_pmos l]u)"
 ng=1
-m="tcleval([fingers pair_pmos D])"
+m="tcleval([letter_count pair_pmos D])"
 model=sg13_hv_pmos
 spiceprefix=X
 }

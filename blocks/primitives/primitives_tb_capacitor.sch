@@ -88,21 +88,21 @@ ac lin 1 [size capacitor_bench frequency] [size capacitor_bench frequency]
 let omega = 2 * pi * [size capacitor_bench frequency]
 let ca = imag(i(vsensea)) / omega
 let cb = imag(i(vsenseb)) / omega
-let ratio = cb / (ca * [cap_units capacitor_array B] / [cap_units capacitor_array A])
+let ratio = cb / (ca * [letter_count capacitor_array B] / [letter_count capacitor_array A])
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_signed_percent = (ratio - 1) * 100
 print ratio_error_percent
 print ratio_signed_percent
 let ca = imag(i(vsensea_12)) / omega
 let cb = imag(i(vsenseb_12)) / omega
-let ratio = cb / (ca * [cap_units capacitor_array_12 B] / [cap_units capacitor_array_12 A])
+let ratio = cb / (ca * [letter_count capacitor_array_12 B] / [letter_count capacitor_array_12 A])
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_signed_12_percent = (ratio - 1) * 100
 print ratio_error_percent
 print ratio_signed_12_percent
 let ca = imag(i(vsensea_30)) / omega
 let cb = imag(i(vsenseb_30)) / omega
-let ratio = cb / (ca * [cap_units capacitor_array_30 B] / [cap_units capacitor_array_30 A])
+let ratio = cb / (ca * [letter_count capacitor_array_30 B] / [letter_count capacitor_array_30 A])
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_signed_30_percent = (ratio - 1) * 100
 print ratio_error_percent

@@ -76,27 +76,27 @@ value="
 .control
 op
 let iref = [size mirror_bench iref]
-let gain_n = [fingers mirror_nmos B] / [fingers mirror_nmos A]
+let gain_n = [letter_count mirror_nmos B] / [letter_count mirror_nmos A]
 let ratio_n = -i(ecopyn) / (gain_n * iref)
 let ratio_error_percent = abs(ratio_n - 1) * 100
 let ratio_percent = (ratio_n - 1) * 100
 print ratio_error_percent
 print ratio_percent
-let gain_p = [fingers mirror_pmos B] / [fingers mirror_pmos A]
+let gain_p = [letter_count mirror_pmos B] / [letter_count mirror_pmos A]
 let ratio_p = i(ecopyp) / (gain_p * iref)
 let ratio_error_percent = abs(ratio_p - 1) * 100
 let ratio_pmos_percent = (ratio_p - 1) * 100
 print ratio_error_percent
 print ratio_pmos_percent
-let gain_s = [fingers mirror_nmos_short B] / [fingers mirror_nmos_short A]
+let gain_s = [letter_count mirror_nmos_short B] / [letter_count mirror_nmos_short A]
 let ratio_s = -i(ecopys) / (gain_s * iref)
 let ratio_error_percent = abs(ratio_s - 1) * 100
 print ratio_error_percent
-let gain_w = [fingers mirror_pmos_wide B] / [fingers mirror_pmos_wide A]
+let gain_w = [letter_count mirror_pmos_wide B] / [letter_count mirror_pmos_wide A]
 let ratio_w = i(ecopyw) / (gain_w * iref)
 let ratio_error_percent = abs(ratio_w - 1) * 100
 print ratio_error_percent
-let gain_w2 = [fingers mirror_pmos_wide C] / [fingers mirror_pmos_wide A]
+let gain_w2 = [letter_count mirror_pmos_wide C] / [letter_count mirror_pmos_wide A]
 let ratio_w2 = i(ecopyw2) / (gain_w2 * iref)
 let ratio_error_percent = abs(ratio_w2 - 1) * 100
 print ratio_error_percent

@@ -51,19 +51,19 @@ value="
 .options num_threads=1
 .control
 op
-let gain = [unit_count resistor_array B] / [unit_count resistor_array A]
+let gain = [letter_count resistor_array B] / [letter_count resistor_array A]
 let ratio = v(b_array) / (gain * v(a_array))
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_signed_percent = (ratio - 1) * 100
 print ratio_error_percent
 print ratio_signed_percent
-let gain = [unit_count resistor_array_narrow B] / [unit_count resistor_array_narrow A]
+let gain = [letter_count resistor_array_narrow B] / [letter_count resistor_array_narrow A]
 let ratio = v(b_narrow) / (gain * v(a_narrow))
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_narrow_percent = (ratio - 1) * 100
 print ratio_error_percent
 print ratio_narrow_percent
-let gain = [unit_count resistor_array_wide B] / [unit_count resistor_array_wide A]
+let gain = [letter_count resistor_array_wide B] / [letter_count resistor_array_wide A]
 let ratio = v(b_wide) / (gain * v(a_wide))
 let ratio_error_percent = abs(ratio - 1) * 100
 let ratio_wide_percent = (ratio - 1) * 100

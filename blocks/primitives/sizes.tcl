@@ -169,33 +169,18 @@ proc size {cell key} {
     return [dict get $sizes $cell $key]
 }
 
-# Fingers of one letter of a mirror's or a pair's pattern, D for its dummies
-proc fingers {cell letter} {
-    global sizes
-    set size [dict get $sizes $cell]
-    if {[dict exists $size ratio]} {
-        set pattern [primitives::pattern::mirror [dict get $size pattern] \
-            [dict get $size fingers] [dict get $size ratio] [dict get $size dummies]]
-    } else {
-        set pattern [primitives::pattern::pair [dict get $size pattern] \
-            [dict get $size fingers] [dict get $size dummies]]
-    }
-    return [primitives::pattern::count [primitives::pattern::rows $pattern] $letter]
-}
-
-# Units of one letter of a capacitor array's pattern, D for its dummies
-proc cap_units {cell letter} {
-    global sizes
-    set rows [primitives::pattern::rows [dict get $sizes $cell pattern]]
-    return [primitives::pattern::count $rows $letter]
-}
-
-# Units of one letter of a resistor array's pattern, D for its dummies
-proc unit_count {cell letter} {
+# Fingers or units of one letter of a test cell's pattern, D for its
+# dummies; without a pattern, the one that the primitive builds
+proc letter_count {cell letter} {
     global sizes
     set size [dict get $sizes $cell]
     set pattern [dict get $size pattern]
-    if {$pattern eq ""} {
+    if {$pattern eq "" && [dict exists $size ratio]} {
+        set pattern [primitives::pattern::mirror "" [dict get $size fingers] \
+            [dict get $size ratio] [dict get $size dummies]]
+    } elseif {$pattern eq "" && [dict exists $size fingers]} {
+        set pattern [primitives::pattern::pair "" [dict get $size fingers] [dict get $size dummies]]
+    } elseif {$pattern eq ""} {
         set pattern [primitives::pattern::mirrored [dict get $size units] [dict get $size dummies]]
     }
     return [primitives::pattern::count [primitives::pattern::rows $pattern] $letter]
