@@ -28,6 +28,8 @@ PRIMITIVE_TBS   := primitives_tb_mirror primitives_tb_pair
 PRIMITIVE_TBS   += primitives_tb_resistor primitives_tb_capacitor
 OSC_STUDY_TBS   := quadrature_oscillator_tb_ideal
 OSC_STUDY_TBS   += quadrature_oscillator_tb_agc
+OTRA_CELLS      := otra bias
+OTRA_TBS        := otra_tb_transfer otra_tb_impedance otra_tb_swing bias_tb_startup
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
@@ -42,10 +44,16 @@ OSC_SRC         += $(OSC_DIR)/otra_model.sym $(OSC_DIR)/otra_model.spice
 OSC_SRC         += $(OSC_DIR)/agc_model.sym $(OSC_DIR)/agc_model.spice
 STUDY_NETLISTS  := $(OSC_STUDY_TBS:%=$(BUILD)/bench/%.spice)
 
+OTRA_DIR        := blocks/otra
+OTRA_SRC        := $(OTRA_DIR)/sizes.tcl $(OSC_DIR)/sizes.tcl
+OTRA_NETLISTS   := $(OTRA_CELLS:%=$(BUILD)/netlist/%.spice)
+OTRA_BENCHES    := $(OTRA_TBS:%=$(BUILD)/bench/%.spice)
+
 # xschem settings go in one --tcl string, because only the last one is kept.
 # A memory undo buffer avoids clashing temporary folders between parallel runs.
 XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(PRIMITIVE_DIR); source $(PRIMITIVE_DIR)/sizes.tcl
 OSC_TCL          = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(OSC_DIR); source $(OSC_DIR)/sizes.tcl
+OTRA_TCL         = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(OTRA_DIR); source $(OSC_DIR)/sizes.tcl; source $(OTRA_DIR)/sizes.tcl
 
 # xschem exits 0 when a symbol is missing, so the netlist is read for it
 NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
@@ -95,6 +103,13 @@ $(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
 # Study benches are never signed off
 $(STUDY_NETLISTS): $(BUILD)/bench/%.spice: $(OSC_DIR)/%.sch $(OSC_SRC)
 	$(call XSCHEM_NETLIST,$(OSC_TCL))
+
+# OTRA and bias generator: the benches read the oscillator's size file too
+$(OTRA_NETLISTS): $(BUILD)/netlist/%.spice: $(OTRA_DIR)/%.sch $(OTRA_DIR)/%.sym $(OTRA_SRC)
+	$(call XSCHEM_NETLIST,$(OTRA_TCL); set top_is_subckt 1)
+
+$(OTRA_BENCHES): $(BUILD)/bench/%.spice: $(OTRA_DIR)/%.sch $(OTRA_CELLS:%=$(OTRA_DIR)/%.sym) $(OTRA_SRC)
+	$(call XSCHEM_NETLIST,$(OTRA_TCL))
 
 $(OSC_DIR)/sizes.tcl:
 	@echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2
