@@ -7,6 +7,7 @@ E {}
 T {otra: current-differencing input, class AB output, Miller capacitors} -160 -260 0 0 0.4 0.4 {}
 T {sizes from sizes.tcl; each input is a common-gate PMOS held at REF by its own amplifier} -160 -230 0 0 0.3 0.3 {}
 T {the plus input is mirrored into ZN, the minus input folds into ZN directly} -160 -200 0 0 0.3 0.3 {}
+T {MCASCODEP holds the mirror input drain near ZN (both one class AB level below ABN)} -160 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -140 -120 0 0 {name=p1 lab=INP}
 C {devices/iopin.sym} -140 -90 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -140 -60 0 0 {name=p3 lab=OUT}
@@ -92,23 +93,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 230 0 1 {name=l21 lab=DIODEP}
+C {devices/lab_pin.sym} 140 230 0 1 {name=l21 lab=MIRRORP}
 C {devices/lab_pin.sym} 100 200 0 0 {name=l22 lab=GATEP}
 C {devices/lab_pin.sym} 140 170 0 1 {name=l23 lab=INP}
 C {devices/lab_pin.sym} 140 200 0 1 {name=l24 lab=INP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 200 0 0 {name=MDIODEP
-w="tcleval([size otra copy_w]u)"
-l="tcleval([size otra copy_l]u)"
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 200 0 0 {name=MCASCODEP
+w="tcleval([size otra cascode_w]u)"
+l="tcleval([size otra floating_l]u)"
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 170 0 1 {name=l25 lab=DIODEP}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l26 lab=DIODEP}
-C {devices/lab_pin.sym} 380 230 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 380 170 0 1 {name=l25 lab=MIRRORP}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l26 lab=ABN}
+C {devices/lab_pin.sym} 380 230 0 1 {name=l27 lab=DIODEP}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCOPYP
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MDIODEP
 w="tcleval([size otra copy_w]u)"
 l="tcleval([size otra copy_l]u)"
 ng=1
@@ -116,11 +117,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 1 {name=l29 lab=ZN}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=DIODEP}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l29 lab=DIODEP}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=MIRRORP}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MTAILP
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MCOPYP
+w="tcleval([size otra copy_w]u)"
+l="tcleval([size otra copy_l]u)"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l33 lab=ZN}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l34 lab=MIRRORP}
+C {devices/lab_pin.sym} 860 230 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 860 200 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 200 0 0 {name=MTAILP
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -128,11 +141,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 230 0 1 {name=l33 lab=TAILP}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l34 lab=IBIAS}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 860 200 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 200 0 0 {name=MREFP
+C {devices/lab_pin.sym} 1100 230 0 1 {name=l37 lab=TAILP}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 lab=IBIAS}
+C {devices/lab_pin.sym} 1100 170 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1100 200 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 200 0 0 {name=MREFP
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -140,23 +153,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 230 0 1 {name=l37 lab=LOADP}
-C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 lab=REF}
-C {devices/lab_pin.sym} 1100 170 0 1 {name=l39 lab=TAILP}
-C {devices/lab_pin.sym} 1100 200 0 1 {name=l40 lab=TAILP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 200 0 0 {name=MSENSEP
-w="tcleval([size otra pair_w]u)"
-l="tcleval([size otra pair_l]u)"
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1340 230 0 1 {name=l41 lab=GATEP}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l42 lab=INP}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l41 lab=LOADP}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l42 lab=REF}
 C {devices/lab_pin.sym} 1340 170 0 1 {name=l43 lab=TAILP}
 C {devices/lab_pin.sym} 1340 200 0 1 {name=l44 lab=TAILP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 400 0 0 {name=MLOADP
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 400 0 0 {name=MSENSEP
+w="tcleval([size otra pair_w]u)"
+l="tcleval([size otra pair_l]u)"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 430 0 1 {name=l45 lab=GATEP}
+C {devices/lab_pin.sym} 100 400 0 0 {name=l46 lab=INP}
+C {devices/lab_pin.sym} 140 370 0 1 {name=l47 lab=TAILP}
+C {devices/lab_pin.sym} 140 400 0 1 {name=l48 lab=TAILP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 400 0 0 {name=MLOADP
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -164,23 +177,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 370 0 1 {name=l45 lab=LOADP}
-C {devices/lab_pin.sym} 100 400 0 0 {name=l46 lab=LOADP}
-C {devices/lab_pin.sym} 140 430 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 140 400 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 400 0 0 {name=MLOADOUTP
-w="tcleval([size otra load_w]u)"
-l="tcleval([size otra load_l]u)"
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 370 0 1 {name=l49 lab=GATEP}
+C {devices/lab_pin.sym} 380 370 0 1 {name=l49 lab=LOADP}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l50 lab=LOADP}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MSOURCEN
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MLOADOUTP
+w="tcleval([size otra load_w]u)"
+l="tcleval([size otra load_l]u)"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l53 lab=GATEP}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=LOADP}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MSOURCEN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -188,11 +201,11 @@ m="tcleval([size otra input_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 430 0 1 {name=l53 lab=INN}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=IBIAS}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MGATEN
+C {devices/lab_pin.sym} 860 430 0 1 {name=l57 lab=INN}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l58 lab=IBIAS}
+C {devices/lab_pin.sym} 860 370 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 400 0 0 {name=MGATEN
 w="tcleval([size otra gate_w]u)"
 l="tcleval([size otra gate_l]u)"
 ng=1
@@ -200,11 +213,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 430 0 1 {name=l57 lab=ZN}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l58 lab=GATEN}
-C {devices/lab_pin.sym} 860 370 0 1 {name=l59 lab=INN}
-C {devices/lab_pin.sym} 860 400 0 1 {name=l60 lab=INN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 400 0 0 {name=MTAILN
+C {devices/lab_pin.sym} 1100 430 0 1 {name=l61 lab=ZN}
+C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=GATEN}
+C {devices/lab_pin.sym} 1100 370 0 1 {name=l63 lab=INN}
+C {devices/lab_pin.sym} 1100 400 0 1 {name=l64 lab=INN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MTAILN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -212,11 +225,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 430 0 1 {name=l61 lab=TAILN}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=IBIAS}
-C {devices/lab_pin.sym} 1100 370 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1100 400 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MREFN
+C {devices/lab_pin.sym} 1340 430 0 1 {name=l65 lab=TAILN}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l66 lab=IBIAS}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 1340 400 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MREFN
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -224,23 +237,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 430 0 1 {name=l65 lab=LOADN}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l66 lab=REF}
-C {devices/lab_pin.sym} 1340 370 0 1 {name=l67 lab=TAILN}
-C {devices/lab_pin.sym} 1340 400 0 1 {name=l68 lab=TAILN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MSENSEN
-w="tcleval([size otra pair_w]u)"
-l="tcleval([size otra pair_l]u)"
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 140 630 0 1 {name=l69 lab=GATEN}
-C {devices/lab_pin.sym} 100 600 0 0 {name=l70 lab=INN}
+C {devices/lab_pin.sym} 140 630 0 1 {name=l69 lab=LOADN}
+C {devices/lab_pin.sym} 100 600 0 0 {name=l70 lab=REF}
 C {devices/lab_pin.sym} 140 570 0 1 {name=l71 lab=TAILN}
 C {devices/lab_pin.sym} 140 600 0 1 {name=l72 lab=TAILN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 600 0 0 {name=MLOADN
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MSENSEN
+w="tcleval([size otra pair_w]u)"
+l="tcleval([size otra pair_l]u)"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 630 0 1 {name=l73 lab=GATEN}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l74 lab=INN}
+C {devices/lab_pin.sym} 380 570 0 1 {name=l75 lab=TAILN}
+C {devices/lab_pin.sym} 380 600 0 1 {name=l76 lab=TAILN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MLOADN
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -248,23 +261,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 570 0 1 {name=l73 lab=LOADN}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l74 lab=LOADN}
-C {devices/lab_pin.sym} 380 630 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 380 600 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MLOADOUTN
-w="tcleval([size otra load_w]u)"
-l="tcleval([size otra load_l]u)"
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l77 lab=GATEN}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l77 lab=LOADN}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l78 lab=LOADN}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MSOURCEZ
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MLOADOUTN
+w="tcleval([size otra load_w]u)"
+l="tcleval([size otra load_l]u)"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l81 lab=GATEN}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l82 lab=LOADN}
+C {devices/lab_pin.sym} 860 630 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 600 0 0 {name=MSOURCEZ
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -272,11 +285,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 630 0 1 {name=l81 lab=ZP}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l82 lab=IBIAS}
-C {devices/lab_pin.sym} 860 570 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 860 600 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 600 0 0 {name=MSINKZ
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l85 lab=ZP}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l86 lab=IBIAS}
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1100 600 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MSINKZ
 w="tcleval([size otra sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -284,11 +297,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 570 0 1 {name=l85 lab=ZN}
-C {devices/lab_pin.sym} 1060 600 0 0 {name=l86 lab=VBN}
-C {devices/lab_pin.sym} 1100 630 0 1 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1100 600 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MFLOATN
+C {devices/lab_pin.sym} 1340 570 0 1 {name=l89 lab=ZN}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l90 lab=VBN}
+C {devices/lab_pin.sym} 1340 630 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1340 600 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 800 0 0 {name=MFLOATN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -296,11 +309,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 570 0 1 {name=l89 lab=ZP}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l90 lab=ABN}
-C {devices/lab_pin.sym} 1340 630 0 1 {name=l91 lab=ZN}
-C {devices/lab_pin.sym} 1340 600 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 800 0 0 {name=MFLOATP
+C {devices/lab_pin.sym} 140 770 0 1 {name=l93 lab=ZP}
+C {devices/lab_pin.sym} 100 800 0 0 {name=l94 lab=ABN}
+C {devices/lab_pin.sym} 140 830 0 1 {name=l95 lab=ZN}
+C {devices/lab_pin.sym} 140 800 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=MFLOATP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -308,11 +321,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 830 0 1 {name=l93 lab=ZN}
-C {devices/lab_pin.sym} 100 800 0 0 {name=l94 lab=ABP}
-C {devices/lab_pin.sym} 140 770 0 1 {name=l95 lab=ZP}
-C {devices/lab_pin.sym} 140 800 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=MSTACKN
+C {devices/lab_pin.sym} 380 830 0 1 {name=l97 lab=ZN}
+C {devices/lab_pin.sym} 340 800 0 0 {name=l98 lab=ABP}
+C {devices/lab_pin.sym} 380 770 0 1 {name=l99 lab=ZP}
+C {devices/lab_pin.sym} 380 800 0 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MSTACKN
 w="tcleval([size otra half_source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -320,11 +333,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 830 0 1 {name=l97 lab=ABN}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l98 lab=IBIAS}
-C {devices/lab_pin.sym} 380 770 0 1 {name=l99 lab=VDD}
-C {devices/lab_pin.sym} 380 800 0 1 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MSHIFTN
+C {devices/lab_pin.sym} 620 830 0 1 {name=l101 lab=ABN}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l102 lab=IBIAS}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MSHIFTN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -332,11 +345,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 770 0 1 {name=l101 lab=ABN}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l102 lab=ABN}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l103 lab=REPLICAN}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MREPLICAN
+C {devices/lab_pin.sym} 860 770 0 1 {name=l105 lab=ABN}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l106 lab=ABN}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l107 lab=REPLICAN}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MREPLICAN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -344,11 +357,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 770 0 1 {name=l105 lab=REPLICAN}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l106 lab=REPLICAN}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MSTACKP
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l109 lab=REPLICAN}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l110 lab=REPLICAN}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1100 800 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 800 0 0 {name=MSTACKP
 w="tcleval([size otra half_sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -356,11 +369,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 770 0 1 {name=l109 lab=ABP}
-C {devices/lab_pin.sym} 1060 800 0 0 {name=l110 lab=VBN}
-C {devices/lab_pin.sym} 1100 830 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 1100 800 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 800 0 0 {name=MSHIFTP
+C {devices/lab_pin.sym} 1340 770 0 1 {name=l113 lab=ABP}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l114 lab=VBN}
+C {devices/lab_pin.sym} 1340 830 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1340 800 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MSHIFTP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -368,11 +381,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 830 0 1 {name=l113 lab=ABP}
-C {devices/lab_pin.sym} 1300 800 0 0 {name=l114 lab=ABP}
-C {devices/lab_pin.sym} 1340 770 0 1 {name=l115 lab=REPLICAP}
-C {devices/lab_pin.sym} 1340 800 0 1 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MREPLICAP
+C {devices/lab_pin.sym} 140 1030 0 1 {name=l117 lab=ABP}
+C {devices/lab_pin.sym} 100 1000 0 0 {name=l118 lab=ABP}
+C {devices/lab_pin.sym} 140 970 0 1 {name=l119 lab=REPLICAP}
+C {devices/lab_pin.sym} 140 1000 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MREPLICAP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -380,11 +393,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 1030 0 1 {name=l117 lab=REPLICAP}
-C {devices/lab_pin.sym} 100 1000 0 0 {name=l118 lab=REPLICAP}
-C {devices/lab_pin.sym} 140 970 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 140 1000 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1000 0 0 {name=MOUTN
+C {devices/lab_pin.sym} 380 1030 0 1 {name=l121 lab=REPLICAP}
+C {devices/lab_pin.sym} 340 1000 0 0 {name=l122 lab=REPLICAP}
+C {devices/lab_pin.sym} 380 970 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 1 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MOUTN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -392,11 +405,11 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 970 0 1 {name=l121 lab=OUT}
-C {devices/lab_pin.sym} 340 1000 0 0 {name=l122 lab=ZN}
-C {devices/lab_pin.sym} 380 1030 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 380 1000 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MOUTP
+C {devices/lab_pin.sym} 620 970 0 1 {name=l125 lab=OUT}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l126 lab=ZN}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=MOUTP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -404,25 +417,25 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l125 lab=OUT}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l126 lab=ZP}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l127 lab=VDD}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=CMILLERN
+C {devices/lab_pin.sym} 860 1030 0 1 {name=l129 lab=OUT}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l130 lab=ZP}
+C {devices/lab_pin.sym} 860 970 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1080 1000 0 0 {name=CMILLERN
 w="tcleval([size otra miller_side]u)"
 l="tcleval([size otra miller_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 840 970 0 1 {name=l129 lab=OUT}
-C {devices/lab_pin.sym} 840 1030 0 1 {name=l130 lab=ZN}
-C {sg13g2_pr/cap_cmim.sym} 1080 1000 0 0 {name=CMILLERP
+C {devices/lab_pin.sym} 1080 970 0 1 {name=l133 lab=OUT}
+C {devices/lab_pin.sym} 1080 1030 0 1 {name=l134 lab=ZN}
+C {sg13g2_pr/cap_cmim.sym} 1320 1000 0 0 {name=CMILLERP
 w="tcleval([size otra miller_side]u)"
 l="tcleval([size otra miller_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 1080 970 0 1 {name=l131 lab=OUT}
-C {devices/lab_pin.sym} 1080 1030 0 1 {name=l132 lab=ZP}
+C {devices/lab_pin.sym} 1320 970 0 1 {name=l135 lab=OUT}
+C {devices/lab_pin.sym} 1320 1030 0 1 {name=l136 lab=ZP}

@@ -18,18 +18,19 @@ dict set sizes bias {
 # The PMOS source unit carries 5 uA: IBIAS takes bias_units of them.
 # The output devices copy the class AB replicas output_units times.
 dict set sizes otra {
-    source_w       8
-    source_l       4
-    sink_w         4
-    sink_l         2
-    half_source_w  4
-    half_sink_w    2
+    source_w       16
+    source_l       8
+    sink_w         8
+    sink_l         4
+    half_source_w  8
+    half_sink_w    4
     bias_units     2
     input_units    6
     gate_w         45
     gate_l         0.5
     copy_w         32
     copy_l         4
+    cascode_w      24
     pair_w         20
     pair_l         1
     load_w         2
