@@ -71,7 +71,7 @@ define XSCHEM_NETLIST
 	@$(VALUES_OK)
 endef
 
-.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing
+.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study-output-stage
 .DELETE_ON_ERROR:
 
 all: netlists layouts checks signoff
@@ -82,6 +82,7 @@ help:
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
+	@echo "make study-output-stage  OTRA class AB against class A output stage at fast_hot"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
 	@echo "make test       own tests, own layout checks, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
@@ -147,6 +148,18 @@ checks: $(LAYOUTS)
 
 sizing:
 	$(PYTHON) $(SIZING) --sizes $(OSC_DIR)/sizes.tcl --report sizing/report.txt >/dev/null
+
+# OTRA output stage study, never signed off
+
+study-output-stage: $(BUILD)/netlist/otra.spice
+	@mkdir -p $(BUILD)/study
+	sed -e 's#PDK_MODELS#$(KIT)/ngspice/models#' -e 's#OTRA_NETLIST#$(CURDIR)/$<#' \
+		$(OTRA_DIR)/otra_study_output_stage.spice >$(BUILD)/study/output_stage.spice
+	cp $(KIT)/ngspice/.spiceinit $(BUILD)/study/
+	cd $(BUILD)/study && ngspice -b output_stage.spice >output_stage.log 2>&1 \
+		|| { tail -20 output_stage.log; exit 1; }
+	@grep -E '^class_a' $(BUILD)/study/output_stage.log \
+		|| { echo "study-output-stage: no figures in $(BUILD)/study/output_stage.log"; exit 1; }
 
 # Sign-off
 
