@@ -8,7 +8,28 @@
 # Bias generator
 # ============================================================================
 
+# Beta multiplier: one NMOS unit W and L for the reference diode, the
+# degenerated side, both outputs and the start-up sense; unit counts of each.
+# The rppd is a chain of equal units, repeated instance by instance in the
+# schematic, so a change of units needs the schematic changed as well.
 dict set sizes bias {
+    nmos_w        3.0
+    nmos_l        4.0
+    core          4
+    output        4
+    sense         2
+    nmos_dummies  2
+    pmos_w        4.0
+    pmos_l        4.0
+    pmos_dummies  2
+    res_w         0.5
+    res_l         16.7
+    res_units     6
+    res_dummies   2
+    pullup_w      0.3
+    pullup_l      80.0
+    start_w       1.0
+    start_l       1.0
 }
 
 # ============================================================================
@@ -25,10 +46,26 @@ dict set sizes otra {
 dict set sizes otra_bench {
 }
 
+# Bias start-up bench: the OTRA's IBIAS diode as the load of each output,
+# the supply ramp and the settling time after it in s, the largest step
 dict set sizes bias_bench {
+    load_w        4.0
+    load_l        2.0
+    ramp          10e-3
+    settle        50e-6
+    step          10e-6
 }
 
 proc size {block key} {
     global sizes
     return [dict get $sizes $block $key]
+}
+
+# Size of a chained unit, refused unless the schematic draws as many units
+# as the size file holds. xschem then writes '?', which the netlist rule catches.
+proc unit_size {block count_key drawn key} {
+    if {[size $block $count_key] != $drawn} {
+        error "$block: $count_key is [size $block $count_key] but the schematic draws $drawn"
+    }
+    return [size $block $key]
 }
