@@ -89,7 +89,7 @@ help:
 	@echo "make pending    print the open items of signoff/pending"
 	@echo "make clean      remove $(BUILD)/"
 
-netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS) $(STUDY_NETLISTS)
+netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS) $(STUDY_NETLISTS) $(OTRA_NETLISTS) $(OTRA_BENCHES)
 
 layouts: $(LAYOUTS)
 
@@ -113,8 +113,7 @@ $(OTRA_BENCHES): $(BUILD)/bench/%.spice: $(OTRA_DIR)/%.sch $(OTRA_CELLS:%=$(OTRA
 	$(call XSCHEM_NETLIST,$(OTRA_TCL))
 
 $(OSC_DIR)/sizes.tcl:
-	@echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2
-	@exit 1
+	@test -f $@ || { echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2; exit 1; }
 
 # Layouts
 
