@@ -8,6 +8,7 @@ T {otra: current-differencing input, class AB output, Miller capacitors} -160 -2
 T {sizes from sizes.tcl; each input is a common-gate PMOS held at REF by its own amplifier} -160 -230 0 0 0.3 0.3 {}
 T {the plus input is mirrored into ZN, the minus input folds into ZN directly} -160 -200 0 0 0.3 0.3 {}
 T {MCASCODEP holds the mirror input drain near ZN (both one class AB level below ABN)} -160 -170 0 0 0.3 0.3 {}
+T {RLEAD and CLEAD flatten each input amplifier above 20 MHz, which damps the input against C1 or C4} -160 -140 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -140 -120 0 0 {name=p1 lab=INP}
 C {devices/iopin.sym} -140 -90 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -140 -60 0 0 {name=p3 lab=OUT}
@@ -137,7 +138,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1080 200 0 0 {name=MTAILP
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
-m=1
+m="tcleval([size otra tail_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -193,7 +194,27 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l53 lab=GATEP}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=LOADP}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MSOURCEN
+C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RLEADP
+w="tcleval([size otra lead_w]u)"
+l="tcleval([size otra lead_l]u)"
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 840 370 0 1 {name=l57 lab=GATEP}
+C {devices/lab_pin.sym} 840 430 0 1 {name=l58 lab=LEADP}
+C {sg13g2_pr/cap_cmim.sym} 1080 400 0 0 {name=CLEADP
+w="tcleval([size otra lead_side]u)"
+l="tcleval([size otra lead_side]u)"
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 1080 370 0 1 {name=l59 lab=LEADP}
+C {devices/lab_pin.sym} 1080 430 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MSOURCEN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -201,11 +222,11 @@ m="tcleval([size otra input_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 430 0 1 {name=l57 lab=INN}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l58 lab=IBIAS}
-C {devices/lab_pin.sym} 860 370 0 1 {name=l59 lab=VDD}
-C {devices/lab_pin.sym} 860 400 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 400 0 0 {name=MGATEN
+C {devices/lab_pin.sym} 1340 430 0 1 {name=l61 lab=INN}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l62 lab=IBIAS}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1340 400 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MGATEN
 w="tcleval([size otra gate_w]u)"
 l="tcleval([size otra gate_l]u)"
 ng=1
@@ -213,23 +234,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 430 0 1 {name=l61 lab=ZN}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=GATEN}
-C {devices/lab_pin.sym} 1100 370 0 1 {name=l63 lab=INN}
-C {devices/lab_pin.sym} 1100 400 0 1 {name=l64 lab=INN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MTAILN
+C {devices/lab_pin.sym} 140 630 0 1 {name=l65 lab=ZN}
+C {devices/lab_pin.sym} 100 600 0 0 {name=l66 lab=GATEN}
+C {devices/lab_pin.sym} 140 570 0 1 {name=l67 lab=INN}
+C {devices/lab_pin.sym} 140 600 0 1 {name=l68 lab=INN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MTAILN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
-m=1
+m="tcleval([size otra tail_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 430 0 1 {name=l65 lab=TAILN}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l66 lab=IBIAS}
-C {devices/lab_pin.sym} 1340 370 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1340 400 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MREFN
+C {devices/lab_pin.sym} 380 630 0 1 {name=l69 lab=TAILN}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l70 lab=IBIAS}
+C {devices/lab_pin.sym} 380 570 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 380 600 0 1 {name=l72 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MREFN
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -237,11 +258,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 630 0 1 {name=l69 lab=LOADN}
-C {devices/lab_pin.sym} 100 600 0 0 {name=l70 lab=REF}
-C {devices/lab_pin.sym} 140 570 0 1 {name=l71 lab=TAILN}
-C {devices/lab_pin.sym} 140 600 0 1 {name=l72 lab=TAILN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MSENSEN
+C {devices/lab_pin.sym} 620 630 0 1 {name=l73 lab=LOADN}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l74 lab=REF}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l75 lab=TAILN}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l76 lab=TAILN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MSENSEN
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -249,11 +270,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 630 0 1 {name=l73 lab=GATEN}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l74 lab=INN}
-C {devices/lab_pin.sym} 380 570 0 1 {name=l75 lab=TAILN}
-C {devices/lab_pin.sym} 380 600 0 1 {name=l76 lab=TAILN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MLOADN
+C {devices/lab_pin.sym} 860 630 0 1 {name=l77 lab=GATEN}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l78 lab=INN}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l79 lab=TAILN}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l80 lab=TAILN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 600 0 0 {name=MLOADN
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -261,11 +282,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 570 0 1 {name=l77 lab=LOADN}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l78 lab=LOADN}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MLOADOUTN
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l81 lab=LOADN}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l82 lab=LOADN}
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1100 600 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MLOADOUTN
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -273,11 +294,31 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 570 0 1 {name=l81 lab=GATEN}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l82 lab=LOADN}
-C {devices/lab_pin.sym} 860 630 0 1 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 860 600 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 600 0 0 {name=MSOURCEZ
+C {devices/lab_pin.sym} 1340 570 0 1 {name=l85 lab=GATEN}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l86 lab=LOADN}
+C {devices/lab_pin.sym} 1340 630 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1340 600 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/rppd.sym} 120 800 0 0 {name=RLEADN
+w="tcleval([size otra lead_w]u)"
+l="tcleval([size otra lead_l]u)"
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l89 lab=GATEN}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l90 lab=LEADN}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=CLEADN
+w="tcleval([size otra lead_side]u)"
+l="tcleval([size otra lead_side]u)"
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 360 770 0 1 {name=l91 lab=LEADN}
+C {devices/lab_pin.sym} 360 830 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MSOURCEZ
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -285,11 +326,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 630 0 1 {name=l85 lab=ZP}
-C {devices/lab_pin.sym} 1060 600 0 0 {name=l86 lab=IBIAS}
-C {devices/lab_pin.sym} 1100 570 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 1100 600 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MSINKZ
+C {devices/lab_pin.sym} 620 830 0 1 {name=l93 lab=ZP}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l94 lab=IBIAS}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MSINKZ
 w="tcleval([size otra sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -297,11 +338,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 570 0 1 {name=l89 lab=ZN}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l90 lab=VBN}
-C {devices/lab_pin.sym} 1340 630 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 1340 600 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 800 0 0 {name=MFLOATN
+C {devices/lab_pin.sym} 860 770 0 1 {name=l97 lab=ZN}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l98 lab=VBN}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MFLOATN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -309,11 +350,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 770 0 1 {name=l93 lab=ZP}
-C {devices/lab_pin.sym} 100 800 0 0 {name=l94 lab=ABN}
-C {devices/lab_pin.sym} 140 830 0 1 {name=l95 lab=ZN}
-C {devices/lab_pin.sym} 140 800 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=MFLOATP
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l101 lab=ZP}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l102 lab=ABN}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l103 lab=ZN}
+C {devices/lab_pin.sym} 1100 800 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 800 0 0 {name=MFLOATP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -321,11 +362,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 830 0 1 {name=l97 lab=ZN}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l98 lab=ABP}
-C {devices/lab_pin.sym} 380 770 0 1 {name=l99 lab=ZP}
-C {devices/lab_pin.sym} 380 800 0 1 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MSTACKN
+C {devices/lab_pin.sym} 1340 830 0 1 {name=l105 lab=ZN}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l106 lab=ABP}
+C {devices/lab_pin.sym} 1340 770 0 1 {name=l107 lab=ZP}
+C {devices/lab_pin.sym} 1340 800 0 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MSTACKN
 w="tcleval([size otra half_source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -333,11 +374,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 830 0 1 {name=l101 lab=ABN}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l102 lab=IBIAS}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MSHIFTN
+C {devices/lab_pin.sym} 140 1030 0 1 {name=l109 lab=ABN}
+C {devices/lab_pin.sym} 100 1000 0 0 {name=l110 lab=IBIAS}
+C {devices/lab_pin.sym} 140 970 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 140 1000 0 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1000 0 0 {name=MSHIFTN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -345,11 +386,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 770 0 1 {name=l105 lab=ABN}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l106 lab=ABN}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l107 lab=REPLICAN}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MREPLICAN
+C {devices/lab_pin.sym} 380 970 0 1 {name=l113 lab=ABN}
+C {devices/lab_pin.sym} 340 1000 0 0 {name=l114 lab=ABN}
+C {devices/lab_pin.sym} 380 1030 0 1 {name=l115 lab=REPLICAN}
+C {devices/lab_pin.sym} 380 1000 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MREPLICAN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -357,11 +398,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 770 0 1 {name=l109 lab=REPLICAN}
-C {devices/lab_pin.sym} 1060 800 0 0 {name=l110 lab=REPLICAN}
-C {devices/lab_pin.sym} 1100 830 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 1100 800 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 800 0 0 {name=MSTACKP
+C {devices/lab_pin.sym} 620 970 0 1 {name=l117 lab=REPLICAN}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l118 lab=REPLICAN}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MSTACKP
 w="tcleval([size otra half_sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -369,11 +410,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 770 0 1 {name=l113 lab=ABP}
-C {devices/lab_pin.sym} 1300 800 0 0 {name=l114 lab=VBN}
-C {devices/lab_pin.sym} 1340 830 0 1 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 1340 800 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MSHIFTP
+C {devices/lab_pin.sym} 860 970 0 1 {name=l121 lab=ABP}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l122 lab=VBN}
+C {devices/lab_pin.sym} 860 1030 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1000 0 0 {name=MSHIFTP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -381,11 +422,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 1030 0 1 {name=l117 lab=ABP}
-C {devices/lab_pin.sym} 100 1000 0 0 {name=l118 lab=ABP}
-C {devices/lab_pin.sym} 140 970 0 1 {name=l119 lab=REPLICAP}
-C {devices/lab_pin.sym} 140 1000 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MREPLICAP
+C {devices/lab_pin.sym} 1100 1030 0 1 {name=l125 lab=ABP}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l126 lab=ABP}
+C {devices/lab_pin.sym} 1100 970 0 1 {name=l127 lab=REPLICAP}
+C {devices/lab_pin.sym} 1100 1000 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1000 0 0 {name=MREPLICAP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -393,11 +434,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1030 0 1 {name=l121 lab=REPLICAP}
-C {devices/lab_pin.sym} 340 1000 0 0 {name=l122 lab=REPLICAP}
-C {devices/lab_pin.sym} 380 970 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 380 1000 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MOUTN
+C {devices/lab_pin.sym} 1340 1030 0 1 {name=l129 lab=REPLICAP}
+C {devices/lab_pin.sym} 1300 1000 0 0 {name=l130 lab=REPLICAP}
+C {devices/lab_pin.sym} 1340 970 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 1340 1000 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 1200 0 0 {name=MOUTN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -405,11 +446,11 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 970 0 1 {name=l125 lab=OUT}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l126 lab=ZN}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=MOUTP
+C {devices/lab_pin.sym} 140 1170 0 1 {name=l133 lab=OUT}
+C {devices/lab_pin.sym} 100 1200 0 0 {name=l134 lab=ZN}
+C {devices/lab_pin.sym} 140 1230 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 140 1200 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1200 0 0 {name=MOUTP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -417,25 +458,25 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1030 0 1 {name=l129 lab=OUT}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l130 lab=ZP}
-C {devices/lab_pin.sym} 860 970 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 860 1000 0 1 {name=l132 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1080 1000 0 0 {name=CMILLERN
+C {devices/lab_pin.sym} 380 1230 0 1 {name=l137 lab=OUT}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l138 lab=ZP}
+C {devices/lab_pin.sym} 380 1170 0 1 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l140 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CMILLERN
 w="tcleval([size otra miller_side]u)"
 l="tcleval([size otra miller_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 1080 970 0 1 {name=l133 lab=OUT}
-C {devices/lab_pin.sym} 1080 1030 0 1 {name=l134 lab=ZN}
-C {sg13g2_pr/cap_cmim.sym} 1320 1000 0 0 {name=CMILLERP
+C {devices/lab_pin.sym} 600 1170 0 1 {name=l141 lab=OUT}
+C {devices/lab_pin.sym} 600 1230 0 1 {name=l142 lab=ZN}
+C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CMILLERP
 w="tcleval([size otra miller_side]u)"
 l="tcleval([size otra miller_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 1320 970 0 1 {name=l135 lab=OUT}
-C {devices/lab_pin.sym} 1320 1030 0 1 {name=l136 lab=ZP}
+C {devices/lab_pin.sym} 840 1170 0 1 {name=l143 lab=OUT}
+C {devices/lab_pin.sym} 840 1230 0 1 {name=l144 lab=ZP}

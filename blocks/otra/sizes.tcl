@@ -46,13 +46,14 @@ dict set sizes otra {
     half_source_w  8
     half_sink_w    4
     bias_units     2
-    input_units    6
+    input_units    8
+    tail_units     2
     gate_w         45
     gate_l         0.5
     copy_w         32
     copy_l         4
     cascode_w      24
-    pair_w         20
+    pair_w         40
     pair_l         1
     load_w         2
     load_l         2
@@ -62,8 +63,11 @@ dict set sizes otra {
     replica_n_w    4.25
     replica_p_w    2.5
     output_l       0.5
-    output_units   16
-    miller_side    14
+    output_units   12
+    miller_side    16
+    lead_side      16
+    lead_w         0.5
+    lead_l         38
     divider_w      0.5
     divider_l      768
 }
