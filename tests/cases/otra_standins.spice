@@ -1,0 +1,43 @@
+* otra_standins.spice: behavioural OTRA and bias generator of set figures for the OTRA bench tests
+
+* OUT - REF = (gain_plus I(INP) - I(INN) + ios) / ((1 / r0 + s cp)(1 + s / (2 pi p2))),
+* clipped to swing peak-to-peak about REF. The VDD pin draws isupply plus
+* the bias current that IBIAS sinks through a 1 V drop.
+.subckt otra INP INN OUT REF IBIAS VDD VSS
+
+* Mid-rail reference
+Eref     REF          VSS          VDD     VSS  0.5
+
+* Input resistance to the reference, currents sensed
+Rplus    INP          plus_sense   {rin_plus}
+Vplus    plus_sense   REF          0
+Rminus   INN          minus_sense  {rin_minus}
+Vminus   minus_sense  REF          0
+
+* Gain node, gain_plus I(INP) - I(INN) + ios into r0 and cp
+Fplus    REF          gain         Vplus   {gain_plus}
+Fminus   gain         REF          Vminus  1
+Ioffset  REF          gain         {ios}
+Rgain    gain         REF          {r0}
+Cgain    gain         REF          {cp}
+
+* Second pole
+Epole    pole_in      REF          gain    REF  1
+Rpole    pole_in      pole         1k
+Cpole    pole         REF          {1 / (6.283185307179586 * p2 * 1k)}
+
+* Output with a hard clip
+Bout     OUT          VSS          V = min(max(v(pole, VSS), v(REF, VSS) - swing / 2), v(REF, VSS) + swing / 2)
+
+* Bias branch and supply
+Vdiode   VDD          IBIAS        1
+Isupply  VDD          VSS          {isupply}
+.ends
+
+* Both outputs sink ibias; the cell's own current must stay out of the
+* OTRA's supply figure
+.subckt bias IBA IBB VDD VSS
+Ia       IBA          VSS          {ibias}
+Ib       IBB          VSS          {ibias}
+Iown     VDD          VSS          {ibias_own}
+.ends
