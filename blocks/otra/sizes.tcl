@@ -8,24 +8,30 @@
 # Bias generator
 # ============================================================================
 
-# Beta multiplier: one NMOS unit W and L for the reference diode, the
-# degenerated side, both outputs and the start-up sense; unit counts of each.
-# The rppd is a chain of equal units, repeated instance by instance in the
-# schematic, so a change of units needs the schematic changed as well.
+# Threshold-referenced source: the reference NMOS unit sets vbn, the rppd
+# chain carries vbn / R, and the outputs copy the reference output times.
+# The unit runs near half its zero-temperature-coefficient density, so the
+# current falls a little when hot, against the rppd corners at the skew corners.
+# The rppd chain repeats one instance a unit in the schematic, so a change of
+# units needs the schematic changed as well. comp is the cap_cmim on the
+# reference drain that keeps the reference and follower loop stable.
 dict set sizes bias {
-    nmos_w        3.0
+    nmos_w        5.0
     nmos_l        4.0
-    core          4
-    output        4
-    sense         2
+    output        2
+    sense         1
     nmos_dummies  2
-    pmos_w        4.0
+    follower_w    8.0
+    follower_l    2.0
+    pmos_w        8.0
     pmos_l        4.0
     pmos_dummies  2
     res_w         0.5
-    res_l         16.7
-    res_units     6
+    res_l         42.5
+    res_units     8
     res_dummies   2
+    comp_w        26.0
+    comp_l        26.0
     pullup_w      0.3
     pullup_l      80.0
     start_w       1.0
