@@ -23,6 +23,7 @@ set nominal {
     rin_minus  100
     ios        0
     gain_plus  1
+    lag_plus   1e-15
     swing      2.0
     isupply    110e-6
     ibias      10e-6
@@ -64,7 +65,7 @@ proc names_of {figures} {
 
 # Stand-ins that fail in one way each
 set dead [regsub {\nBout[^\n]*} $standins {}]
-set swapped [string map {"Fplus    REF          gain" "Fplus    gain         REF"
+set swapped [string map {"Glag     REF          gain" "Glag     gain         REF"
     "Fminus   gain         REF" "Fminus   REF          gain"} $standins]
 set garbled [regsub {\.subckt otra INP INN OUT REF IBIAS VDD VSS} $standins {.subckt otra INP INN OUT REF VDD VSS}]
 set missing [regsub {\.subckt otra .*?\.ends\n} $standins {}]
@@ -151,15 +152,22 @@ test otra-transfer-13 {a missing deck fails} -body {
 # 0.1 uS + j w 0.8 pF, so Cp reads 800 fF and each input its 100 Ohm
 test otra-impedance-1 {hand calculation, single pole} -body {
     lassign [otra_case impedance hand {}] code figures
-    figures_of $figures {input_ohm cp_ff cp_inp_ff cp_inn_ff} 1
-} -result {input_ohm 100.0 input_ohm 100.0 cp_ff 800.0 cp_inp_ff 800.0 cp_inn_ff 800.0}
+    figures_of $figures {input_ohm cp_ff cp_plus_ff plus_lag_deg} 1
+} -result {input_ohm 100.0 input_ohm 100.0 cp_ff 800.0 cp_plus_ff 800.0 plus_lag_deg 0.0}
 
 # Hand calculation: INP's current counts 0.98 times, so its own Cp is
-# 800 / 0.98 = 816.3 fF and INN's stays 800 fF
+# 800 / 0.98 = 816.3 fF and INN's, which cp_ff reads, stays 800 fF
 test otra-impedance-9 {unequal input gains are told apart} -body {
     lassign [otra_case impedance input_gain {gain_plus 0.98}] code figures
-    figures_of $figures {cp_inp_ff cp_inn_ff} 1
-} -result {cp_inp_ff 816.3 cp_inn_ff 800.0}
+    figures_of $figures {cp_ff cp_plus_ff} 1
+} -result {cp_ff 800.0 cp_plus_ff 816.3}
+
+# Hand calculation: a plus-path time constant of tan(2 deg) / (2 pi 1 MHz)
+# = 5.5575 ns lags the plus transresistance by 2.00 deg at 1 MHz
+test otra-impedance-10 {a lag in the plus path reads as a positive plus_lag_deg} -body {
+    lassign [otra_case impedance plus_lag {lag_plus 5.5575e-9}] code figures
+    figures_of $figures {cp_ff plus_lag_deg} 2
+} -result {cp_ff 800.00 plus_lag_deg 2.00}
 
 # Hand calculation with a 16 MHz second pole, w = 2 pi 1 MHz:
 # Re(1/Rm) = G0 - w^2 Cp / p2 = 0.1 - 0.3142 = -0.2142 uS;
@@ -170,6 +178,13 @@ test otra-impedance-2 {hand calculation, two poles} -body {
     concat [figures_of $figures cp_ff 1] [figures_of $figures {rm_conductance_us rm_susceptance_us} 4] \
         [figures_of $figures p2_mhz 2] [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3]
 } -result {cp_ff 801.0 rm_conductance_us -0.2142 rm_susceptance_us 5.0328 p2_mhz 16.00 rm_conductance_f0_us -0.194 rm_susceptance_f0_us 4.867}
+
+# The stand-in's second pole does not follow its load, so load B, with
+# C4 added, reads the same figures as load A
+test otra-impedance-11 {load B figures, hand calculation as for load A} -body {
+    lassign [otra_case impedance poles_b {p2 16e6}] code figures
+    concat [figures_of $figures p2_b_mhz 2] [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3]
+} -result {p2_b_mhz 16.00 rm_conductance_f0_b_us -0.194 rm_susceptance_f0_b_us 4.867}
 
 test otra-impedance-3 {unequal inputs, INP just past the 200 Ohm bound} -body {
     lassign [otra_case impedance inputs {rin_plus 201 rin_minus 199}] code figures
@@ -193,13 +208,14 @@ test otra-impedance-6 {Cp just inside and just past the 1500 fF bound} -body {
     concat [figures_of $inside cp_ff 1] [figures_of $past cp_ff 1]
 } -result {cp_ff 1499.0 cp_ff 1501.0}
 
-# INN's own Cp is still printed, from the passive R3 and load alone, but
-# the ngspice error voids the run
-test otra-impedance-7 {a dead output prints no cp_ff, and fails in ngspice} -body {
+# With no output the two analyses solve the passive R3 and load alone:
+# cp_ff reads negative, which fails the 700 fF bound, p2 is not printed,
+# and the plus path's division by zero is an ngspice error that voids the run
+test otra-impedance-7 {a dead output reads a negative cp_ff and fails in ngspice} -body {
     lassign [otra_case impedance dead {} $dead] code figures output
-    list [expr {"cp_ff" in [names_of $figures]}] [expr {"p2_mhz" in [names_of $figures]}] \
+    list [expr {[dict get $figures cp_ff] < 0}] [expr {"p2_mhz" in [names_of $figures]}] \
         [regexp {Error} $output]
-} -result {0 0 1}
+} -result {1 0 1}
 
 test otra-impedance-8 {a cell with the wrong ports prints no figure} -body {
     lassign [otra_case impedance garbled {} $garbled] code figures output
@@ -313,23 +329,17 @@ proc real_cp {} {
     if {![info exists real]} {
         lassign [run_bench otra_step_real tests/cases/otra_cp_step.spice $cells $kit_lines] code step
         lassign [run_bench otra_impedance_real build/bench/otra_tb_impedance.spice $cells $kit_lines] code impedance
-        set real [dict create step [dict get $step cp_step_ff] \
-            impedance [dict get $impedance cp_ff] inn [dict get $impedance cp_inn_ff]]
+        set real [dict create step [dict get $step cp_step_ff] impedance [dict get $impedance cp_ff]]
         puts "real OTRA at typical: [dict get $real step] fF from the step,\
-            cp_ff [dict get $real impedance] fF, cp_inn_ff [dict get $real inn] fF"
+            cp_ff [dict get $real impedance] fF"
     }
     return $real
 }
 
-test otra-step-4 {the step and cp_ff agree within 20 % on the real OTRA} -body {
+# The step drives INN alone, as cp_ff reads INN's own transresistance
+test otra-step-4 {the step and cp_ff agree within 10 % on the real OTRA} -body {
     set real [real_cp]
-    expr {abs([dict get $real step] / [dict get $real impedance] - 1) < 0.2}
-} -result 1
-
-# The step drives INN alone, so it should meet INN's own Cp closely
-test otra-step-5 {the step and INN's own Cp agree within 10 % on the real OTRA} -body {
-    set real [real_cp]
-    expr {abs([dict get $real step] / [dict get $real inn] - 1) < 0.1}
+    expr {abs([dict get $real step] / [dict get $real impedance] - 1) < 0.1}
 } -result 1
 
 cleanupTests

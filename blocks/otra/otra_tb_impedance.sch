@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {OTRA input impedance and Cp at 1 MHz, with the oscillator's R3 and output load} -300 -470 0 0 0.4 0.4 {}
-T {An AC current is put into INP, then into INN. Ammeters give the current that enters each pin, so Rm = V(OUT) / (I(INP) - I(INN)) is exact.} -300 -430 0 0 0.25 0.25 {}
-T {R3 is an ideal resistor of the sized value. Cp is Im(1/Rm) / w at 1 MHz, the single-pole model 1/Rm = G0 + s Cp.} -300 -405 0 0 0.25 0.25 {}
+T {An AC current is put into INP, then into INN. Ammeters give the current that enters each pin, and the two analyses solve V(OUT) = Rp I(INP) - Rn I(INN).} -300 -430 0 0 0.25 0.25 {}
+T {R3 is an ideal resistor of the sized value. cp_ff is Im(1/Rn) / w at 1 MHz, the single-pole model 1/Rm = G0 + s Cp of INN, the input that C1 and C4 feed.} -300 -405 0 0 0.25 0.25 {}
 T {The second pole fits 1/Rm = (G0 + s Cp)(1 + s/p2) at 1 MHz, with G0 taken at the low frequency.} -300 -380 0 0 0.25 0.25 {}
-T {The two analyses together give each input's own transresistance, and Cp from each.} -300 -355 0 0 0.25 0.25 {}
+T {Load A is the external load, load B adds C4 as OTRA B sees it. plus_lag_deg is the phase of Rn / Rp at 1 MHz.} -300 -355 0 0 0.25 0.25 {}
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} -300 30 0 0 {name=l2 lab=GND}
@@ -57,28 +57,56 @@ value="
 let omega = 2 * pi * [size otra_bench f_test]
 let capacitance = sqrt(([size network c1] + [size damping cp]) * ([size network c4] + [size damping cp]))
 let f_oscillation = 1 / (2 * pi * sqrt([size network r2] * [size network r3]) * capacitance)
+let load_b = [size operating load] + [size network c4]
 
-* Vectors made before any analysis live in the constants plot, which the
-* later plots see. A G0 that was never set stays 0 and gives no p2.
+* V(OUT) = Rp I(INP) - Rn I(INN). One analysis drives INP and is kept in
+* the constants plot, the next drives INN, and both solve Rp and Rn.
+define rm_minus(o1, p1, n1, o2, p2, n2) (p1 * o2 - o1 * p2) / (n1 * p2 - p1 * n2)
+define rm_plus(o1, p1, n1, o2, p2, n2) (n1 * o2 - o1 * n2) / (n1 * p2 - p1 * n2)
+let out_p = 0
+let inp_p = 0
+let inn_p = 0
 let g0 = 0
-let out_plus = 0
-let inp_plus = 0
-let inn_plus = 0
+let g0_b = 0
 
-* Current into INP
+* Load A: the external load alone, low frequency
+alter iinp acmag = 1
+alter iinn acmag = 0
 ac lin 1 [size otra_bench f_low] [size otra_bench f_low]
-let g0 = real((i(vsense_inp) - i(vsense_inn)) / v(out))
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
+alter iinp acmag = 0
+alter iinn acmag = 1
+ac lin 1 [size otra_bench f_low] [size otra_bench f_low]
+let g0 = real(1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn)))
+
+* Load A at 1 MHz: input impedances, Cp of each input, the plus path's lag
+alter iinp acmag = 1
+alter iinn acmag = 0
 ac lin 1 [size otra_bench f_test] [size otra_bench f_test]
-let admittance = (i(vsense_inp) - i(vsense_inn)) / v(out)
-let out_plus = v(out)
-let inp_plus = i(vsense_inp)
-let inn_plus = i(vsense_inn)
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
 let input_ohm = abs(v(inp) / i(vsense_inp))
+print input_ohm
+alter iinp acmag = 0
+alter iinn acmag = 1
+ac lin 1 [size otra_bench f_test] [size otra_bench f_test]
+let input_ohm = abs(v(inn) / i(vsense_inn))
+print input_ohm
+let admittance = 1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
+let plus = 1 / rm_plus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
 let cp_ff = imag(admittance) / omega * 1e15
+let cp_plus_ff = imag(plus) / omega * 1e15
+let plus_lag_deg = 180 / pi * ph(plus / admittance)
 let rm_conductance_us = real(admittance) * 1e6
 let rm_susceptance_us = imag(admittance) * 1e6
-print input_ohm
+let g0_us = g0 * 1e6
 print cp_ff
+print cp_plus_ff
+print plus_lag_deg
+print g0_us
 print rm_conductance_us
 print rm_susceptance_us
 
@@ -92,29 +120,65 @@ if (constant > 0) & (g0 > 0)
   print p2_mhz
 end
 
-* At the oscillation frequency of the sized network
+* Load A at the oscillation frequency of the sized network
+alter iinp acmag = 1
+alter iinn acmag = 0
 ac lin 1 $&f_oscillation $&f_oscillation
-let admittance = (i(vsense_inp) - i(vsense_inn)) / v(out)
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
+alter iinp acmag = 0
+alter iinn acmag = 1
+ac lin 1 $&f_oscillation $&f_oscillation
+let admittance = 1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
 let rm_conductance_f0_us = real(admittance) * 1e6
 let rm_susceptance_f0_us = imag(admittance) * 1e6
 print rm_conductance_f0_us
 print rm_susceptance_f0_us
 
-* Current into INN
+* Load B: the external load and C4, as OTRA B drives, low frequency
+alter cload = $&load_b
+alter iinp acmag = 1
+alter iinn acmag = 0
+ac lin 1 [size otra_bench f_low] [size otra_bench f_low]
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
+alter iinp acmag = 0
+alter iinn acmag = 1
+ac lin 1 [size otra_bench f_low] [size otra_bench f_low]
+let g0_b = real(1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn)))
+
+* Load B at 1 MHz and at the oscillation frequency
+alter iinp acmag = 1
+alter iinn acmag = 0
+ac lin 1 [size otra_bench f_test] [size otra_bench f_test]
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
 alter iinp acmag = 0
 alter iinn acmag = 1
 ac lin 1 [size otra_bench f_test] [size otra_bench f_test]
-let input_ohm = abs(v(inn) / i(vsense_inn))
-print input_ohm
-
-* Each input's own transresistance, from V(OUT) = Rp I(INP) - Rn I(INN)
-* in both analyses. Cp from INN is the one that adds to C1 and C4.
-let determinant = inn_plus * i(vsense_inp) - inp_plus * i(vsense_inn)
-let rm_plus = (inn_plus * v(out) - out_plus * i(vsense_inn)) / determinant
-let rm_minus = (inp_plus * v(out) - out_plus * i(vsense_inp)) / determinant
-let cp_inp_ff = imag(1 / rm_plus) / omega * 1e15
-let cp_inn_ff = imag(1 / rm_minus) / omega * 1e15
-print cp_inp_ff
-print cp_inn_ff
+let admittance = 1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
+let linear = imag(admittance) / omega
+let constant = (g0_b - real(admittance)) / omega^2
+if (constant > 0) & (g0_b > 0)
+  let p2_b_mhz = (linear + sqrt(linear^2 - 4 * g0_b * constant)) / (2 * constant) / (2 * pi * 1e6)
+  print p2_b_mhz
+end
+alter iinp acmag = 1
+alter iinn acmag = 0
+ac lin 1 $&f_oscillation $&f_oscillation
+let out_p = v(out)
+let inp_p = i(vsense_inp)
+let inn_p = i(vsense_inn)
+alter iinp acmag = 0
+alter iinn acmag = 1
+ac lin 1 $&f_oscillation $&f_oscillation
+let admittance = 1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
+let rm_conductance_f0_b_us = real(admittance) * 1e6
+let rm_susceptance_f0_b_us = imag(admittance) * 1e6
+print rm_conductance_f0_b_us
+print rm_susceptance_f0_b_us
 .endc
 "}

@@ -1,6 +1,6 @@
 * otra_standins.spice: behavioural OTRA and bias generator of set figures for the OTRA bench tests
 
-* OUT - REF = (gain_plus I(INP) - I(INN) + ios) / ((1 / r0 + s cp)(1 + s / (2 pi p2))),
+* OUT - REF = (gain_plus I(INP) / (1 + s lag_plus) - I(INN) + ios) / ((1 / r0 + s cp)(1 + s / (2 pi p2))),
 * clipped to swing peak-to-peak about REF. The VDD pin draws isupply plus
 * the bias current that IBIAS sinks through a 1 V drop.
 .subckt otra INP INN OUT REF IBIAS VDD VSS
@@ -14,8 +14,12 @@ Vplus    plus_sense   REF          0
 Rminus   INN          minus_sense  {rin_minus}
 Vminus   minus_sense  REF          0
 
-* Gain node, gain_plus I(INP) - I(INN) + ios into r0 and cp
-Fplus    REF          gain         Vplus   {gain_plus}
+* Gain node, gain_plus I(INP) - I(INN) + ios into r0 and cp; the plus
+* current passes a first-order lag of time constant lag_plus
+Fplus    REF          lag          Vplus   {gain_plus}
+Rlag     lag          REF          1
+Clag     lag          REF          {lag_plus}
+Glag     REF          gain         lag     REF  1
 Fminus   gain         REF          Vminus  1
 Ioffset  REF          gain         {ios}
 Rgain    gain         REF          {r0}
