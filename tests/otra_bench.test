@@ -227,8 +227,9 @@ test otra-impedance-8 {a cell with the wrong ports prints no figure} -body {
 # ============================================================================
 
 # Hand calculation: a hard clip at 1.0 Vpp about REF flattens both peaks
-# alike, and a little clipping stays under 1 % THD, so the largest pass
-# reads the clip, or a bisection step under it
+# alike. A drive 2 % past the clip is the first to fail the 2 % bound, so
+# the largest pass reads the clip, or a bisection step under it, and its
+# THD is that of a clip of under 2 %, well under 1 %
 test otra-swing-1 {hand calculation, a 1.0 Vpp clip} -body {
     lassign [otra_case swing hand {vdd 2.7 swing 1.0}] code figures
     set vpp [dict get $figures output_vpp]

@@ -8,7 +8,7 @@ T {OTRA output swing at 1 MHz into 20 kOhm and 10 pF} -300 -470 0 0 0.4 0.4 {}
 T {R3 closes the loop from OUT to INN and a 1 MHz sine current drives INP, so the output is about R3 times the drive.} -300 -430 0 0 0.25 0.25 {}
 T {The load returns to an ideal mid-rail source, so that its 30 uA peaks test the output stage and not the REF follower.} -300 -405 0 0 0.25 0.25 {}
 T {The drive is stepped in coarse steps up to a rail-to-rail output, then the step above the largest pass is bisected.} -300 -380 0 0 0.25 0.25 {}
-T {A pass has THD under the bound and at least half the ideal swing. output_vpp is the largest passing swing, over the last period.} -300 -355 0 0 0.25 0.25 {}
+T {A pass keeps the output within the compression bound of its small-signal gain times the drive. output_vpp is the largest passing swing, over the last period, and its THD is printed too.} -300 -355 0 0 0.25 0.25 {}
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} -300 30 0 0 {name=l2 lab=GND}
@@ -57,7 +57,7 @@ value="
 .control
 let r3 = [size network r3]
 let frequency_test = [size otra_bench f_test]
-let limit = [size otra_bench thd_limit]
+let limit = [size otra_bench compression]
 let coarse = [size otra_bench coarse_steps]
 let runs = coarse + [size otra_bench bisect_steps]
 let step = rail / coarse
@@ -75,6 +75,17 @@ let low = 0
 let high = 0
 let best_vpp = 0
 let best_thd = 0
+let gain_small = 0
+
+* Small-signal gain, peak-to-peak over the last period, the reference of
+* the compression
+let target = [size otra_bench small_vpp]
+let drive = target / (2 * r3)
+alter vamp dc = $&drive
+tran [size otra_bench tstep] $&stop 0 [size otra_bench tstep]
+let window = time ge start
+let vpp = vecmax(v(out) * window - 1e3 * (1 - window)) - vecmin(v(out) * window + 1e3 * (1 - window))
+let gain_small = vpp / target
 
 while run <= runs
   if run <= coarse
@@ -92,7 +103,7 @@ while run <= runs
   let thd = thd\{$&calls\}1
   let window = time ge start
   let vpp = vecmax(v(out) * window - 1e3 * (1 - window)) - vecmin(v(out) * window + 1e3 * (1 - window))
-  if (thd < limit) & (vpp > target / 2)
+  if vpp > (1 - limit) * gain_small * target
     let passed = 1
     let low = target
     let best_vpp = vpp

@@ -97,7 +97,8 @@ dict set sizes otra_bench {
     f_low         1
     f_test        1e6
     swing_load    20e3
-    thd_limit     1.0
+    small_vpp     0.1
+    compression   0.02
     coarse_steps  6
     bisect_steps  6
     periods       5
