@@ -74,7 +74,16 @@ m=1
 }
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l15 lab=REF}
 C {devices/lab_pin.sym} 1080 30 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=MSOURCEP
+C {sg13g2_pr/cap_cmim.sym} 1320 0 0 0 {name=CREF
+w="tcleval([size otra reference_side]u)"
+l="tcleval([size otra reference_side]u)"
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17 lab=REF}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 200 0 0 {name=MSOURCEP
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -82,11 +91,11 @@ m="tcleval([size otra input_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 30 0 1 {name=l17 lab=INP}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l18 lab=IBIAS}
-C {devices/lab_pin.sym} 1340 -30 0 1 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 1340 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 200 0 0 {name=MGATEP
+C {devices/lab_pin.sym} 140 230 0 1 {name=l19 lab=INP}
+C {devices/lab_pin.sym} 100 200 0 0 {name=l20 lab=IBIAS}
+C {devices/lab_pin.sym} 140 170 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 140 200 0 1 {name=l22 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MGATEP
 w="tcleval([size otra gate_w]u)"
 l="tcleval([size otra gate_l]u)"
 ng=1
@@ -94,11 +103,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 230 0 1 {name=l21 lab=MIRRORP}
-C {devices/lab_pin.sym} 100 200 0 0 {name=l22 lab=GATEP}
-C {devices/lab_pin.sym} 140 170 0 1 {name=l23 lab=INP}
-C {devices/lab_pin.sym} 140 200 0 1 {name=l24 lab=INP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 200 0 0 {name=MCASCODEP
+C {devices/lab_pin.sym} 380 230 0 1 {name=l23 lab=MIRRORP}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l24 lab=GATEP}
+C {devices/lab_pin.sym} 380 170 0 1 {name=l25 lab=INP}
+C {devices/lab_pin.sym} 380 200 0 1 {name=l26 lab=INP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MCASCODEP
 w="tcleval([size otra cascode_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -106,11 +115,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 170 0 1 {name=l25 lab=MIRRORP}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l26 lab=ABN}
-C {devices/lab_pin.sym} 380 230 0 1 {name=l27 lab=DIODEP}
-C {devices/lab_pin.sym} 380 200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MDIODEP
+C {devices/lab_pin.sym} 620 170 0 1 {name=l27 lab=MIRRORP}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l28 lab=ABN}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l29 lab=DIODEP}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MDIODEP
 w="tcleval([size otra copy_w]u)"
 l="tcleval([size otra copy_l]u)"
 ng=1
@@ -118,11 +127,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 1 {name=l29 lab=DIODEP}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=MIRRORP}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MCOPYP
+C {devices/lab_pin.sym} 860 170 0 1 {name=l31 lab=DIODEP}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=MIRRORP}
+C {devices/lab_pin.sym} 860 230 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 860 200 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 200 0 0 {name=MCOPYP
 w="tcleval([size otra copy_w]u)"
 l="tcleval([size otra copy_l]u)"
 ng=1
@@ -130,11 +139,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 170 0 1 {name=l33 lab=ZN}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l34 lab=MIRRORP}
-C {devices/lab_pin.sym} 860 230 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 860 200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 200 0 0 {name=MTAILP
+C {devices/lab_pin.sym} 1100 170 0 1 {name=l35 lab=ZN}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l36 lab=MIRRORP}
+C {devices/lab_pin.sym} 1100 230 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 1100 200 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 200 0 0 {name=MTAILP
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -142,11 +151,11 @@ m="tcleval([size otra tail_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 230 0 1 {name=l37 lab=TAILP}
-C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 lab=IBIAS}
-C {devices/lab_pin.sym} 1100 170 0 1 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 1100 200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 200 0 0 {name=MREFP
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l39 lab=TAILP}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l40 lab=IBIAS}
+C {devices/lab_pin.sym} 1340 170 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1340 200 0 1 {name=l42 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 400 0 0 {name=MREFP
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -154,11 +163,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 230 0 1 {name=l41 lab=LOADP}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l42 lab=REF}
-C {devices/lab_pin.sym} 1340 170 0 1 {name=l43 lab=TAILP}
-C {devices/lab_pin.sym} 1340 200 0 1 {name=l44 lab=TAILP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 400 0 0 {name=MSENSEP
+C {devices/lab_pin.sym} 140 430 0 1 {name=l43 lab=LOADP}
+C {devices/lab_pin.sym} 100 400 0 0 {name=l44 lab=REF}
+C {devices/lab_pin.sym} 140 370 0 1 {name=l45 lab=TAILP}
+C {devices/lab_pin.sym} 140 400 0 1 {name=l46 lab=TAILP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 400 0 0 {name=MSENSEP
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -166,11 +175,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 430 0 1 {name=l45 lab=GATEP}
-C {devices/lab_pin.sym} 100 400 0 0 {name=l46 lab=INP}
-C {devices/lab_pin.sym} 140 370 0 1 {name=l47 lab=TAILP}
-C {devices/lab_pin.sym} 140 400 0 1 {name=l48 lab=TAILP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 400 0 0 {name=MLOADP
+C {devices/lab_pin.sym} 380 430 0 1 {name=l47 lab=GATEP}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l48 lab=INP}
+C {devices/lab_pin.sym} 380 370 0 1 {name=l49 lab=TAILP}
+C {devices/lab_pin.sym} 380 400 0 1 {name=l50 lab=TAILP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MLOADP
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -178,11 +187,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 370 0 1 {name=l49 lab=LOADP}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l50 lab=LOADP}
-C {devices/lab_pin.sym} 380 430 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MLOADOUTP
+C {devices/lab_pin.sym} 620 370 0 1 {name=l51 lab=LOADP}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l52 lab=LOADP}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=MLOADOUTP
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -190,11 +199,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 370 0 1 {name=l53 lab=GATEP}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=LOADP}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RLEADP
+C {devices/lab_pin.sym} 860 370 0 1 {name=l55 lab=GATEP}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l56 lab=LOADP}
+C {devices/lab_pin.sym} 860 430 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l58 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=RLEADP
 w="tcleval([size otra lead_w]u)"
 l="tcleval([size otra lead_l]u)"
 model=rppd
@@ -203,18 +212,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 840 370 0 1 {name=l57 lab=GATEP}
-C {devices/lab_pin.sym} 840 430 0 1 {name=l58 lab=LEADP}
-C {sg13g2_pr/cap_cmim.sym} 1080 400 0 0 {name=CLEADP
+C {devices/lab_pin.sym} 1080 370 0 1 {name=l59 lab=GATEP}
+C {devices/lab_pin.sym} 1080 430 0 1 {name=l60 lab=LEADP}
+C {sg13g2_pr/cap_cmim.sym} 1320 400 0 0 {name=CLEADP
 w="tcleval([size otra lead_side]u)"
 l="tcleval([size otra lead_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 1080 370 0 1 {name=l59 lab=LEADP}
-C {devices/lab_pin.sym} 1080 430 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MSOURCEN
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l61 lab=LEADP}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MSOURCEN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -222,11 +231,11 @@ m="tcleval([size otra input_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 430 0 1 {name=l61 lab=INN}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l62 lab=IBIAS}
-C {devices/lab_pin.sym} 1340 370 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1340 400 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 600 0 0 {name=MGATEN
+C {devices/lab_pin.sym} 140 630 0 1 {name=l63 lab=INN}
+C {devices/lab_pin.sym} 100 600 0 0 {name=l64 lab=IBIAS}
+C {devices/lab_pin.sym} 140 570 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 140 600 0 1 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MGATEN
 w="tcleval([size otra gate_w]u)"
 l="tcleval([size otra gate_l]u)"
 ng=1
@@ -234,11 +243,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 630 0 1 {name=l65 lab=ZN}
-C {devices/lab_pin.sym} 100 600 0 0 {name=l66 lab=GATEN}
-C {devices/lab_pin.sym} 140 570 0 1 {name=l67 lab=INN}
-C {devices/lab_pin.sym} 140 600 0 1 {name=l68 lab=INN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MTAILN
+C {devices/lab_pin.sym} 380 630 0 1 {name=l67 lab=ZN}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l68 lab=GATEN}
+C {devices/lab_pin.sym} 380 570 0 1 {name=l69 lab=INN}
+C {devices/lab_pin.sym} 380 600 0 1 {name=l70 lab=INN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MTAILN
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -246,11 +255,11 @@ m="tcleval([size otra tail_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 630 0 1 {name=l69 lab=TAILN}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l70 lab=IBIAS}
-C {devices/lab_pin.sym} 380 570 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 380 600 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MREFN
+C {devices/lab_pin.sym} 620 630 0 1 {name=l71 lab=TAILN}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l72 lab=IBIAS}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l74 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MREFN
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -258,11 +267,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 630 0 1 {name=l73 lab=LOADN}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l74 lab=REF}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l75 lab=TAILN}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l76 lab=TAILN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MSENSEN
+C {devices/lab_pin.sym} 860 630 0 1 {name=l75 lab=LOADN}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l76 lab=REF}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l77 lab=TAILN}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l78 lab=TAILN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 600 0 0 {name=MSENSEN
 w="tcleval([size otra pair_w]u)"
 l="tcleval([size otra pair_l]u)"
 ng=1
@@ -270,11 +279,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 630 0 1 {name=l77 lab=GATEN}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l78 lab=INN}
-C {devices/lab_pin.sym} 860 570 0 1 {name=l79 lab=TAILN}
-C {devices/lab_pin.sym} 860 600 0 1 {name=l80 lab=TAILN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 600 0 0 {name=MLOADN
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l79 lab=GATEN}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l80 lab=INN}
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l81 lab=TAILN}
+C {devices/lab_pin.sym} 1100 600 0 1 {name=l82 lab=TAILN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MLOADN
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -282,11 +291,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 570 0 1 {name=l81 lab=LOADN}
-C {devices/lab_pin.sym} 1060 600 0 0 {name=l82 lab=LOADN}
-C {devices/lab_pin.sym} 1100 630 0 1 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 1100 600 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 600 0 0 {name=MLOADOUTN
+C {devices/lab_pin.sym} 1340 570 0 1 {name=l83 lab=LOADN}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l84 lab=LOADN}
+C {devices/lab_pin.sym} 1340 630 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 1340 600 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 800 0 0 {name=MLOADOUTN
 w="tcleval([size otra load_w]u)"
 l="tcleval([size otra load_l]u)"
 ng=1
@@ -294,11 +303,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 570 0 1 {name=l85 lab=GATEN}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l86 lab=LOADN}
-C {devices/lab_pin.sym} 1340 630 0 1 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1340 600 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/rppd.sym} 120 800 0 0 {name=RLEADN
+C {devices/lab_pin.sym} 140 770 0 1 {name=l87 lab=GATEN}
+C {devices/lab_pin.sym} 100 800 0 0 {name=l88 lab=LOADN}
+C {devices/lab_pin.sym} 140 830 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 140 800 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/rppd.sym} 360 800 0 0 {name=RLEADN
 w="tcleval([size otra lead_w]u)"
 l="tcleval([size otra lead_l]u)"
 model=rppd
@@ -307,18 +316,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 120 770 0 1 {name=l89 lab=GATEN}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l90 lab=LEADN}
-C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=CLEADN
+C {devices/lab_pin.sym} 360 770 0 1 {name=l91 lab=GATEN}
+C {devices/lab_pin.sym} 360 830 0 1 {name=l92 lab=LEADN}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CLEADN
 w="tcleval([size otra lead_side]u)"
 l="tcleval([size otra lead_side]u)"
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 360 770 0 1 {name=l91 lab=LEADN}
-C {devices/lab_pin.sym} 360 830 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MSOURCEZ
+C {devices/lab_pin.sym} 600 770 0 1 {name=l93 lab=LEADN}
+C {devices/lab_pin.sym} 600 830 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MSOURCEZ
 w="tcleval([size otra source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -326,11 +335,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 830 0 1 {name=l93 lab=ZP}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l94 lab=IBIAS}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l95 lab=VDD}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MSINKZ
+C {devices/lab_pin.sym} 860 830 0 1 {name=l95 lab=ZP}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l96 lab=IBIAS}
+C {devices/lab_pin.sym} 860 770 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l98 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MSINKZ
 w="tcleval([size otra sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -338,11 +347,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 770 0 1 {name=l97 lab=ZN}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l98 lab=VBN}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=MFLOATN
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l99 lab=ZN}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l100 lab=VBN}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 1100 800 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 800 0 0 {name=MFLOATN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -350,11 +359,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 770 0 1 {name=l101 lab=ZP}
-C {devices/lab_pin.sym} 1060 800 0 0 {name=l102 lab=ABN}
-C {devices/lab_pin.sym} 1100 830 0 1 {name=l103 lab=ZN}
-C {devices/lab_pin.sym} 1100 800 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 800 0 0 {name=MFLOATP
+C {devices/lab_pin.sym} 1340 770 0 1 {name=l103 lab=ZP}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l104 lab=ABN}
+C {devices/lab_pin.sym} 1340 830 0 1 {name=l105 lab=ZN}
+C {devices/lab_pin.sym} 1340 800 0 1 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MFLOATP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -362,11 +371,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 830 0 1 {name=l105 lab=ZN}
-C {devices/lab_pin.sym} 1300 800 0 0 {name=l106 lab=ABP}
-C {devices/lab_pin.sym} 1340 770 0 1 {name=l107 lab=ZP}
-C {devices/lab_pin.sym} 1340 800 0 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 1000 0 0 {name=MSTACKN
+C {devices/lab_pin.sym} 140 1030 0 1 {name=l107 lab=ZN}
+C {devices/lab_pin.sym} 100 1000 0 0 {name=l108 lab=ABP}
+C {devices/lab_pin.sym} 140 970 0 1 {name=l109 lab=ZP}
+C {devices/lab_pin.sym} 140 1000 0 1 {name=l110 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MSTACKN
 w="tcleval([size otra half_source_w]u)"
 l="tcleval([size otra source_l]u)"
 ng=1
@@ -374,11 +383,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 1030 0 1 {name=l109 lab=ABN}
-C {devices/lab_pin.sym} 100 1000 0 0 {name=l110 lab=IBIAS}
-C {devices/lab_pin.sym} 140 970 0 1 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 140 1000 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1000 0 0 {name=MSHIFTN
+C {devices/lab_pin.sym} 380 1030 0 1 {name=l111 lab=ABN}
+C {devices/lab_pin.sym} 340 1000 0 0 {name=l112 lab=IBIAS}
+C {devices/lab_pin.sym} 380 970 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 1 {name=l114 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MSHIFTN
 w="tcleval([size otra floating_n_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -386,11 +395,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 970 0 1 {name=l113 lab=ABN}
-C {devices/lab_pin.sym} 340 1000 0 0 {name=l114 lab=ABN}
-C {devices/lab_pin.sym} 380 1030 0 1 {name=l115 lab=REPLICAN}
-C {devices/lab_pin.sym} 380 1000 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MREPLICAN
+C {devices/lab_pin.sym} 620 970 0 1 {name=l115 lab=ABN}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l116 lab=ABN}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l117 lab=REPLICAN}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MREPLICAN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -398,11 +407,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 970 0 1 {name=l117 lab=REPLICAN}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l118 lab=REPLICAN}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MSTACKP
+C {devices/lab_pin.sym} 860 970 0 1 {name=l119 lab=REPLICAN}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l120 lab=REPLICAN}
+C {devices/lab_pin.sym} 860 1030 0 1 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1000 0 0 {name=MSTACKP
 w="tcleval([size otra half_sink_w]u)"
 l="tcleval([size otra sink_l]u)"
 ng=1
@@ -410,11 +419,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 970 0 1 {name=l121 lab=ABP}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l122 lab=VBN}
-C {devices/lab_pin.sym} 860 1030 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 860 1000 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1000 0 0 {name=MSHIFTP
+C {devices/lab_pin.sym} 1100 970 0 1 {name=l123 lab=ABP}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l124 lab=VBN}
+C {devices/lab_pin.sym} 1100 1030 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1100 1000 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1000 0 0 {name=MSHIFTP
 w="tcleval([size otra floating_p_w]u)"
 l="tcleval([size otra floating_l]u)"
 ng=1
@@ -422,11 +431,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 1030 0 1 {name=l125 lab=ABP}
-C {devices/lab_pin.sym} 1060 1000 0 0 {name=l126 lab=ABP}
-C {devices/lab_pin.sym} 1100 970 0 1 {name=l127 lab=REPLICAP}
-C {devices/lab_pin.sym} 1100 1000 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1000 0 0 {name=MREPLICAP
+C {devices/lab_pin.sym} 1340 1030 0 1 {name=l127 lab=ABP}
+C {devices/lab_pin.sym} 1300 1000 0 0 {name=l128 lab=ABP}
+C {devices/lab_pin.sym} 1340 970 0 1 {name=l129 lab=REPLICAP}
+C {devices/lab_pin.sym} 1340 1000 0 1 {name=l130 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 1200 0 0 {name=MREPLICAP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -434,11 +443,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 1030 0 1 {name=l129 lab=REPLICAP}
-C {devices/lab_pin.sym} 1300 1000 0 0 {name=l130 lab=REPLICAP}
-C {devices/lab_pin.sym} 1340 970 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 1340 1000 0 1 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 1200 0 0 {name=MOUTN
+C {devices/lab_pin.sym} 140 1230 0 1 {name=l131 lab=REPLICAP}
+C {devices/lab_pin.sym} 100 1200 0 0 {name=l132 lab=REPLICAP}
+C {devices/lab_pin.sym} 140 1170 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 140 1200 0 1 {name=l134 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1200 0 0 {name=MOUTN
 w="tcleval([size otra replica_n_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -446,11 +455,11 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 1170 0 1 {name=l133 lab=OUT}
-C {devices/lab_pin.sym} 100 1200 0 0 {name=l134 lab=ZN}
-C {devices/lab_pin.sym} 140 1230 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 140 1200 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1200 0 0 {name=MOUTP
+C {devices/lab_pin.sym} 380 1170 0 1 {name=l135 lab=OUT}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l136 lab=ZN}
+C {devices/lab_pin.sym} 380 1230 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MOUTP
 w="tcleval([size otra replica_p_w]u)"
 l="tcleval([size otra output_l]u)"
 ng=1
@@ -458,20 +467,11 @@ m="tcleval([size otra output_units])"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1230 0 1 {name=l137 lab=OUT}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l138 lab=ZP}
-C {devices/lab_pin.sym} 380 1170 0 1 {name=l139 lab=VDD}
-C {devices/lab_pin.sym} 380 1200 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CMILLERN
-w="tcleval([size otra miller_side]u)"
-l="tcleval([size otra miller_side]u)"
-model=cap_cmim
-spiceprefix=X
-m=1
-}
-C {devices/lab_pin.sym} 600 1170 0 1 {name=l141 lab=OUT}
-C {devices/lab_pin.sym} 600 1230 0 1 {name=l142 lab=ZN}
-C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CMILLERP
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l139 lab=OUT}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l140 lab=ZP}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l142 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CMILLERN
 w="tcleval([size otra miller_side]u)"
 l="tcleval([size otra miller_side]u)"
 model=cap_cmim
@@ -479,4 +479,13 @@ spiceprefix=X
 m=1
 }
 C {devices/lab_pin.sym} 840 1170 0 1 {name=l143 lab=OUT}
-C {devices/lab_pin.sym} 840 1230 0 1 {name=l144 lab=ZP}
+C {devices/lab_pin.sym} 840 1230 0 1 {name=l144 lab=ZN}
+C {sg13g2_pr/cap_cmim.sym} 1080 1200 0 0 {name=CMILLERP
+w="tcleval([size otra miller_side]u)"
+l="tcleval([size otra miller_side]u)"
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 1080 1170 0 1 {name=l145 lab=OUT}
+C {devices/lab_pin.sym} 1080 1230 0 1 {name=l146 lab=ZP}

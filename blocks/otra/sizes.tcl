@@ -18,7 +18,7 @@
 dict set sizes bias {
     nmos_w        5.0
     nmos_l        4.0
-    output        2
+    output        1
     sense         1
     nmos_dummies  2
     follower_w    8.0
@@ -42,7 +42,7 @@ dict set sizes bias {
 # OTRA
 # ============================================================================
 
-# The PMOS source unit carries 5 uA: IBIAS takes bias_units of them.
+# The PMOS source unit carries 5 uA, the current that IBIAS takes.
 # The output devices copy the class AB replicas output_units times.
 dict set sizes otra {
     source_w       16
@@ -51,7 +51,7 @@ dict set sizes otra {
     sink_l         4
     half_source_w  8
     half_sink_w    4
-    bias_units     2
+    bias_units     1
     input_units    8
     tail_units     2
     gate_w         45
@@ -75,7 +75,8 @@ dict set sizes otra {
     lead_w         0.5
     lead_l         38
     divider_w      0.5
-    divider_l      768
+    divider_l      1923
+    reference_side 36
 }
 
 # ============================================================================
