@@ -18,7 +18,7 @@ BUILD           := build
 CHECKS          := ring latch_up wide_metal
 
 # Blocks and their cells
-CONFIGS         := primitives
+CONFIGS         := primitives otra
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
 PRIMITIVE_CELLS += mirror_nmos_short mirror_pmos_wide
 PRIMITIVE_CELLS += pair_nmos pair_nmos_small pair_pmos

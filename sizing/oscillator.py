@@ -634,6 +634,39 @@ OTRA = dict(
     rin=(50.0, 400.0),      # input resistance at 1 MHz, ohm
 )
 
+# OTRA measured on the schematic with its bias generator, one line a corner,
+# from the impedance bench (signoff sim signoff/otra.toml impedance
+# --schematic), which holds R3 from OUT to INN and load A (the external load)
+# or load B (the load and C4) on OUT. Per corner: G0 uS of INN's own
+# transresistance at 1 Hz; Cp fF and the second poles p2 MHz under loads A
+# and B, fitted at 1 MHz to 1/Rm = (G0 + s Cp)(1 + s/p2); the larger real
+# part of the two input impedances at 1 MHz, Ohm; and 1/Rm at the bench's
+# f0 under loads A and B, conductance and susceptance in uS, to check the fit
+MEASURED_RUN = "signoff sim signoff/otra.toml impedance --schematic, at the nine corners"
+MEASURED_F0 = 0.97585e6
+MEASURED = {
+    # corner: g0, cp, p2a, p2b, rin, Re A, Im A, Re B, Im B at f0
+    "typical": (0.046723, 857.54, 14.553, 10.089, 22.086, -0.30565, 5.258, -0.46416, 5.2861),
+    "slow_cold": (0.043865, 934.96, 15.693, 10.816, 25.869, -0.31245, 5.7327, -0.47534, 5.7587),
+    "slow_hot": (0.056066, 958.39, 9.7585, 6.8616, 51.803, -0.53102, 5.8764, -0.78394, 5.9143),
+    "fast_cold": (0.045244, 768.83, 19.297, 13.257, 13.083, -0.19304, 4.714, -0.30327, 4.7379),
+    "fast_hot": (0.074829, 794.39, 11.48, 8.0883, 28.418, -0.33868, 4.8707, -0.51742, 4.9177),
+    "slow_devices_fast_passives": (0.063669, 789.98, 10.982, 7.7525, 38.449, -0.36625, 4.8438, -0.5501, 4.8839),
+    "fast_devices_slow_passives": (0.040339, 932.17, 18.153, 12.321, 18.336, -0.26681, 5.7156, -0.41399, 5.739),
+    "skew_sf": (0.049339, 859.67, 13.681, 9.5507, 26.058, -0.32638, 5.271, -0.49177, 5.3008),
+    "skew_fs": (0.052667, 863.14, 13.17, 9.1768, 29.616, -0.33919, 5.2923, -0.51298, 5.3247),
+}
+
+
+def measured_otra(corner):
+    """The measured OTRA at CORNER in the units of the numeric model, or
+    None where the corner was not measured."""
+    if corner not in MEASURED:
+        return None
+    g0, cp, p2a, p2b, rin = MEASURED[corner][:5]
+    return dict(r0=1 / (g0 * 1e-6), cp=cp * 1e-15, p2a=p2a * 1e6, p2b=p2b * 1e6, rin=rin)
+
+
 TARGET = dict(
     window=(0.75e6, 1.25e6),    # frequency row, Hz
     c_total=5e-12,              # C1 + Cp and C4 + Cp at the typical corner, F
@@ -710,32 +743,51 @@ def values_at(parts, passives):
     return values
 
 
-def evaluate(parts, models, corners):
-    """Every corner at both ends of R0 and Rin."""
+def otras_at(corner, passives):
+    """The measured OTRA of the corner, else every end of the assumed R0
+    and Rin with the assumed Cp and second pole."""
+    measured = measured_otra(corner["name"])
+    if measured is not None:
+        return [measured]
+    cp = OTRA["cp"] * passives.cap_ratio * passives.cap_factor
+    return [dict(r0=r0, cp=cp, p2=OTRA["p2"], rin=rin) for r0 in OTRA["r0"] for rin in OTRA["rin"]]
+
+
+def evaluate(parts, models, corners, with_damping=False):
+    """Every corner with the measured OTRA, or at both ends of the assumed
+    R0 and Rin where it was not measured; WITH_DAMPING adds the least
+    damping above 10 MHz."""
     rows = []
     for corner in corners:
         passives = Passives(models, corner["res"], corner["cap"], corner["temp"])
         values = values_at(parts, passives)
-        cp = OTRA["cp"] * passives.cap_ratio * passives.cap_factor
         g5_off = 1 / (values["r5a"] + values["r5b"])
-        omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
-                                     * (values["c4"] + cp)))
-        for r0 in OTRA["r0"]:
-            for rin in OTRA["rin"]:
-                otra = dict(r0=r0, cp=cp, p2=OTRA["p2"], rin=rin)
-                oscillator = Oscillator(values, otra)
-                omega, g5 = oscillator.steady_state(omega_ideal)
-                root = oscillator.root_near(omega, g5_off)
-                flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
-                rows.append(dict(corner=corner["name"], r0=r0, rin=rin,
-                                 f=omega / (2 * math.pi), f_ideal=omega_ideal / (2 * math.pi),
-                                 g5=g5, g5_off=g5_off, growth=root.real / omega,
-                                 quadrature=abs(abs(flows["phase"]) - 90), **flows))
+        for otra in otras_at(corner, passives):
+            cp = otra["cp"]
+            omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
+                                         * (values["c4"] + cp)))
+            oscillator = Oscillator(values, otra)
+            omega, g5 = oscillator.steady_state(omega_ideal)
+            root = oscillator.root_near(omega, g5_off)
+            flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
+            damping = least_damping(oscillator, (g5, g5_off)) if with_damping else None
+            rows.append(dict(corner=corner["name"], r0=otra["r0"], rin=otra["rin"], cp=cp, damping=damping,
+                             p2a=otra.get("p2a", otra.get("p2")), p2b=otra.get("p2b", otra.get("p2")),
+                             f=omega / (2 * math.pi), f_ideal=omega_ideal / (2 * math.pi),
+                             g5=g5, g5_off=g5_off, growth=root.real / omega,
+                             quadrature=abs(abs(flows["phase"]) - 90), **flows))
     return rows
 
 
+def design_cp():
+    """Cp at the typical corner that the drawn C1 and C4 make up to C + Cp:
+    the measured one where the OTRA was measured."""
+    measured = measured_otra("typical")
+    return measured["cp"] if measured is not None else OTRA["cp"]
+
+
 def design_for(r, r1, models):
-    c = TARGET["c_total"] - OTRA["cp"]
+    c = TARGET["c_total"] - design_cp()
     omega = 2 * math.pi * math.sqrt(TARGET["window"][0] * TARGET["window"][1])
     r5 = 1 / (TARGET["q_start"] * omega * TARGET["c_total"])
     return dict(r1=r1, r2=r, r3=r, r5a=r5 / 2, r5b=r5 / 2, c1=c, c4=c)
@@ -765,7 +817,7 @@ def size(models, corners, log):
         f_high = max(row["f"] for row in rows)
         r *= math.sqrt(f_low * f_high) / centre
     parts = realise(design_for(r, r1, models), models)
-    rows = evaluate(parts, models, corners)
+    rows = evaluate(parts, models, corners, with_damping=True)
     judge(log, rows)
     log.add("")
     return parts, rows
@@ -852,6 +904,7 @@ STUDY = dict(
     r1_scale=(0.5, 0.75, 1.0, 1.5, 2.0),
     corners=("typical", "slow_hot", "fast_cold"),
     chosen_gm2=1.4e-3,                          # output stage of each OTRA, S
+    check_r1_scale=0.5,                         # R1 of the damping's second calculation
 )
 
 
@@ -959,15 +1012,20 @@ def damping_study(log, parts, models, corners):
     log.add("")
 
     # Second calculation: A's own loop is damped about 1 / sqrt(1 + C1 / Cp)
+    # while R1 C1 lies well under the loop's crossing, so it is made at half
+    # the sized R1
     strongest = max(STUDY["gm2"])
-    log.add(f"  Least damping at gm2 {strongest * 1e3:g} mS against 1 / sqrt(1 + C1 / Cp) of A's own loop:")
+    scale = STUDY["check_r1_scale"]
+    log.add(f"  Least damping at gm2 {strongest * 1e3:g} mS and {scale:g} times the sized R1 against "
+            "1 / sqrt(1 + C1 / Cp) of A's own loop:")
+    checked = []
     for cp in STUDY["cp"]:
         bound = 1 / math.sqrt(1 + (TARGET["c_total"] - cp) / cp)
-        found = grid[(cp, strongest)]["damping"]
+        found = worst_of([study_point(parts, models, corner, cp, strongest, r0, rin, scale)
+                          for corner in chosen])["damping"]
+        checked.append(abs(found / bound - 1) < 0.05)
         log.add(f"    Cp {cp * 1e12:4.2f} pF: {found:.3f} against {bound:.3f}")
-    log.check("each lies within 5 % of A's own loop",
-              all(abs(grid[(cp, strongest)]["damping"] / (1 / math.sqrt(1 + (TARGET["c_total"] - cp) / cp)) - 1)
-                  < 0.05 for cp in STUDY["cp"]))
+    log.check("each lies within 5 % of A's own loop", all(checked))
     log.add("")
 
     gm2 = STUDY["chosen_gm2"]
@@ -1050,16 +1108,38 @@ def typical_values(parts, models):
 def report_assumptions(log):
     log.add("4 Sizing")
     log.add("")
-    log.add("  OTRA figures assumed (inputs until the OTRA is measured):")
+    log.add(f"  OTRA measured on the schematic ({MEASURED_RUN}), with R3 from OUT to INN")
+    log.add(f"  and load A ({TARGET['load'] * 1e12:g} pF) or load B (the load and C4) on OUT. G0, Cp and p2 of")
+    log.add("  1/Rm = (G0 + s Cp)(1 + s/p2) come from INN's own transresistance at 1 Hz and 1 MHz, and Rin is")
+    log.add("  the larger real part of the input impedances at 1 MHz. The model's 1/Rm at the bench's")
+    log.add(f"  f0 of {MEASURED_F0 / 1e6:.5f} MHz is set against the bench's own figure there (uS):")
+    log.add(f"    {'corner':28s} {'G0 uS':>7s} {'Cp fF':>7s} {'p2A MHz':>8s} {'p2B MHz':>8s} {'Rin':>6s}"
+            f" {'A model':>16s} {'A bench':>16s} {'B model':>16s} {'B bench':>16s}")
+    agree = True
+    omega = 2 * math.pi * MEASURED_F0
+    for corner, figures in MEASURED.items():
+        g0, cp, p2a, p2b, rin, re_a, im_a, re_b, im_b = figures
+        cells = []
+        for p2, re_bench, im_bench in ((p2a, re_a, im_a), (p2b, re_b, im_b)):
+            model = (g0 * 1e-6 + 1j * omega * cp * 1e-15) * (1 + 1j * MEASURED_F0 / (p2 * 1e6))
+            cells += [f"{model.real * 1e6:7.3f} {model.imag * 1e6:7.3f}j", f"{re_bench:7.3f} {im_bench:7.3f}j"]
+            agree = agree and abs(model.real * 1e6 - re_bench) < 0.05 * abs(re_bench) + 0.01 \
+                and abs(model.imag * 1e6 / im_bench - 1) < 0.02
+        log.add(f"    {corner:28s} {g0:7.4f} {cp:7.1f} {p2a:8.2f} {p2b:8.2f} {rin:6.1f} "
+                + " ".join(f"{cell:>16s}" for cell in cells))
+    log.check("the two-pole model meets the bench at f0 (real part within 5 % and 0.01 uS, "
+              "imaginary part within 2 %)", agree)
+    log.add("  The model keeps Rin resistive. The measured inputs are inductive above a few MHz, which")
+    log.add("  the model does not hold, so its damping above 10 MHz is an upper bound.")
+    log.add(f"  OTRA figures assumed where a corner is not measured, and in section 5:")
     log.add(f"    R0 {OTRA['r0'][0] / 1e6:g} to {OTRA['r0'][1] / 1e6:g} MOhm, "
             f"Cp {OTRA['cp'] * 1e12:g} pF (cap_cmim, follows cornerCAP), "
-            f"second pole {OTRA['p2'] / 1e6:g} MHz, Rin {OTRA['rin'][0]:g} to {OTRA['rin'][1]:g} Ohm, "
-            f"1/Rm(s) = (1/R0 + s Cp)(1 + s/(2 pi p2))")
+            f"second pole {OTRA['p2'] / 1e6:g} MHz, Rin {OTRA['rin'][0]:g} to {OTRA['rin'][1]:g} Ohm")
     log.add(f"    external load {TARGET['load'] * 1e12:g} pF on each output, "
             f"set point {TARGET['set_point']:g} Vpp on V02")
-    log.add("  R2 = R3 and C1 = C4 for equal amplitudes; R1 is the least value on a "
-            f"{TARGET['r1_step']:g} Ohm grid whose least steady-state G5 is {TARGET['g5_least'] * 1e6:g} uS "
-            "or more;")
+    log.add("  R2 = R3 and C1 = C4 for equal amplitudes, with C1 + Cp = C4 + Cp at the measured typical")
+    log.add(f"  Cp; R1 is the least value on a {TARGET['r1_step']:g} Ohm grid whose least steady-state G5 is "
+            f"{TARGET['g5_least'] * 1e6:g} uS or more;")
     log.add(f"  R5a + R5b gives q = {TARGET['q_start']:g} with the control off; R2 centres the "
             "corner frequencies on the window's geometric mean.")
     log.add("")
@@ -1083,12 +1163,12 @@ def report_budget(log, parts, models, rows):
     log.add("  the start-up margin k = G5 with the control off over G5ss, and the growth rate")
     log.add("  sigma / w of the pair near f0 with the control off:")
     log.add(f"    {'corner':28s} {'R0 MOhm':>8s} {'Rin':>5s} {'f MHz':>8s} {'f0 MHz':>8s}"
-            f" {'G5ss uS':>8s} {'k':>6s} {'growth':>7s} {'quad deg':>8s}")
+            f" {'G5ss uS':>8s} {'k':>6s} {'growth':>7s} {'quad deg':>8s} {'damping':>8s}")
     for row in rows:
-        log.add(f"    {row['corner']:28s} {row['r0'] / 1e6:8.0f} {row['rin']:5.0f} {row['f'] / 1e6:8.4f}"
+        log.add(f"    {row['corner']:28s} {row['r0'] / 1e6:8.1f} {row['rin']:5.0f} {row['f'] / 1e6:8.4f}"
                 f" {row['f_ideal'] / 1e6:8.4f} {row['g5'] * 1e6:8.3f} {row['g5_off'] / row['g5']:6.2f}"
                 f" {row['growth']:7.4f}"
-                f" {row['quadrature']:8.2f}")
+                f" {row['quadrature']:8.2f} {row['damping']:8.3f}")
     f_low = min(rows, key=lambda row: row["f"])
     f_high = max(rows, key=lambda row: row["f"])
     g5_low = min(rows, key=lambda row: row["g5"])
@@ -1105,17 +1185,20 @@ def report_budget(log, parts, models, rows):
     log.add(f"    worst quadrature    {quad['quadrature']:.2f} deg at {quad['corner']}")
     log.add(f"    slowest growth      sigma / w = {slow['growth']:.4f} at {slow['corner']}, "
             f"time constant {1 / (slow['growth'] * 2 * math.pi * slow['f']) * 1e6:.2f} us")
+    damped = min(rows, key=lambda row: row["damping"])
+    log.add(f"    least damping       {damped['damping']:.3f} above {STUDY['above'] / 1e6:g} MHz at "
+            f"{damped['corner']} (resistive Rin, an upper bound)")
     log.add("")
 
     # Second calculation of G5ss: the approximation of the project's eq. (24)
-    row = next(r for r in rows if r["corner"] == "typical" and r["r0"] == max(OTRA["r0"])
-               and r["rin"] == min(OTRA["rin"]))
+    row = max((r for r in rows if r["corner"] == "typical"), key=lambda r: (r["r0"], -r["rin"]))
     omega = 2 * math.pi * row["f"]
-    cp = OTRA["cp"]
-    g_otra = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * OTRA["p2"])
-    approximate = (2 * g_otra + omega**2 * values["c1"]**2 * values["r1"]
+    cp = row["cp"]
+    g_a = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * row["p2a"])
+    g_otra = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * row["p2b"])
+    approximate = (g_a + g_otra + omega**2 * values["c1"]**2 * values["r1"]
                    + omega**2 * values["c4"]**2 * row["rin"])
-    log.add(f"  G5ss at typical, R0 {row['r0'] / 1e6:g} MOhm, Rin {row['rin']:g} Ohm: full model "
+    log.add(f"  G5ss at typical, R0 {row['r0'] / 1e6:.4g} MOhm, Rin {row['rin']:g} Ohm: full model "
             f"{row['g5'] * 1e6:.3f} uS, eq. (24) approximation {approximate * 1e6:.3f} uS")
     log.check("the approximation lies within 5 % of the full model",
               abs(approximate / row["g5"] - 1) < 0.05)

@@ -7,6 +7,7 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 set cells {otra bias}
+source [file join $::tests_root blocks quadrature_oscillator sizes.tcl]
 set standins [read_file tests/cases/otra_standins.spice]
 
 # Stand-in figures that each case starts from: R0 10 MOhm, Cp 0.8 pF,
@@ -155,6 +156,13 @@ test otra-impedance-1 {hand calculation, single pole} -body {
     figures_of $figures {input_ohm cp_ff cp_plus_ff plus_lag_deg} 1
 } -result {input_ohm 100.0 input_ohm 100.0 cp_ff 800.0 cp_plus_ff 800.0 plus_lag_deg 0.0}
 
+# The stand-in's inputs are resistive, so the real parts equal the
+# magnitudes, in the order INP, INN
+test otra-impedance-12 {real parts of unequal input impedances} -body {
+    lassign [otra_case impedance input_real {rin_plus 150 rin_minus 120}] code figures
+    figures_of $figures input_real_ohm 1
+} -result {input_real_ohm 150.0 input_real_ohm 120.0}
+
 # Hand calculation: INP's current counts 0.98 times, so its own Cp is
 # 800 / 0.98 = 816.3 fF and INN's, which cp_ff reads, stays 800 fF
 test otra-impedance-9 {unequal input gains are told apart} -body {
@@ -172,19 +180,33 @@ test otra-impedance-10 {a lag in the plus path reads as a positive plus_lag_deg}
 # Hand calculation with a 16 MHz second pole, w = 2 pi 1 MHz:
 # Re(1/Rm) = G0 - w^2 Cp / p2 = 0.1 - 0.3142 = -0.2142 uS;
 # Im(1/Rm) = w (Cp + G0 / p2) = 5.0265 + 0.0063 = 5.0328 uS, Cp 801.0 fF.
-# At f0 = 0.9671 MHz, Re = 0.1 - 0.2939 = -0.194 uS and Im = 4.867 uS.
+# At the bench's f0, which follows the oscillator's size file, the same
+# two formulas give the f0 figures
+proc f0_figures {} {
+    set f0 [expr {1.0 / (2 * acos(-1) * sqrt([size network r2] * [size network r3]) \
+        * sqrt(([size network c1] + [size damping cp]) * ([size network c4] + [size damping cp])))}]
+    set omega [expr {2 * acos(-1) * $f0}]
+    set p2 [expr {2 * acos(-1) * 16e6}]
+    return [list [format %.3f [expr {(0.1e-6 - $omega**2 * 0.8e-12 / $p2) * 1e6}]] \
+        [format %.3f [expr {$omega * (0.8e-12 + 0.1e-6 / $p2) * 1e6}]]]
+}
+
 test otra-impedance-2 {hand calculation, two poles} -body {
     lassign [otra_case impedance poles {p2 16e6}] code figures
-    concat [figures_of $figures cp_ff 1] [figures_of $figures {rm_conductance_us rm_susceptance_us} 4] \
-        [figures_of $figures p2_mhz 2] [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3]
-} -result {cp_ff 801.0 rm_conductance_us -0.2142 rm_susceptance_us 5.0328 p2_mhz 16.00 rm_conductance_f0_us -0.194 rm_susceptance_f0_us 4.867}
+    list [concat [figures_of $figures cp_ff 1] [figures_of $figures {rm_conductance_us rm_susceptance_us} 4] \
+        [figures_of $figures p2_mhz 2]] \
+        [expr {[lindex [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3] 1] eq [lindex [f0_figures] 0]
+               && [lindex [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3] 3] eq [lindex [f0_figures] 1]}]
+} -result {{cp_ff 801.0 rm_conductance_us -0.2142 rm_susceptance_us 5.0328 p2_mhz 16.00} 1}
 
 # The stand-in's second pole does not follow its load, so load B, with
 # C4 added, reads the same figures as load A
 test otra-impedance-11 {load B figures, hand calculation as for load A} -body {
     lassign [otra_case impedance poles_b {p2 16e6}] code figures
-    concat [figures_of $figures p2_b_mhz 2] [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3]
-} -result {p2_b_mhz 16.00 rm_conductance_f0_b_us -0.194 rm_susceptance_f0_b_us 4.867}
+    list [figures_of $figures p2_b_mhz 2] \
+        [expr {[lrange [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3] 1 1] eq [lindex [f0_figures] 0]
+               && [lindex [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3] 3] eq [lindex [f0_figures] 1]}]
+} -result {{p2_b_mhz 16.00} 1}
 
 test otra-impedance-3 {unequal inputs, INP just past the 200 Ohm bound} -body {
     lassign [otra_case impedance inputs {rin_plus 201 rin_minus 199}] code figures
@@ -311,7 +333,7 @@ set kit_lines [join [list \
     ".lib $kit/models/cornerHBT.lib hbt_typ" \
     ".lib $kit/models/cornerDIO.lib dio_tt" \
     ".temp 27" \
-    ".param vdd=3.3 ibias=10e-6 ibias_own=0" \
+    ".param vdd=3.3 ibias=5e-6 ibias_own=0" \
     ".include [file join $::tests_root build netlist otra.spice]" \
     [string range $standins [string first ".subckt bias" $standins] end] \
     ".control" \

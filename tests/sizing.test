@@ -92,31 +92,38 @@ test sizing-7 {the size file holds every network value} -body {
 } -result {c1 c4 r1 r2 r3 r5a r5b}
 
 # Hand calculation of the typical f0 of eq. (13) with C + Cp, from the
-# size file, against the report's typical row
+# size file and the measured typical Cp, against the report's typical row
 test sizing-8 {typical f0 with C + Cp against a hand calculation} -body {
     set sizes [sizes_of $full_folder/sizes.tcl]
     set network [dict get $sizes network]
-    set cp [dict get $sizes otra_model cp]
+    regexp {\n +typical +([0-9.]+) +([0-9.]+) } $report -> g0 cp
+    set cp [expr {$cp * 1e-15}]
     set f0 [expr {1.0 / (2 * acos(-1) * sqrt([dict get $network r2] * [dict get $network r3] \
         * ([dict get $network c1] + $cp) * ([dict get $network c4] + $cp)))}]
-    regexp {\n +typical +5 +50 +[0-9.]+ +([0-9.]+)} $report -> reported
+    set budget [string range $report [string first "Frequency budget" $report] end]
+    regexp {\n +typical +[0-9.]+ +[0-9]+ +[0-9.]+ +([0-9.]+)} $budget -> reported
     expr {abs($reported * 1e6 / $f0 - 1) < 2e-4}
 } -result 1
 
-# Findings 6 and 16: both ends of R0 at every corner, least G5ss in range
-test sizing-9 {the budget covers R0 of 5 and 74 MOhm at each of nine corners} -body {
+# Findings 6 and 16: the measured OTRA at every corner, least G5ss in range
+test sizing-9 {the budget covers the nine corners with the measured OTRA} -body {
     set start [string first "Frequency budget" $report]
     set end [string first "least frequency" $report]
     set budget [string range $report $start $end]
-    set rows [regexp -all -line {^ {4}[a-z_]+ +(5|74) +(50|400) +[0-9.]+ +[0-9.]+ } $budget]
-} -result 36
+    set rows [regexp -all -line {^ {4}[a-z_]+ +[0-9.]+ +[0-9]+ +[0-9.]+ +[0-9.]+ } $budget]
+} -result 9
 
-test sizing-10 {least steady-state G5 is 0.6 uS or more, at R0 of 74 MOhm} -body {
+test sizing-10 {least steady-state G5 is 0.6 uS or more with the measured OTRA} -body {
     set sizes [sizes_of $full_folder/sizes.tcl]
-    regexp {least G5ss +([0-9.]+) uS at \S+, R0 ([0-9]+) MOhm} $report -> least r0
+    regexp {least G5ss +([0-9.]+) uS at (\S+), R0 ([0-9.]+) MOhm} $report -> least corner r0
     list [expr {[dict get $sizes budget g5_least] >= 0.6e-6}] \
-        [expr {abs($least * 1e-6 / [dict get $sizes budget g5_least] - 1) < 1e-3}] $r0
-} -result {1 1 74}
+        [expr {abs($least * 1e-6 / [dict get $sizes budget g5_least] - 1) < 1e-3}] $corner
+} -result {1 1 slow_devices_fast_passives}
+
+# The two-pole fit of the measured OTRA meets the bench at f0
+test sizing-25 {the measured OTRA's model against the bench at f0} -body {
+    regexp {pass  the two-pole model meets the bench at f0} $report
+} -result 1
 
 # Missing and garbled inputs
 
@@ -224,7 +231,7 @@ test sizing-22 {the damping study confirms the Cp rule and the chosen OTRA} -bod
     list [regexp {pass  the design rule holds} $report] \
         [regexp {pass  each lies within 5 % of A's own loop} $report] \
         [regexp {pass  the chosen OTRA meets damping 0\.3} $report] \
-        [regexp {must reach gm2 1\.4 mS} $report]
+        [regexp {must reach gm2 0\.7 mS} $report]
 } -result {1 1 1 1}
 
 test sizing-23 {the size file holds the damping choice} -body {

@@ -58,6 +58,8 @@ let omega = 2 * pi * [size otra_bench f_test]
 let capacitance = sqrt(([size network c1] + [size damping cp]) * ([size network c4] + [size damping cp]))
 let f_oscillation = 1 / (2 * pi * sqrt([size network r2] * [size network r3]) * capacitance)
 let load_b = [size operating load] + [size network c4]
+let f0_mhz = f_oscillation / 1e6
+print f0_mhz
 
 * V(OUT) = Rp I(INP) - Rn I(INN). One analysis drives INP and is kept in
 * the constants plot, the next drives INN, and both solve Rp and Rn.
@@ -89,12 +91,16 @@ let out_p = v(out)
 let inp_p = i(vsense_inp)
 let inn_p = i(vsense_inn)
 let input_ohm = abs(v(inp) / i(vsense_inp))
+let input_real_ohm = real(v(inp) / i(vsense_inp))
 print input_ohm
+print input_real_ohm
 alter iinp acmag = 0
 alter iinn acmag = 1
 ac lin 1 [size otra_bench f_test] [size otra_bench f_test]
 let input_ohm = abs(v(inn) / i(vsense_inn))
+let input_real_ohm = real(v(inn) / i(vsense_inn))
 print input_ohm
+print input_real_ohm
 let admittance = 1 / rm_minus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
 let plus = 1 / rm_plus(out_p, inp_p, inn_p, v(out), i(vsense_inp), i(vsense_inn))
 let cp_ff = imag(admittance) / omega * 1e15

@@ -5,29 +5,29 @@
 
 # Network at the typical corner: ohm and farad
 dict set sizes network {
-    r1   1899.82
-    r2   32911
-    r3   32911
+    r1   2900.02
+    r2   33003.5
+    r3   33003.5
     r5a  65741.1
     r5b  65741.1
-    c1   4.20024e-12
-    c4   4.20024e-12
+    c1   4.14171e-12
+    c4   4.14171e-12
 }
 
 # rppd units: width and unit length in um, units in series
 dict set sizes rppd_r1 {
     w      1
-    l      7.080
+    l      10.950
     units  1
 }
 dict set sizes rppd_r2 {
     w      0.5
-    l      15.740
+    l      15.785
     units  4
 }
 dict set sizes rppd_r3 {
     w      0.5
-    l      15.740
+    l      15.785
     units  4
 }
 dict set sizes rppd_r5a {
@@ -43,11 +43,11 @@ dict set sizes rppd_r5b {
 
 # cap_cmim units: side in um, units in parallel
 dict set sizes cmim_c1 {
-    side   26.405
+    side   26.220
     units  4
 }
 dict set sizes cmim_c4 {
-    side   26.405
+    side   26.220
     units  4
 }
 
@@ -74,7 +74,7 @@ dict set sizes damping {
     gm2    0.0014
     p2a    2.228e+07
     p2b    1.569e+07
-    least  0.4005
+    least  0.406
 }
 
 # Amplitude control: S/V, hertz, hertz, siemens
@@ -96,9 +96,9 @@ dict set sizes ideal_bench {
 
 # Figures of the sizing: hertz and siemens
 dict set sizes budget {
-    f_least     780540
-    f_greatest  1.20089e+06
-    g5_least    6.30814e-07
+    f_least     781582
+    f_greatest  1.1997e+06
+    g5_least    6.46166e-07
 }
 
 proc size {block key} {
