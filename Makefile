@@ -71,10 +71,10 @@ define XSCHEM_NETLIST
 	@$(VALUES_OK)
 endef
 
-.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study-output-stage
+.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study
 .DELETE_ON_ERROR:
 
-all: netlists layouts checks signoff
+all: netlists layouts checks study signoff
 
 help:
 	@echo "make            netlists, layouts, own layout checks, then signoff run on every configuration"
@@ -82,7 +82,7 @@ help:
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
-	@echo "make study-output-stage  OTRA class AB against class A output stage at fast_hot"
+	@echo "make study      OTRA studies: output stage class at fast_hot, own loops in both positions"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
 	@echo "make test       own tests, own layout checks, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
@@ -148,17 +148,32 @@ checks: $(LAYOUTS)
 sizing:
 	$(PYTHON) $(SIZING) --sizes $(OSC_DIR)/sizes.tcl --report sizing/report.txt >/dev/null
 
-# OTRA output stage study, never signed off
+# OTRA studies, never signed off: blocks/otra/otra_study_NAME.spice
 
-study-output-stage: $(BUILD)/netlist/otra.spice
-	@mkdir -p $(BUILD)/study
-	sed -e 's#PDK_MODELS#$(KIT)/ngspice/models#' -e 's#OTRA_NETLIST#$(CURDIR)/$<#' \
-		$(OTRA_DIR)/otra_study_output_stage.spice >$(BUILD)/study/output_stage.spice
+OTRA_STUDIES    := output_stage positions
+
+study: $(OTRA_STUDIES:%=$(BUILD)/study/%.log)
+
+# The class A variant of the output stage study, typed out from the otra
+# netlist: no class AB control, a 21-unit PMOS source, one Miller capacitor
+CLASS_A_EDIT    := -e 's/^\.subckt otra /.subckt otra_class_a /' \
+	-e '/^X\(MSOURCEZ\|MSINKZ\|MFLOATN\|MFLOATP\|MSTACKP\|MSHIFTP\|MREPLICAP\|CMILLERP\) /d' \
+	-e 's/^XMOUTP OUT ZP VDD VDD .*/XMOUTP OUT IBIAS VDD VDD sg13_hv_pmos w=16u l=8u ng=1 m=21/' \
+	-e 's/^\(XCMILLERN OUT ZN cap_cmim\) w=[^ ]* l=[^ ]*/\1 w=22.6u l=22.6u/'
+
+$(BUILD)/study/otra_class_a.spice: $(BUILD)/netlist/otra.spice
+	@mkdir -p $(@D)
+	sed $(CLASS_A_EDIT) $< >$@
+
+$(BUILD)/study/%.log: $(OTRA_DIR)/otra_study_%.spice $(BUILD)/netlist/otra.spice $(BUILD)/study/otra_class_a.spice
+	@mkdir -p $(@D)
+	sed -e 's#PDK_MODELS#$(KIT)/ngspice/models#' -e 's#OTRA_NETLIST#$(CURDIR)/$(BUILD)/netlist/otra.spice#' \
+		-e 's#CLASS_A_NETLIST#$(CURDIR)/$(BUILD)/study/otra_class_a.spice#' $< >$(BUILD)/study/$*.spice
 	cp $(KIT)/ngspice/.spiceinit $(BUILD)/study/
-	cd $(BUILD)/study && ngspice -b output_stage.spice >output_stage.log 2>&1 \
-		|| { tail -20 output_stage.log; exit 1; }
-	@grep -E '^class_a' $(BUILD)/study/output_stage.log \
-		|| { echo "study-output-stage: no figures in $(BUILD)/study/output_stage.log"; exit 1; }
+	cd $(BUILD)/study && ngspice -b $*.spice >$*.out 2>&1 || { tail -20 $*.out; exit 1; }
+	@grep -E '^[a-z_0-9]+ += ' $(BUILD)/study/$*.out >$@ \
+		|| { echo "study $*: no figures in $(BUILD)/study/$*.out"; exit 1; }
+	@cat $@
 
 # Sign-off
 
@@ -176,7 +191,7 @@ pending:
 own-tests: netlists
 	$(TCLSH) tests/all.tcl
 
-test: own-tests checks signoff
+test: own-tests checks study signoff
 
 clean:
 	rm -rf $(BUILD)
