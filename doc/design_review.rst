@@ -35,7 +35,8 @@ sit near 16 MHz or above. The new netlist was examined once more (findings 16
 to 20). Eq. (12), the relations of architecture section 3.2 and the DC
 offsets held, and the DC point cannot latch because the loop determinant
 G0 (G0 - G5) + G2 G3 stays positive. A second review of the plan added
-findings 21 to 23, whose fixes are planned and not yet built.
+findings 21 to 23, whose fixes are planned and not yet built. Building the
+OTRA on its schematic added findings 30 to 33 (section 7).
 
 2 Findings
 ==========
@@ -299,7 +300,10 @@ cover each one are listed in the table below.
      - Planned bias start-up bench. Supply ramped from zero over 10 ms at
        slow_cold and fast_cold, with no initial conditions or node sets,
        failing unless the bias current reaches its normal value.
-     - OTRA bench ``bias_startup``. Pending until the bias cell exists.
+     - ``bias_tb_startup`` (``signoff run signoff/otra.toml``, row
+       ``bias_startup``): 1.0000 at slow_cold and fast_cold on the schematic,
+       and the ``no_startup`` fault reads 4e-8 at both. Open after
+       extraction until the bias layout exists.
    * - 22
      - Oscillator has no stated output load
      - With 10 pF on each output, a 16 MHz second pole into C4 falls to
@@ -312,8 +316,12 @@ cover each one are listed in the table below.
        the sizing script and the oscillation, loop, yield and stability
        benches carry it, and output buffers are added if the core cannot
        drive it.
-     - Least steady-state G5 with the load in the sizing report, and the
-       oscillation, loop, yield and OTRA stability benches. Pending.
+     - The sizing report, section 4: the OTRA measured on the impedance
+       bench with 10 pF (load A) and 10 pF plus C4 (load B) on OUT at every
+       corner, least G5ss 0.646 uS with R1 raised to 2.90 kOhm. The OTRA's
+       output stage is class AB (``make study``, output_stage: 161.6 uA
+       against 219.9 uA for class A at fast_hot, 3.6 V). The oscillation,
+       loop, yield and OTRA stability benches are pending.
    * - 23
      - Phase margin of a sustained oscillator is ill-defined
      - Loop gain is -1 at f0, so 0 dB is crossed at f0 (0 deg), near 1.3 f0
@@ -359,7 +367,12 @@ and in its pending row.
        Where it cannot be made to fail, the bench becomes a DC broken-loop
        sweep from 1 fA to the normal current, whose return ratio must stay
        above 1.2 below the normal point at -40 C and 125 C.
-     - Bias start-up bench and the no-start-up fault. Pending.
+     - ``bias_tb_startup`` and the ``no_startup`` fault, caught at
+       slow_cold and fast_cold (4e-8). Without the start-up device the
+       threshold-referenced bias still starts by leakage 10 to 40 ms after
+       the ramp at fast_cold, and by itself at the hot corners, so the catch
+       holds by a margin in time only. The broken-loop return-ratio bench is
+       not built.
    * - 25
      - "Reaches its normal value" has no tolerance and no upper bound
      - A start-up path that never turns off (300 kOhm from VDD) raised the
@@ -370,7 +383,10 @@ and in its pending row.
        operating-point value at the same corner, within 0.95 to 1.05, on
        the bias cell with a model load, at the locked slow_cold and
        fast_cold corners with their passives.
-     - Bias start-up bench. Pending.
+     - ``bias_tb_startup``: ``current_ratio`` of the bias current 50 us
+       after the 10 ms ramp over the DC operating-point value, within 0.95
+       to 1.05 (own row ``bias_startup``), with ``tests/bias_bench.test``
+       just inside and past both bounds.
    * - 26
      - The 10 pF load does nothing in an ideal-output OTRA model
      - With the ideal output of matrix (1), 10 pF leaves the least
@@ -383,7 +399,10 @@ and in its pending row.
        Cp are measured with 10 pF and the oscillator network on the output,
        on the impedance bench too. The model needs gm2 near 0.6 mS for a
        least G5 of +1 uS and 1.1 mS for p2 of 16 MHz into 10 pF.
-     - Sizing report and the OTRA impedance and stability benches. Pending.
+     - ``otra_tb_impedance`` measures Cp and p2 with R3 and load A or B on
+       OUT at every corner (p2 9.8 to 19.3 MHz with load A, 6.9 to 13.3 MHz
+       with load B), and the sizing script takes them as data (report,
+       section 4). The stability bench is pending.
    * - 27
      - The buffer fallback, the load's return node and the current budget
        are open
@@ -396,8 +415,11 @@ and in its pending row.
      - The load returns to ground. The sizing report carries a current
        table with the load, and any buffer is measured at the loaded pins
        with rows of its own added through the pending list.
-     - Sizing report and the oscillation bench (``supply_current_ua``,
-       ``startup_us``). Pending.
+     - ``make study`` (output_stage): class AB chosen, 161.6 uA against
+       219.9 uA per OTRA at fast_hot and 3.6 V. The sizing report's current
+       table with the load (68.5 uA out of A at fast_cold). The OTRA's own
+       supply is 136 to 185 uA on the schematic. The oscillation bench is
+       pending.
    * - 28
      - The phase convention of the margin is unstated
      - With a three-pole behavioural OTRA at Cp = 0.3 pF, 180 + ph(T)
@@ -454,14 +476,23 @@ are listed below.
      - ``signoff/quadrature_oscillator.toml``
      - fault entries
      - pending
-   * - transfer, impedance, stability, swing
+   * - transfer, impedance, swing
      - ``signoff/otra.toml``
      - ``blocks/otra/otra_tb_NAME.sch``
+     - built, judged on the schematic
+   * - stability
+     - ``signoff/otra.toml``
+     - ``blocks/otra/otra_tb_stability.sch``
      - pending
    * - bias_startup and the no-start-up fault
      - ``signoff/otra.toml``
      - ``blocks/otra/bias_tb_startup.sch``
-     - pending until the bias cell exists
+     - built, judged on the schematic
+   * - OTRA studies: output stage class, own loops in both positions
+     - ``make study``
+     - ``blocks/otra/otra_study_output_stage.spice``,
+       ``blocks/otra/otra_study_positions.spice``
+     - built
    * - mirror
      - ``signoff/primitives.toml``
      - mirror bench
@@ -549,14 +580,83 @@ bound to two cores (taskset), the smallest machine that CI may get.
 6 Coverage Now
 ==============
 
-Findings 1 to 4, 6, 8, 10 to 16, 18 and 20 have coverage that is built now,
-and only in part. The sizing script covers findings 4, 6, 11 to 14, 16 and
-20 in its model and report, and the amplitude-control study bench covers
-findings 1 to 3, 15 and 18; ``tests/sizing.test``, ``tests/agc_bench.test``
-and ``tests/agc.test`` hold the tests named in their rows. Their oscillation,
-loop and OTRA benches are pending. Of finding 8's four fault entries, the open
-capacitor and the missing ring are built and caught. The CI wall time is recorded at each landing,
-starting with the primitives landing, while the benchmark of the extracted
-oscillator transient is still pending. Findings 5, 7, 9, 17, 19 and 21 to 29
-are covered only by benches, studies and runs that are not yet built, and
-each of them stays open until its covering bench lands and passes.
+Findings 1 to 4, 6, 8, 10 to 16, 18, 20 to 22 and 24 to 27 have coverage that
+is built now, and only in part. The sizing script covers findings 4, 6, 11 to
+14, 16 and 20 in its model and report, now with the OTRA measured on its
+schematic, and the amplitude-control study bench covers findings 1 to 3, 15
+and 18; ``tests/sizing.test``, ``tests/agc_bench.test`` and ``tests/agc.test``
+hold the tests named in their rows. The OTRA benches and the bias start-up
+bench cover findings 21, 22 and 24 to 27 on the schematic, as their rows say.
+Their oscillation, loop and OTRA stability benches are pending. Of finding 8's
+four fault entries, the open capacitor and the missing ring are built and
+caught, and the OTRA's own ``no_startup`` fault is caught. The CI wall time is
+recorded at each landing, starting with the primitives landing, while the
+benchmark of the extracted oscillator transient is still pending. Findings 5,
+7, 9, 17, 19, 23, 28 and 29 are covered only by benches, studies and runs that
+are not yet built, and each of them stays open until its covering bench lands
+and passes.
+
+7 Findings While Building the OTRA
+==================================
+
+The OTRA and its bias generator raised the findings below while they were
+built on the schematic. Each was found by a run, named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 30
+     - OTRA B's own loop through C4 has almost no phase margin
+     - The regulated common-gate inputs are inductive above a few MHz, and
+       C4 meets INN with no series resistance. The first schematic, without
+       lead networks, oscillated with 4.2 pF from OUT to INN and 10 pF on
+       OUT. With the lead networks and 40 uA inputs, the loop broken at C4
+       has 3.2 degrees at 41.8 MHz at typical, while A's loop through R1 and
+       C1 has 45.0 degrees at 23.4 MHz.
+     - high
+     - No fix in the OTRA within this landing. With 2.9 kOhm in series with
+       C4, B's loop has 45.0 degrees like A's. That resistor changes the
+       oscillator's netlist, so it is left to the oscillator's design and a
+       design review of it; the sizing model would carry it as B's input
+       resistance. The stability row stays pending.
+     - ``make study`` (positions); the OTRA stability bench, pending.
+   * - 31
+     - Cp from the difference of the input currents magnifies a path mismatch
+     - With R3 returning most of the drive, I(INP) - I(INN) is about 14 % of
+       either current, so a 1 % difference between the inputs' paths read as
+       a Cp 19 % above a current step's figure.
+     - medium
+     - cp_ff reads INN's own transresistance, solved from two analyses, one
+       driving each input. It meets the step within 4 % at typical.
+     - ``tests/otra_bench.test`` (otra-impedance-1, -9, -10, otra-step-4).
+   * - 32
+     - A constant-gm bias breaks the supply budget at the hot, fast-passive
+       corners
+     - A beta multiplier gave 7.07 to 13.94 uA, 1.97 times, highest at
+       slow_devices_fast_passives and fast_hot, and the OTRA's current follows
+       it: about 205 uA an OTRA at fast_hot.
+     - high
+     - A threshold-referenced rppd loop: 4.39 to 5.65 uA (1.29 times) at 5 uA
+       an output. The OTRA still reads 185 uA at fast_cold, over its 160 uA
+       stretch row.
+     - ``bias_tb_startup`` (``current_ua`` at nine corners, own stretch row
+       ``bias_current``).
+   * - 33
+     - The OTRA's output THD, not its headroom, limited a THD-based swing
+       figure
+     - The largest 1 MHz swing with THD under 1 % read 0.95 Vpp at slow_hot,
+       because the loop gain of about 5.6 that R3 and Cp leave at 1 MHz does
+       not suppress the class AB output's crossover distortion.
+     - low
+     - output_vpp is the largest swing within 2 % of the small-signal gain,
+       which is the headroom that the swing row asks for (2.35 Vpp at
+       slow_hot), and the THD at it is printed (1.8 % to 3.7 %). The
+       oscillator's distortion row judges the oscillator's own THD.
+     - ``otra_tb_swing`` and ``tests/otra_bench.test`` (otra-swing-1 to -6).

@@ -10,11 +10,11 @@ The state of each part is given in the table below.
 |---|---|---|
 | hv mirror, substrate ring, n-well ring | signoff/primitives.toml | built, signed off as test cells |
 | common-centroid pair, rppd array, cap_cmim array | signoff/primitives.toml | built, signed off as test cells |
-| OTRA and bias generator | signoff/otra.toml | pending |
-| quadrature oscillator | signoff/quadrature_oscillator.toml | sized by the sizing script; schematic, layout and benches pending |
+| OTRA and bias generator | signoff/otra.toml | schematics built and judged on the schematic at every corner; layouts pending |
+| quadrature oscillator | signoff/quadrature_oscillator.toml | sized by the sizing script with the measured OTRA; schematic, layout and benches pending |
 | relaxation oscillator | none | next release |
 
-`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
+`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. `signoff run signoff/otra.toml` ends in `SIGNOFF OPEN`: both cells meet the binding swing row and the own start-up row on the schematic, the stability row waits for its bench in the oscillator, and three stretch rows are missed (section 8.4). The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
 
 ## 2 Sign-off
 
@@ -283,53 +283,55 @@ With the single-pole transresistance of eq. (15), Rm(s) = 1 / (G0 + s Cp), the c
 
 ### 6.2 Sizing
 
-The script sizes the network against the OTRA figures below, which are assumed until the OTRA is measured, and is run again then.
+The script sizes the network against the OTRA measured on its schematic with the bias generator (section 8). The impedance bench holds R3 from OUT to INN and 10 pF (load A) or 10 pF and C4 (load B) on OUT, and at each of the nine corners gives G0, Cp and the second pole p2 of 1 / Rm(s) = (G0 + s Cp)(1 + s / p2), fitted to INN's own transresistance at 1 Hz and 1 MHz, and the larger real part of the input impedances at 1 MHz. The figures are data in the script, named with the run that gave them (`signoff sim signoff/otra.toml impedance --schematic`), and the fit meets the bench's own 1 / Rm at f0 within 0.01 uS and 2 % at every corner. The ranges below are those of that run.
 
-| OTRA figure | Assumed |
+| OTRA figure | Measured over the nine corners |
 |---|---|
-| DC transresistance R0 | 5 to 74 MOhm |
-| Cp | 0.8 pF, a cap_cmim Miller capacitor that follows cornerCAP |
-| second pole p2 | 16 MHz with the 10 pF load |
-| input resistance | 50 to 400 Ohm |
-| model | 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)) |
+| G0 of INN's transresistance with load A | 0.040 to 0.075 uS (13 to 25 MOhm) |
+| Cp | 769 to 958 fF |
+| second pole, load A | 9.8 MHz (slow_hot) to 19.3 MHz (fast_cold) |
+| second pole, load B | 6.9 MHz (slow_hot) to 13.3 MHz (fast_cold) |
+| real part of the input impedance at 1 MHz | 13 to 52 Ohm |
+| 1 / Rm at f0, real part, loads A and B | -0.19 to -0.53 uS and -0.30 to -0.78 uS |
 
-C1 + Cp and C4 + Cp are 5 pF, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5, over every corner and both ends of R0 and Rin, is at least 0.6 uS. R5a + R5b gives q = 0.25 with the control off. The values at the typical corner are listed below, with the units that realise them.
+C1 + Cp and C4 + Cp are 5 pF at the measured typical Cp, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5 over every corner is at least 0.6 uS. R5a + R5b gives q = 0.25 with the control off. Against the assumed OTRA of the first sizing (R0 5 to 74 MOhm, Cp 0.8 pF, p2 16 MHz, Rin 50 to 400 Ohm), the measured negative conductances are larger, so R1 rose from 1.90 to 2.90 kOhm. The network was sized, the OTRA measured again with it, and the sizing run once more, which left every value unchanged. The values at the typical corner are listed below, with the units that realise them.
 
 | Part | Value | Units |
 |---|---|---|
-| R1 | 1.900 kOhm | 1 rppd, 1 um by 7.08 um |
-| R2, R3 | 32.911 kOhm | 4 rppd in series, 0.5 um by 15.74 um |
+| R1 | 2.900 kOhm | 1 rppd, 1 um by 10.95 um |
+| R2, R3 | 33.003 kOhm | 4 rppd in series, 0.5 um by 15.785 um |
 | R5a, R5b | 65.741 kOhm | 7 rppd in series, 0.5 um by 18.005 um |
-| C1, C4 | 4.2002 pF | 4 cap_cmim in parallel, 26.405 um square |
+| C1, C4 | 4.1417 pF | 4 cap_cmim in parallel, 26.22 um square |
 
-The budget over the nine locked corners, at the steady state of the full model, is summarised below.
+The budget over the nine locked corners, at the steady state of the full model with the measured OTRA, is summarised below.
 
 | Figure | Result | Where |
 |---|---|---|
-| least frequency | 0.7805 MHz, 4.1 % inside the window | slow_hot, R0 5 MOhm, Rin 400 Ohm |
-| greatest frequency | 1.2009 MHz, 3.9 % inside the window | fast_cold, R0 74 MOhm, Rin 50 Ohm |
-| least steady-state G5 | 0.631 uS, against 8.28 uS with the control off | fast_hot, R0 74 MOhm, Rin 50 Ohm |
-| worst quadrature error | 2.28 degrees | slow_hot |
-| slowest growth with the control off | sigma / w = 0.10, a time constant of 2.0 us | slow_hot |
-| peak output current at 1.25 Vpp | 68.7 uA (A), 68.5 uA (B), 10 pF load included | fast_cold |
-| peak input current | 21.2 uA (B), 3.4 uA (A) | fast_cold |
+| least frequency | 0.7816 MHz, 4.2 % inside the window | slow_hot |
+| greatest frequency | 1.1997 MHz, 4.0 % inside the window | fast_cold |
+| least steady-state G5 | 0.646 uS, against 8.28 uS with the control off | slow_devices_fast_passives |
+| worst quadrature error | 3.11 degrees | fast_devices_slow_passives |
+| slowest growth with the control off | sigma / w = 0.103, a time constant of 1.9 us | fast_devices_slow_passives |
+| least damping above 10 MHz | 0.415, with a resistive Rin (an upper bound, section 8.6) | typical |
+| peak output current at 1.25 Vpp | 68.5 uA (A), 68.3 uA (B), 10 pF load included | fast_cold |
+| peak input current | 21.2 uA (B), 3.6 uA (A) | fast_cold |
 
-The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (0.709 against 0.702 uS).
+The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (1.092 against 1.087 uS).
 
 ### 6.3 High-frequency Damping
 
-With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF, and then takes the chosen OTRA through every corner and both ends of R0 and Rin. The results below are those of the committed report.
+With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF and the assumed R0 and Rin of the first sizing, and then takes an OTRA of Cp 0.8 pF and gm2 1.4 mS through every corner. The map runs at the sized R1 of 2.90 kOhm, and its comparison with A's own loop at half of it, where R1 C1 lies well under the loop's crossing. The results below are those of the committed report.
 
 | Figure | Result |
 |---|---|
-| least damping against Cp | 0.25, 0.32, 0.38, 0.40, 0.45 and 0.55 at Cp of 0.3, 0.5, 0.7, 0.8, 1.0 and 1.5 pF, within 2 % of A's own loop, 1 / sqrt(1 + C1 / Cp) |
+| least damping against Cp, at half the sized R1 | 0.25, 0.32, 0.38, 0.40, 0.45 and 0.55 at Cp of 0.3, 0.5, 0.7, 0.8, 1.0 and 1.5 pF, within 1 % of A's own loop, 1 / sqrt(1 + C1 / Cp) |
 | design rule Cp of at least 0.7 pF | holds: damping 0.37 or more at every gm2 of the grid |
-| upper bound on Cp | the negative conductance w^2 Cp / p2 takes G5ss below 0.6 uS above 0.5, 0.7, 0.8 and 1.0 pF at gm2 of 0.7, 1, 1.4 and 2 mS |
-| OTRA target at Cp = 0.8 pF | gm2 of 1.4 mS (gm2 / CL of 140 /us into 10 pF), second poles 22.3 MHz in A and 15.7 MHz in B |
-| chosen OTRA at every corner | least damping 0.40, worst quadrature error 2.41 degrees, least G5ss 0.74 uS |
-| R1 | 1.9 kOhm is the least of the map that keeps G5ss at 0.6 uS; 3.8 kOhm raises the quadrature error to 4.3 degrees |
+| upper bound on Cp | the negative conductance w^2 Cp / p2 takes G5ss below 0.6 uS above 0.5, 0.8, 1.0 and 1.0 pF at gm2 of 0.4, 0.7, 1 and 1.4 mS |
+| OTRA target at Cp = 0.8 pF | gm2 of 0.7 mS at R1 = 2.90 kOhm (second poles 11.1 MHz in A and 7.8 MHz in B) |
+| Cp 0.8 pF, gm2 1.4 mS at every corner | least damping 0.41, worst quadrature error 3.63 degrees, least G5ss 1.35 uS |
+| R1 | 2.18 kOhm keeps G5ss at 0.93 uS with 2.35 degrees; 4.35 kOhm raises the quadrature error to 4.99 degrees |
 
-No damping element beyond the cap_cmim Miller capacitor is needed. The Cp window of the OTRA's stretch row (0.7 to 1.5 pF) is wider than the oscillator allows at gm2 = 1.4 mS, where Cp above about 0.8 pF leaves the amplitude control without range, so the OTRA must hold Cp near 0.8 pF or raise gm2. The size file carries the choice (block `damping`).
+In this model no damping element beyond the cap_cmim Miller capacitor is needed. The model keeps the OTRA's inputs resistive, and the measured inputs are inductive above a few MHz, so its damping is an upper bound. Section 8.6 gives the OTRA's own loops with the measured inputs. The size file carries the study's choice (block `damping`).
 
 ## 7 Oscillator Measurements
 
@@ -373,7 +375,7 @@ The control's values were chosen with the bench and are listed below.
 
 tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23). It also runs the start from 1 mV and OTRA B's output current limited above and below its peak. The runs that chose the values are listed in section 6 of the sizing report.
 
-The results at the chosen values are given below. The two supplies differ only in headroom, because the clip level is the model's only dependence on the supply, and all of the THD is the ripple's share (the frozen control gives under 1e-5 %).
+The results at the chosen values are given below, from runs of the first sizing (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF). With the sizing of the measured OTRA, tests/agc_bench.test reads the slow_hot frequency 1.25 % below the project's eq. (23), past its 1 % bound, and that case is a listed miss (tests/misses); the table has not been run again at the new sizes. The two supplies differ only in headroom, because the clip level is the model's only dependence on the supply, and all of the THD is the ripple's share (the frozen control gives under 1e-5 %).
 
 | Figure | typical RC, 2.7 V | typical RC, 3.6 V | slow_hot RC, 2.7 V | slow_hot RC, 3.6 V |
 |---|---|---|---|---|
@@ -389,29 +391,121 @@ The ripple raises the frequency by 0.37 % (typical) and 0.6 % (slow_hot) against
 
 The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V the headroom falls to 0.113 V, because the start-up overshoot grows with the growth rate. The hunting figure leaves out the start-up overshoot (33 % at typical), which the headroom bound covers.
 
-## 8 Planned Blocks
+## 8 OTRA and Bias Generator
+
+The OTRA (`otra`) and its bias generator (`bias`) are xschem schematics in `blocks/otra/`, drawn from sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim only. Every size is in `blocks/otra/sizes.tcl`, which the layout script will read too. One bias generator feeds both OTRAs of the oscillator. The ports are listed below.
+
+| Cell | Port | Function |
+|---|---|---|
+| otra | INP, INN | current inputs, held at REF; OUT = Rm (I(INP) - I(INN)), currents into the pins |
+| otra | OUT | class AB output |
+| otra | REF | mid-rail reference, 500 kOhm from a 2 pF bypass |
+| otra | IBIAS | drain of a PMOS diode to VDD; the bias generator sinks 5 uA from it |
+| bias | IBA, IBB | each sinks the bias current through an NMOS mirror output, down to 0.5 V at the pin |
+
+### 8.1 OTRA
+
+Every current of the OTRA is a multiple of the 5 uA that IBIAS carries, so the bias generator sets them all. The stages are listed below.
+
+| Stage | Devices | Function |
+|---|---|---|
+| inputs | MGATEP, MGATEN; MSOURCEP, MSOURCEN | each input is the source of a PMOS common-gate device, whose body is tied to its source, fed with 40 uA |
+| input amplifiers | MREF, MSENSE, MLOAD, MTAIL; RLEAD, CLEAD | a PMOS pair with a 10 uA tail holds each input at REF by driving the common-gate device; 20 kOhm and 0.4 pF at its output flatten its gain above about 20 MHz, which damps the input against C1 or C4 |
+| subtraction | MDIODEP, MCOPYP, MCASCODEP | the plus input's current is mirrored into ZN and the minus input's current folds into ZN directly; MCASCODEP holds the mirror's input drain one class AB level below ABN, as ZN is, so the two mirror devices see the same drain voltage |
+| class AB output | MOUTN, MOUTP; MFLOATN, MFLOATP; MSHIFT, MREPLICA, MSTACK | a floating pair between ZP and ZN, biased from replica stacks, sets the output's quiescent current to 12 times the stack current |
+| compensation | CMILLERN, CMILLERP | two cap_cmim Miller capacitors of 16 um square from OUT to ZN and ZP set Cp near 0.86 pF |
+| reference | RTOP, RBOTTOM, CREF | 1 MOhm rppd a side, bypassed by 2 pF |
+
+The output stage is class AB, chosen against a class A stage of the same gm2 by their current at fast_hot and 3.6 V, where the oscillator's 400 uA row is tightest. `make study` runs the comparison (`blocks/otra/otra_study_output_stage.spice`), with the class A variant typed out from the OTRA netlist: its output PMOS is a 105 uA source, 1.5 times the 69 uA peak of OTRA B at the set point. The results at fast_hot and 3.6 V with an ideal 5 uA bias are given below.
+
+| Output stage | OTRA supply | gm2 | output devices' current |
+|---|---|---|---|
+| class AB | 161.6 uA | 0.86 mS | 39.4 uA quiescent |
+| class A | 219.9 uA | 1.12 mS | 105 uA |
+
+Two class A OTRAs alone would take 440 uA against the oscillator's 400 uA.
+
+### 8.2 Bias Generator
+
+The bias generator is a threshold-referenced self-biased loop. A follower places the gate voltage of the reference NMOS across an rppd chain of eight 42.5 um units (about 180 kOhm), and a 1:1 PMOS mirror returns that current to the reference device, which runs below its zero-temperature-coefficient point so that the current falls slightly when hot. A 1 pF cap_cmim on the reference drain keeps the loop from relaxation oscillation. The start-up branch is a long PMOS (0.3 um by 80 um) that holds a sense node high until current flows, and an NMOS that injects current into the reference drain while it is high. The loop has a second stable state at zero current, and the start-up bench ramps the supply from zero over 10 ms at slow_cold and fast_cold, with no initial conditions or node sets, and reads the bias current 50 us after the ramp over its DC value at the same corner. The figures below come from `signoff sim signoff/otra.toml startup --schematic`.
+
+| Figure | Result |
+|---|---|
+| bias current (IBA) | 4.39 uA (slow_hot) to 5.65 uA (slow_devices_fast_passives), 5.08 uA at typical |
+| own supply current, outputs excluded | 8.97 to 11.78 uA |
+| start-up ratio at slow_cold and fast_cold | 1.0000 and 1.0000 |
+| start-up ratio with the start-up device removed (fault no_startup) | 4e-8 at both |
+
+Without the start-up device the loop still starts by leakage: at fast_cold between 10 and 40 ms after the ramp, at slow_cold not within 2 s, and at the hot corners by itself. The fault is therefore caught only at the two cold corners that the row names, with a margin in time at fast_cold.
+
+### 8.3 Benches
+
+Each bench holds one bias generator and one OTRA, feeds them from `{vdd}` and gives the OTRA its own supply ammeter, so that the OTRA's supply includes the 5 uA of its IBIAS leg and excludes the bias generator's own current. The benches are defined below.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| otra_tb_transfer | R3 from OUT to REF and 10 pF on OUT; an ideal servo of 1 mS behind a 1e9 s low-pass feeds INN and holds OUT at REF | transresistance_mohm, the real part of V(OUT) / (I(INP) - I(INN)) at 1 Hz; supply_current_ua; offset_current_ua, the servo's current into INN |
+| otra_tb_impedance | R3 from OUT to INN; load A (10 pF) or load B (10 pF and C4) on OUT; an AC current into INP, then into INN | input_ohm, abs(V / I) of each input at 1 MHz; cp_ff, Im(1 / Rn) / w at 1 MHz, where V(OUT) = Rp I(INP) - Rn I(INN) is solved from both analyses; also the real parts of the inputs, G0 at 1 Hz, p2 of both loads, 1 / Rn at f0, the plus input's Cp and its lag behind the minus input |
+| otra_tb_swing | at 2.7 V, R3 from OUT to INN, 20 kOhm and 10 pF from OUT to an ideal mid-rail, a 1 MHz sine current into INP | output_vpp, the largest output peak-to-peak within 2 % of the small-signal gain times the drive, found by six coarse steps and six bisections; its THD is printed too |
+| bias_tb_startup | a 10 ms supply ramp from zero, then 50 us; each output loaded by a PMOS diode | current_ratio, current_ua, supply_ua |
+
+cp_ff reads INN's own transresistance, because C1 and C4 feed the minus inputs. Taken from the difference I(INP) - I(INN) with R3 returning most of the drive, it read 19 % above the step's figure, since the two inputs' paths differ by about 1 %. Cp is compared with a second simulation, a 1 uA current step into INN with 2 pF from OUT to INN, whose output slope gives Cp (tests/otra_bench.test, otra-step-4): 829 fF against 858 fF at typical, within the test's 10 %. The swing is measured against compression because the swing row asks for headroom. A first definition, the largest swing with THD under 1 %, read 0.95 Vpp at slow_hot, where the loop gain of about 5.6 that R3 and Cp leave at 1 MHz does not suppress the class AB output's crossover distortion. At the compression point the THD is 1.8 % to 3.7 %, and the oscillator's distortion row judges its own THD.
+
+### 8.4 Results on the Schematic
+
+The rows of `signoff run signoff/otra.toml` on the schematic, over the nine corners, are given below. No layout exists yet, so every row is also open after extraction.
+
+| Row | Limit | Worst figure | Corner | State |
+|---|---|---|---|---|
+| stability | 45 deg or more | not measured | | bench pending (section 8.6) |
+| output_swing at 2.7 V | 1.2 Vpp or more | 2.354 Vpp | slow_hot | met |
+| transresistance (stretch) | 1 MOhm or more | 41.3 MOhm | fast_hot | met |
+| input_impedance (stretch) | 200 Ohm or less | 232.9 Ohm | slow_hot | missed at slow_hot only |
+| parasitic_capacitance (stretch) | 700 to 1500 fF | 768.8 to 958.4 fF | fast_cold, slow_hot | met |
+| supply_current (stretch) | 160 uA or less | 185.0 uA | fast_cold | missed at 4 corners (136 uA at slow_hot) |
+| offset_current (stretch) | within 0.5 uA, 3 sigma of 40 samples | -0.73 to 0.78 uA | typical | missed |
+| bias_startup (own) | 0.95 to 1.05 | 1.0000 | slow_cold, fast_cold | met |
+| bias_current (own, stretch) | 4 to 6 uA | 4.39 to 5.65 uA | slow_hot, slow_devices_fast_passives | met |
+
+The 40 uA inputs and 10 uA input amplifiers that damp the inputs (section 8.6) cost the supply row; the lead networks that do it raise the input impedance at 1 MHz at slow_hot. The measured figures go into the sizing script (section 6.2).
+
+### 8.5 Planted Fault
+
+The fault `no_startup` (tests/faults/no_startup.patch) removes the start-up device from the bias generator's schematic and must fail `spec:bias_startup`. It does: the ratio reads 4e-8 at slow_cold and fast_cold.
+
+### 8.6 Own Loops in the Oscillator Positions
+
+Each OTRA closes a loop of its own through its feedback capacitor: A through R1 and C1, B through C4 alone. Their gain at high frequency is set by C / Cp and by the input impedance, which the regulated inputs make inductive above a few MHz (the real part at 1 MHz is 13 to 52 Ohm of a magnitude of 63 to 233 Ohm). `make study` breaks each loop where its element meets OUT, drives the element from a test source and loads OUT with a copy (`blocks/otra/otra_study_positions.spice`). At typical the margins are those below.
+
+| Loop | Crossing | Phase margin |
+|---|---|---|
+| A, R1 (2.9 kOhm) and C1 into INN | 23.4 MHz | 45.0 deg |
+| B, C4 alone into INN | 41.8 MHz | 3.2 deg |
+| B with 2.9 kOhm in series with C4 | 23.4 MHz | 45.0 deg |
+
+The OTRA's first schematic, without the lead networks, oscillated in position B. The stability row asks 45 degrees in both positions at every corner. B's loop meets it only with a resistor in series with C4, which changes the oscillator's netlist and is left to the oscillator's design, with its own design review (design review, finding 30).
+
+## 9 Planned Blocks
 
 The rules below are fixed now for the blocks that are not built yet, and each is a row of `signoff/pending`.
 
 | Block | Rule |
 |---|---|
-| OTRA bias | A start-up bench ramps the supply from zero over 10 ms at the locked slow_cold and fast_cold corners, with no initial conditions or node sets, on the bias cell with a model load. Its figure is the bias current 50 us after the ramp ends over the DC operating-point value at the same corner, which must lie within 0.95 to 1.05. A planted fault removes the start-up device and must fail it. Where that fault cannot be made to fail, the bench is a DC broken-loop sweep from 1 fA to the normal current, whose return ratio must stay above 1.2 below the normal point at -40 C and 125 C. |
 | Oscillator | Each output drives an external load of 10 pF to ground. The sizing script models the OTRA's output stage (gm2, Co, Go) with it, every oscillation, loop, yield, stability and impedance bench carries it, and the OTRA's second pole and Cp are measured with it. Output buffers are added if the core cannot drive it, measured at the loaded pins, with rows of their own. |
-| OTRA output stage | The sizing's damping study asks gm2 of 1.4 mS in each output stage (second poles of 22 MHz in A and 16 MHz in B with the 10 pF load) and Cp near 0.8 pF, because a larger Cp leaves the amplitude control without range at that gm2. The amplitude-control study asks B to deliver about 81 uA, 1.35 times its steady peak, or the start-up overshoot locks the loop at B's current limit. |
-| OTRA stability | The loop gain T at each probe is defined so that the closed loop goes as 1 / (1 + T), and is swept to 2 GHz at least. phase_margin_deg is the least of 180 - abs(arg T), with arg T wrapped to (-180, 180] degrees, over every 0 dB crossing above 2 f0 at both probes, because the loop gain of a sustained oscillator is -1 at f0. The measure fails where abs(T) is still above 0 dB at the end of the sweep, and the bench states the shunt value that it holds. |
+| OTRA stability | The bench measures both loop gains inside the closed oscillator network. The loop gain T at each probe is defined so that the closed loop goes as 1 / (1 + T), and is swept to 2 GHz at least. phase_margin_deg is the least of 180 - abs(arg T), with arg T wrapped to (-180, 180] degrees, over every 0 dB crossing above 2 f0 at both probes, because the loop gain of a sustained oscillator is -1 at f0. The measure fails where abs(T) is still above 0 dB at the end of the sweep, and the bench states the shunt value that it holds. |
 
-## 9 Build and Test
+## 10 Build and Test
 
 On a fresh machine of the project's kind, two commands set up and run everything.
 
 | Command | Action |
 |---|---|
 | `make` | builds every netlist (xschem) and layout (Magic), then runs `signoff run` on each configuration |
-| `make test` | runs the own tests, then the same sign-off |
+| `make test` | runs the own tests, the own layout checks and the OTRA studies, then the same sign-off |
 
 `make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
 
-## 10 Repository
+## 11 Repository
 
 The repository is laid out by block, as listed below. Build output goes to `build/` and is never committed.
 
@@ -421,6 +515,7 @@ The repository is laid out by block, as listed below. Build output goes to `buil
 | primitives/ | the Magic Tcl package, one file per primitive |
 | rules/ | the own layout checks (ring, latch-up, wide metal), KLayout DRC scripts |
 | blocks/primitives/ | test-cell schematics, symbols, size file, layout script, EXTBlock script and testbenches |
+| blocks/otra/ | OTRA and bias generator schematics, symbols, size file, testbenches and study decks |
 | blocks/quadrature_oscillator/ | generated size file, waveform and amplitude-control measurements, behavioural OTRA and control models, study benches |
 | signoff/ | configurations, locked copies of the specification, pending list |
 | tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/faults (planted faults), tests/misses |
