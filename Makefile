@@ -84,7 +84,7 @@ help:
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make study      OTRA studies: output stage class at fast_hot, own loops in both positions"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
-	@echo "make test       own tests, own layout checks, then the same sign-off"
+	@echo "make test       own tests, own layout checks, OTRA studies, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
 	@echo "make pending    print the open items of signoff/pending"
 	@echo "make clean      remove $(BUILD)/"
@@ -164,6 +164,8 @@ CLASS_A_EDIT    := -e 's/^\.subckt otra /.subckt otra_class_a /' \
 $(BUILD)/study/otra_class_a.spice: $(BUILD)/netlist/otra.spice
 	@mkdir -p $(@D)
 	sed $(CLASS_A_EDIT) $< >$@
+	@grep -q '^XMOUTP OUT IBIAS ' $@ && ! grep -q ' ZP ' $@ \
+		|| { echo "study: the class A variant still holds ZP; check CLASS_A_EDIT against otra.sch"; rm -f $@; exit 1; }
 
 $(BUILD)/study/%.log: $(OTRA_DIR)/otra_study_%.spice $(BUILD)/netlist/otra.spice $(BUILD)/study/otra_class_a.spice
 	@mkdir -p $(@D)
@@ -171,6 +173,8 @@ $(BUILD)/study/%.log: $(OTRA_DIR)/otra_study_%.spice $(BUILD)/netlist/otra.spice
 		-e 's#CLASS_A_NETLIST#$(CURDIR)/$(BUILD)/study/otra_class_a.spice#' $< >$(BUILD)/study/$*.spice
 	cp $(KIT)/ngspice/.spiceinit $(BUILD)/study/
 	cd $(BUILD)/study && ngspice -b $*.spice >$*.out 2>&1 || { tail -20 $*.out; exit 1; }
+	@! grep -iE 'error|failed' $(BUILD)/study/$*.out \
+		|| { echo "study $*: ngspice reported the lines above"; exit 1; }
 	@grep -E '^[a-z_0-9]+ += ' $(BUILD)/study/$*.out >$@ \
 		|| { echo "study $*: no figures in $(BUILD)/study/$*.out"; exit 1; }
 	@cat $@
