@@ -318,6 +318,8 @@ The budget over the nine locked corners, at the steady state of the full model w
 
 The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (1.092 against 1.087 uS).
 
+The model gives both inputs of an OTRA the same transresistance. The measured plus input lags the minus input by 1.0 to 1.5 degrees at 1 MHz (`plus_lag_deg`, the mirror of the plus path), and B's plus input carries R2's current, so the quadrature error can be that much larger than the model's 3.11 degrees. The oscillation bench will measure it.
+
 ### 6.3 High-frequency Damping
 
 With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF and the assumed R0 and Rin of the first sizing, and then takes an OTRA of Cp 0.8 pF and gm2 1.4 mS through every corner. The map runs at the sized R1 of 2.90 kOhm, and its comparison with A's own loop at half of it, where R1 C1 lies well under the loop's crossing. The results below are those of the committed report.
