@@ -8,7 +8,7 @@ T {OTRA output swing at 1 MHz into 20 kOhm and 10 pF} -300 -470 0 0 0.4 0.4 {}
 T {R3 closes the loop from OUT to INN and a 1 MHz sine current drives INP, so the output is about R3 times the drive.} -300 -430 0 0 0.25 0.25 {}
 T {The load returns to an ideal mid-rail source, so that its 30 uA peaks test the output stage and not the REF follower.} -300 -405 0 0 0.25 0.25 {}
 T {The drive is stepped in coarse steps up to a rail-to-rail output, then the step above the largest pass is bisected.} -300 -380 0 0 0.25 0.25 {}
-T {A pass keeps the output within the compression bound of its small-signal gain times the drive. output_vpp is the largest passing swing, over the last period, and its THD is printed too.} -300 -355 0 0 0.25 0.25 {}
+T {A pass keeps the output within the compression bound of its small-signal gain times the drive, and above half the ideal swing. output_vpp is the largest passing swing, over the last period, and its THD is printed too.} -300 -355 0 0 0.25 0.25 {}
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} -300 30 0 0 {name=l2 lab=GND}
@@ -103,7 +103,7 @@ while run <= runs
   let thd = thd\{$&calls\}1
   let window = time ge start
   let vpp = vecmax(v(out) * window - 1e3 * (1 - window)) - vecmin(v(out) * window + 1e3 * (1 - window))
-  if vpp > (1 - limit) * gain_small * target
+  if (vpp > (1 - limit) * gain_small * target) & (vpp > target / 2)
     let passed = 1
     let low = target
     let best_vpp = vpp
