@@ -619,7 +619,10 @@ built on the schematic. Each was found by a run, named in its row.
        lead networks, oscillated with 4.2 pF from OUT to INN and 10 pF on
        OUT. With the lead networks and 40 uA inputs, the loop broken at C4
        has 3.2 degrees at 41.8 MHz at typical, while A's loop through R1 and
-       C1 has 45.0 degrees at 23.4 MHz.
+       C1 has 45.0 degrees at 23.4 MHz. The same deck at five more corners,
+       run once outside ``make study`` with an ideal bias at the bias
+       generator's current of each corner, gave 2.3 to 13.9 degrees for B and
+       38.9 (fast_hot) to 49.8 degrees (slow_cold) for A.
      - high
      - No fix in the OTRA within this landing. With 2.9 kOhm in series with
        C4, B's loop has 45.0 degrees like A's. That resistor changes the

@@ -485,7 +485,7 @@ Each OTRA closes a loop of its own through its feedback capacitor: A through R1 
 | B, C4 alone into INN | 41.8 MHz | 3.2 deg |
 | B with 2.9 kOhm in series with C4 | 23.4 MHz | 45.0 deg |
 
-The OTRA's first schematic, without the lead networks, oscillated in position B. The stability row asks 45 degrees in both positions at every corner. B's loop meets it only with a resistor in series with C4, which changes the oscillator's netlist and is left to the oscillator's design, with its own design review (design review, finding 30).
+The same deck, run once outside `make study` at slow_hot, slow_cold, fast_cold, fast_hot and slow_devices_fast_passives with an ideal bias at the bias generator's current of each corner, gave 38.9 to 49.8 degrees for A (least at fast_hot) and 2.3 to 13.9 degrees for B. The OTRA's first schematic, without the lead networks, oscillated in position B. The stability row asks 45 degrees in both positions at every corner. B's loop meets it only with a resistor in series with C4, which changes the oscillator's netlist and is left to the oscillator's design, with its own design review (design review, finding 30).
 
 ## 9 Planned Blocks
 
