@@ -576,6 +576,10 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 2
      - 484 s, of which the checks' own tests take about 140 s and make checks about 120 s
      - 60 s
+   * - OTRA and bias generator on the schematic, their benches and studies
+     - 2
+     - 780 s
+     - unchanged; signoff/otra.toml's spec rows take 169 s of their own
 
 6 Coverage Now
 ==============
