@@ -637,8 +637,9 @@ built on the schematic. Each was found by a run, named in its row.
    * - 31
      - Cp from the difference of the input currents magnifies a path mismatch
      - With R3 returning most of the drive, I(INP) - I(INN) is about 14 % of
-       either current, so a 1 % difference between the inputs' paths read as
-       a Cp 19 % above a current step's figure.
+       either current, so a difference of a few percent between the inputs'
+       paths read as 794 fF on an earlier version of the OTRA, against 665 fF
+       for INN's own Cp and 648 fF from a current step.
      - medium
      - cp_ff reads INN's own transresistance, solved from two analyses, one
        driving each input. It meets the step within 4 % at typical.

@@ -451,7 +451,7 @@ Each bench holds one bias generator and one OTRA, feeds them from `{vdd}` and gi
 | otra_tb_swing | at 2.7 V, R3 from OUT to INN, 20 kOhm and 10 pF from OUT to an ideal mid-rail, a 1 MHz sine current into INP | output_vpp, the largest output peak-to-peak within 2 % of the small-signal gain times the drive, found by six coarse steps and six bisections; its THD is printed too |
 | bias_tb_startup | a 10 ms supply ramp from zero, then 50 us; each output loaded by a PMOS diode | current_ratio, current_ua, supply_ua |
 
-cp_ff reads INN's own transresistance, because C1 and C4 feed the minus inputs. Taken from the difference I(INP) - I(INN) with R3 returning most of the drive, it read 19 % above the step's figure, since the two inputs' paths differ by about 1 %. Cp is compared with a second simulation, a 1 uA current step into INN with 2 pF from OUT to INN, whose output slope gives Cp (tests/otra_bench.test, otra-step-4): 829 fF against 858 fF at typical, within the test's 10 %. The swing is measured against compression because the swing row asks for headroom. A first definition, the largest swing with THD under 1 %, read 0.95 Vpp at slow_hot, where the loop gain of about 5.6 that R3 and Cp leave at 1 MHz does not suppress the class AB output's crossover distortion. At the compression point the THD is 1.8 % to 3.7 %, and the oscillator's distortion row judges its own THD.
+cp_ff reads INN's own transresistance, because C1 and C4 feed the minus inputs. Taken from the difference I(INP) - I(INN) with R3 returning most of the drive, an earlier version of the OTRA read 794 fF against 665 fF for INN's own Cp and 648 fF from the step, since the two inputs' paths differ by a few percent. Cp is compared with a second simulation, a 1 uA current step into INN with 2 pF from OUT to INN, whose output slope gives Cp (tests/otra_bench.test, otra-step-4): 829 fF against 858 fF at typical, within the test's 10 %. The swing is measured against compression because the swing row asks for headroom. A first definition, the largest swing with THD under 1 %, read 0.95 Vpp at slow_hot, where the loop gain of about 5.6 that R3 and Cp leave at 1 MHz does not suppress the class AB output's crossover distortion. At the compression point the THD is 1.8 % to 3.7 %, and the oscillator's distortion row judges its own THD.
 
 ### 8.4 Results on the Schematic
 
