@@ -31,16 +31,21 @@ set nominal {
     ibias_own  50e-6
 }
 
+# The stand-ins' .param line: the nominal figures with CHANGES over them
+proc param_line {changes} {
+    set line .param
+    dict for {name value} [dict merge $::nominal $changes] {
+        append line " $name=$value"
+    }
+    return $line
+}
+
 proc otra_case {bench run changes {standins ""}} {
-    global cells nominal
+    global cells
     if {$standins eq ""} {
         set standins $::standins
     }
-    set line .param
-    dict for {name value} [dict merge $nominal $changes] {
-        append line " $name=$value"
-    }
-    return [run_bench otra_${bench}_$run build/bench/otra_tb_$bench.spice $cells "$line\n$standins"]
+    return [run_bench otra_${bench}_$run build/bench/otra_tb_$bench.spice $cells "[param_line $changes]\n$standins"]
 }
 
 # The values printed under each name, in order, with the given decimals
@@ -193,19 +198,17 @@ proc f0_figures {} {
 
 test otra-impedance-2 {hand calculation, two poles} -body {
     lassign [otra_case impedance poles {p2 16e6}] code figures
+    set f0 [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3]
     list [concat [figures_of $figures cp_ff 1] [figures_of $figures {rm_conductance_us rm_susceptance_us} 4] \
-        [figures_of $figures p2_mhz 2]] \
-        [expr {[lindex [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3] 1] eq [lindex [f0_figures] 0]
-               && [lindex [figures_of $figures {rm_conductance_f0_us rm_susceptance_f0_us} 3] 3] eq [lindex [f0_figures] 1]}]
+        [figures_of $figures p2_mhz 2]] [expr {[list [lindex $f0 1] [lindex $f0 3]] eq [f0_figures]}]
 } -result {{cp_ff 801.0 rm_conductance_us -0.2142 rm_susceptance_us 5.0328 p2_mhz 16.00} 1}
 
 # The stand-in's second pole does not follow its load, so load B, with
 # C4 added, reads the same figures as load A
 test otra-impedance-11 {load B figures, hand calculation as for load A} -body {
     lassign [otra_case impedance poles_b {p2 16e6}] code figures
-    list [figures_of $figures p2_b_mhz 2] \
-        [expr {[lrange [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3] 1 1] eq [lindex [f0_figures] 0]
-               && [lindex [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3] 3] eq [lindex [f0_figures] 1]}]
+    set f0 [figures_of $figures {rm_conductance_f0_b_us rm_susceptance_f0_b_us} 3]
+    list [figures_of $figures p2_b_mhz 2] [expr {[list [lindex $f0 1] [lindex $f0 3]] eq [f0_figures]}]
 } -result {{p2_b_mhz 16.00} 1}
 
 test otra-impedance-3 {unequal inputs, INP just past the 200 Ohm bound} -body {
@@ -290,12 +293,8 @@ test otra-swing-6 {a cell with the wrong ports prints no figure} -body {
 # ============================================================================
 
 proc step_case {run changes {extra ""}} {
-    global cells nominal standins
-    set line .param
-    dict for {name value} [dict merge $nominal $changes] {
-        append line " $name=$value"
-    }
-    return [run_bench otra_step_$run tests/cases/otra_cp_step.spice $cells "$line\n$standins\n$extra"]
+    global cells standins
+    return [run_bench otra_step_$run tests/cases/otra_cp_step.spice $cells "[param_line $changes]\n$standins\n$extra"]
 }
 
 # Hand calculation: 1 uA into 2 pF + 0.8 pF ramps OUT at 0.357 V/us. The
