@@ -4,9 +4,14 @@
 #
 #   klayout -b -r latch_up.drc -rd input=GDS [-rd cell=CELL] [-rd report=FILE]
 #
+# Exit 0 on a pass, 1 on a rule violation and 2 when the check cannot run
+# (input missing or unreadable, no such cell, a bad option, a cell without
+# a device). Every outcome prints one line "check latch_up CELL: ...".
+#
 # N+ is Activ without pSD or nSD block, as in the kit's deck, because
 # Magic writes no nSD. A substrate tie is Activ with pSD outside NWell,
-# not under GatPoly, with a contact on it. The farthest N+ is found by
+# not under GatPoly, with a contact inside it. A contact that only touches
+# or overlaps its edge makes no tie. The farthest N+ is found by
 # halving: the ties are grown by a 256-sided polygon inside the circle,
 # so a distance is never read short, and at most 0.002 um long at 25 um.
 
@@ -20,14 +25,30 @@ def conclude(line, code)
   exit code
 end
 
+def refuse(reason)
+  conclude("check latch_up #{$name}: fail (#{reason})", 2)
+end
+
+# Saving a report into a missing folder raises after the check, and no
+# result line would be printed, so the folder is checked first
+target = $report && File.expand_path($report)
+target && !File.directory?(File.dirname(target)) and
+  refuse("report folder of #{target} is missing")
+
 # Input
 ($input && File.file?($input)) or
-  conclude("check latch_up #{$name}: fail (no input '#{$input}')", 2)
+  refuse("no input '#{$input}'")
+layout = RBA::Layout.new
 begin
-  $cell ? source($input, $cell) : source($input)
+  layout.read($input)
 rescue => error
-  conclude("check latch_up #{$name}: fail (input #{$input} cannot be read: #{error.message.lines.first.strip})", 2)
+  refuse("input #{$input} cannot be read: #{error.message.lines.first.strip}")
 end
+tops = layout.top_cells
+chosen = $cell ? layout.cell($cell) : (tops.size == 1 ? tops[0] : nil)
+chosen or refuse($cell ? "no cell #{$cell} in #{$input}" :
+                 tops.empty? ? "no cell in #{$input}" : "#{tops.size} top cells in #{$input}, give one with -rd cell=")
+source(chosen)
 
 # Layers
 activ     = input(1, 0)
@@ -36,9 +57,16 @@ cont      = input(6, 0)
 nsd_block = input(7, 21)
 psd       = input(14, 0)
 nwell     = input(31, 0)
+mim       = input(36, 0)
+polyres   = input(128, 0)
+
+# Nothing to check where no device is drawn
+(activ.and(gatpoly) + polyres + mim).is_empty? and
+  refuse("no MOS gate, rppd body or MIM plate in the cell")
 
 nplus = activ.not(psd).not(nsd_block).not(nwell).data
-ties  = activ.and(psd).not(nwell).not(gatpoly).interacting(cont).data
+tap   = activ.and(psd).not(nwell).not(gatpoly)
+ties  = tap.interacting(cont.inside(tap)).data
 unit  = source.layout.dbu
 
 def disk(radius)
@@ -80,14 +108,14 @@ remaining = beyond(nplus, ties, lo)
 
 limit = (LIMIT / unit).round
 over = beyond(nplus, ties, limit)
-if $report
+if target
   database = RBA::ReportDatabase.new("latch_up #{$name}")
   database.top_cell_name = $name
   top = database.create_cell($name)
   category = database.create_category("LU.b")
   category.description = "N+ outside an n-well farther than #{LIMIT} um from a substrate tie"
   database.create_items(top.rdb_id, category.rdb_id, RBA::CplxTrans.new(unit), over)
-  database.save($report)
+  database.save(target)
 end
 
 if over.is_empty?

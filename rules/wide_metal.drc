@@ -4,6 +4,10 @@
 #
 #   klayout -b -r rules/wide_metal.drc -rd input=GDS -rd cell=CELL -rd report=FILE.lyrdb
 #
+# Exit 0 on a pass, 1 on a rule violation and 2 when the check cannot run
+# (input missing or unreadable, no such cell, a bad option, a cell without
+# a device). Every outcome prints one line "check wide_metal CELL: ...".
+#
 # A wide line is the metal opened by half the width limit (shrunk, then
 # grown back), so a line of exactly the limit vanishes and is not wide. The
 # space is measured with projection metrics from the edges of the wide part
@@ -33,7 +37,7 @@ SEARCH = 20.0
 
 def fail_run(name, message)
   puts "check wide_metal #{name}: error, #{message}"
-  exit 1
+  exit 2
 end
 
 def micron(value)
@@ -45,11 +49,17 @@ end
 name = $cell || ($input && File.basename($input, ".*")) || "none"
 fail_run(name, "no input given (-rd input=GDS)") unless $input
 fail_run(name, "#{$input} is missing") unless File.file?($input)
+layout = RBA::Layout.new
 begin
-  $cell ? source($input, $cell) : source($input)
+  layout.read($input)
 rescue => error
   fail_run(name, "#{$input} cannot be read (#{error.message.lines.first.strip})")
 end
+tops = layout.top_cells
+chosen = $cell ? layout.cell($cell) : (tops.size == 1 ? tops[0] : nil)
+chosen or fail_run(name, $cell ? "no cell #{$cell} in #{$input}" :
+                         tops.empty? ? "no cell in #{$input}" : "#{tops.size} top cells in #{$input}, give one with -rd cell=")
+source(chosen)
 
 # KLayout takes a relative report path from the folder of the input, and a
 # report it cannot write fails nothing, so the path is fixed here
@@ -58,6 +68,10 @@ if $report
   fail_run(name, "report folder of #{target} is missing") unless File.directory?(File.dirname(target))
   report("Wide-metal spacing of #{name}", target)
 end
+
+# Nothing to check where no device is drawn
+(input(1, 0).and(input(5, 0)) + input(128, 0) + input(36, 0)).is_empty? and
+  fail_run(name, "no MOS gate, rppd body or MIM plate in the cell")
 
 # Checks
 

@@ -111,16 +111,22 @@ test ring-check-14 {an n-well ring with a gap fails} -body {
 } -match glob -result "1: *: open n-well ring at (-0.50, -0.50)"
 
 # A substrate ring drawn by the primitive around a 10 x 5 um box, 0.5 um
-# width and pitch. Hand calculation: west and east run from 0.35 to
-# 4.65 um, 8 steps and 9 contacts; south and north have 22.
+# width and pitch, with a MIM plate in it so that the cell holds a device.
+# Hand calculation: west and east run from 0.35 to 4.65 um, 8 steps and 9
+# contacts; south and north have 22.
+set drawn [file join $::tests_root build tests checks_drawn]
+file delete -force $drawn
+
 proc drawn_ring {options} {
-    set folder [file join $::tests_root build tests checks_drawn]
-    if {![file exists [file join $folder case.gds]]} {
-        run_magic $folder [file join $::tests_root tests cases draw.tcl] \
+    set gds [file join $::drawn case.gds]
+    if {![file exists $gds]} {
+        run_magic $::drawn [file join $::tests_root tests cases draw.tcl] \
             [list ROOT $::tests_root PRIMITIVE substrate_ring \
             OPTIONS {-box {0 0 10 5} -width 0.5 -pitch 0.5}]
+        exec klayout -b -r [file join $::tests_root tests cases plate.rb] \
+            -rd gds=$gds -rd cell=case -rd box=4\ 1.5\ 6\ 3.5
     }
-    run_check ring [file join $folder case.gds] [concat {cell case} $options]
+    run_check ring $gds [concat {cell case} $options]
 }
 
 test ring-check-15 {drawn ring: least contacts against a hand calculation} -body {
@@ -150,6 +156,79 @@ test ring-check-19 {a garbled contact limit fails} -body {
 test ring-check-20 {a cell that is not in the input fails} -body {
     run_check ring [file join $::cases ring_pass.gds] {cell other}
 } -match glob -result "2: check ring other: fail (*)"
+
+# Hand calculation: ring_l has a cut every 0.5 um on the centre line of the
+# loop. The inner east side has cuts at y 4.25 to 8.25 um, 9 in all, of
+# which the two at its ends sit in corners and count on the north sides,
+# so 7 remain and are the least. Counted against the bounding box of the
+# hole, the three east stretches would share 24 and north would be least
+# with 10.
+test ring-check-21 {L-shaped ring: least contacts against a hand calculation} -body {
+    check_case ring ring_l
+} -result "0: check ring ring_l: pass (1 ring, least 7 contacts on a side, east at x 4.00 um of the substrate ring)"
+
+test ring-check-22 {L-shaped ring: a limit of 7 passes and 8 fails on the inner east side} -body {
+    list [check_case ring ring_l {contacts 7}] [check_case ring ring_l {contacts 8}]
+} -result [list \
+    "0: check ring ring_l: pass (1 ring, least 7 contacts on a side, east at x 4.00 um of the substrate ring)" \
+    "1: check ring ring_l: fail (1 ring, least 7 contacts on a side, east at x 4.00 um of the substrate ring):\
+    east side at x 4.00 um of the substrate ring at (-0.50, -0.50) has 7 contacts, under 8"]
+
+test ring-check-23 {L-shaped ring: an inner side without contacts fails} -body {
+    check_case ring ring_l_east_0
+} -result "1: check ring ring_l_east_0: fail (1 ring, least 0 contacts on a side, east at x 4.00 um of the substrate ring):\
+    east side at x 4.00 um of the substrate ring at (-0.50, -0.50) has 0 contacts, under 2"
+
+test ring-check-24 {L-shaped ring: 2 contacts on the inner east side pass and 1 fails} -body {
+    list [check_case ring ring_l_east_2] [check_case ring ring_l_east_1]
+} -result [list \
+    "0: check ring ring_l_east_2: pass (1 ring, least 2 contacts on a side, east at x 4.00 um of the substrate ring)" \
+    "1: check ring ring_l_east_1: fail (1 ring, least 1 contact on a side, east at x 4.00 um of the substrate ring):\
+    east side at x 4.00 um of the substrate ring at (-0.50, -0.50) has 1 contact, under 2"]
+
+test ring-check-25 {L-shaped ring: the least of the two north sides in both orders} -body {
+    list [check_case ring ring_l_low_least] [check_case ring ring_l_high_least]
+} -result [list \
+    "0: check ring ring_l_low_least: pass (1 ring, least 5 contacts on a side, north at y 4.00 um of the substrate ring)" \
+    "0: check ring ring_l_high_least: pass (1 ring, least 5 contacts on a side, north at y 8.00 um of the substrate ring)"]
+
+# ring_u has 4 cuts on each side of its arms and its notch, and 6 or 8 on
+# the outer sides
+test ring-check-31 {U-shaped ring: every side passes with its contacts} -body {
+    check_case ring ring_u
+} -result "0: check ring ring_u: pass (1 ring, least 4 contacts on a side, north at y 4.00 um of the substrate ring)"
+
+test ring-check-32 {U-shaped ring: the top of either arm with 1 contact fails and is told from the other} -body {
+    list [check_case ring ring_u_right_1] [check_case ring ring_u_left_1]
+} -result [list \
+    "1: check ring ring_u_right_1: fail (1 ring, least 1 contact on a side,\
+    north at y 8.00 um from x 8.00 to 12.00 um of the substrate ring): north side at y 8.00 um\
+    from x 8.00 to 12.00 um of the substrate ring at (-0.50, -0.50) has 1 contact, under 2" \
+    "1: check ring ring_u_left_1: fail (1 ring, least 1 contact on a side,\
+    north at y 8.00 um from x 0.00 to 4.00 um of the substrate ring): north side at y 8.00 um\
+    from x 0.00 to 4.00 um of the substrate ring at (-0.50, -0.50) has 1 contact, under 2"]
+
+test ring-check-26 {a cell that is not in the input is named} -body {
+    run_check ring [file join $::cases ring_pass.gds] {cell other}
+} -match glob -result "2: check ring other: fail (no cell other in *ring_pass.gds)"
+
+test ring-check-27 {an input without a cell, or with two top cells and none given, fails} -body {
+    list [run_check ring [file join $::cases no_cell.gds]] [run_check ring [file join $::cases two_cells.gds]]
+} -match glob -result "{2: check ring no_cell: fail (no cell in *no_cell.gds)}\
+    {2: check ring two_cells: fail (2 top cells in *two_cells.gds, give one with -rd cell=)}"
+
+test ring-check-28 {a report in a folder that does not exist fails before the check} -body {
+    check_case ring ring_pass [list report [file join $::cases nofolder ring_pass.lyrdb]]
+} -match glob -result "2: check ring ring_pass: fail (report folder of *nofolder/ring_pass.lyrdb is missing)"
+
+test ring-check-29 {an empty cell, or a ring around no device, cannot be checked} -body {
+    list [check_case ring empty] [check_case ring ring_no_device]
+} -result [list "2: check ring empty: fail (no MOS gate, rppd body or MIM plate in the cell)" \
+    "2: check ring ring_no_device: fail (no MOS gate, rppd body or MIM plate in the cell)"]
+
+test ring-check-30 {GatPoly over no Activ is no device} -body {
+    check_case ring ring_poly_only
+} -result "2: check ring ring_poly_only: fail (no MOS gate, rppd body or MIM plate in the cell)"
 
 # ============================================================================
 # Latch-up check
@@ -211,5 +290,51 @@ test latch-check-11 {a garbled input fails} -body {
     close $handle
     run_check latch_up $garbled {cell garbled}
 } -match glob -result "2: check latch_up garbled: fail (input * cannot be read: *)"
+
+test latch-check-12 {a contact off the tie that touches its edge makes no tie} -body {
+    check_case latch_up latch_cut_outside
+} -result "1: check latch_up latch_cut_outside: fail (no substrate tie, N+ at (5.75, 0.00))"
+
+test latch-check-13 {a contact over the tie edge by 0.005 um makes no tie, one flush inside does} -body {
+    list [check_case latch_up latch_cut_overlap] [check_case latch_up latch_cut_flush]
+} -result [list "1: check latch_up latch_cut_overlap: fail (no substrate tie, N+ at (5.75, 0.00))" \
+    "0: check latch_up latch_cut_flush: pass (farthest N+ at 5.00 um)"]
+
+test latch-check-15 {a cell that is not in the input fails} -body {
+    run_check latch_up [file join $::cases latch_20.gds] {cell other}
+} -match glob -result "2: check latch_up other: fail (no cell other in *latch_20.gds)"
+
+test latch-check-16 {an input without a cell, or with two top cells and none given, fails} -body {
+    list [run_check latch_up [file join $::cases no_cell.gds]] [run_check latch_up [file join $::cases two_cells.gds]]
+} -match glob -result "{2: check latch_up no_cell: fail (no cell in *no_cell.gds)}\
+    {2: check latch_up two_cells: fail (2 top cells in *two_cells.gds, give one with -rd cell=)}"
+
+test latch-check-17 {a report in a folder that does not exist fails before the check} -body {
+    list [check_case latch_up latch_20 [list report [file join $::cases nofolder latch_20.lyrdb]]] \
+        [check_case latch_up latch_no_nplus [list report [file join $::cases nofolder latch_no_nplus.lyrdb]]]
+} -match glob -result "{2: check latch_up latch_20: fail (report folder of *nofolder/latch_20.lyrdb is missing)}\
+    {2: check latch_up latch_no_nplus: fail (report folder of *nofolder/latch_no_nplus.lyrdb is missing)}"
+
+test latch-check-18 {an empty cell, or N+ and a tie without a device, cannot be checked} -body {
+    list [check_case latch_up empty] [check_case latch_up latch_no_device]
+} -result [list "2: check latch_up empty: fail (no MOS gate, rppd body or MIM plate in the cell)" \
+    "2: check latch_up latch_no_device: fail (no MOS gate, rppd body or MIM plate in the cell)"]
+
+test latch-check-19 {GatPoly over no Activ is no device} -body {
+    check_case latch_up latch_poly_only
+} -result "2: check latch_up latch_poly_only: fail (no MOS gate, rppd body or MIM plate in the cell)"
+
+test latch-check-20 {a MOS gate, an rppd body or a MIM plate alone is a cell to check} -body {
+    list [check_case latch_up latch_mos_only] [check_case latch_up latch_rppd_only] [check_case latch_up latch_mim_only]
+} -result [list "1: check latch_up latch_mos_only: fail (no substrate tie, N+ at (4.00, 2.00))" \
+    "0: check latch_up latch_rppd_only: pass (no N+ outside an n-well)" \
+    "0: check latch_up latch_mim_only: pass (no N+ outside an n-well)"]
+
+# Hand calculation: the N+ square runs from x 25.5 to 26 um. Its west edge
+# lies 1.5 um from the tie whose contact is off it, and its east edge 25 um
+# from the strip, which is the distance that counts.
+test latch-check-14 {a tie with its contact off it does not shorten the distance} -body {
+    check_case latch_up latch_cut_off_near
+} -match glob -result "1: check latch_up latch_cut_off_near: fail (farthest N+ at 25.00 um, over 20 um, at *)"
 
 cleanupTests

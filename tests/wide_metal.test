@@ -13,18 +13,27 @@ file delete -force $folder
 file mkdir $folder
 exec klayout -b -r [file join $root tests cases wide_metal.rb] -rd folder=$folder 2>@1
 
-# Run the check on one layout; returns {exit-code result-line}, with the
+# Run the check on one layout; returns {exit-code result-lines}, with each
 # result line less its "check wide_metal NAME: " head
 proc check_layout {input args} {
     global rule
-    set code [catch {exec klayout -b -r $rule -rd input=$input {*}$args 2>@1} output]
-    set result none
-    foreach line [split $output \n] {
-        if {[regexp {^check wide_metal \S+: (.*)$} $line -> text]} {
-            set result $text
+    set code 0
+    if {[catch {exec klayout -b -r $rule -rd input=$input {*}$args 2>@1} output]} {
+        set code 1
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set code [lindex $::errorCode 2]
         }
     }
-    return [list $code $result]
+    set results {}
+    foreach line [split $output \n] {
+        if {[regexp {^check wide_metal \S+: (.*)$} $line -> text]} {
+            lappend results $text
+        }
+    }
+    if {$results eq {}} {
+        set results none
+    }
+    return [list $code [join $results \n]]
 }
 
 proc check_case {name} {
@@ -187,7 +196,7 @@ test wide-metal-29 {no wide line passes} -body {
 
 test wide-metal-30 {a missing input fails} -body {
     check_layout [file join $folder missing.gds] -rd cell=missing
-} -match glob -result {1 {error, *missing.gds is missing}}
+} -match glob -result {2 {error, *missing.gds is missing}}
 
 test wide-metal-31 {a garbled input fails} -body {
     set path [file join $folder garbled.gds]
@@ -195,7 +204,7 @@ test wide-metal-31 {a garbled input fails} -body {
     puts $handle "not a layout"
     close $handle
     check_layout $path -rd cell=garbled
-} -match glob -result {1 {error, *cannot be read*}}
+} -match glob -result {2 {error, *cannot be read*}}
 
 test wide-metal-32 {a truncated GDS fails} -body {
     set handle [open [file join $folder hand.gds] rb]
@@ -206,15 +215,44 @@ test wide-metal-32 {a truncated GDS fails} -body {
     puts -nonewline $handle $data
     close $handle
     check_layout $path -rd cell=hand
-} -match glob -result {1 {error, *cannot be read*}}
+} -match glob -result {2 {error, *cannot be read*}}
 
 test wide-metal-33 {a cell that is not in the input fails} -body {
     check_layout [file join $folder hand.gds] -rd cell=nocell
-} -match glob -result {1 {error, *cannot be read*}}
+} -match glob -result {2 {error, no cell nocell in *hand.gds}}
 
 test wide-metal-34 {a report folder that does not exist fails} -body {
     check_layout [file join $folder hand.gds] -rd cell=hand \
         -rd report=[file join $folder nofolder hand.lyrdb]
-} -match glob -result {1 {error, report folder*is missing}}
+} -match glob -result {2 {error, report folder*is missing}}
+
+test wide-metal-35 {an input without a cell, or with two top cells and none given, fails} -body {
+    list [check_layout [file join $folder no_cell.gds]] [check_layout [file join $folder two_cells.gds]]
+} -match glob -result {{2 {error, no cell in *no_cell.gds}}\
+    {2 {error, 2 top cells in *two_cells.gds, give one with -rd cell=}}}
+
+test wide-metal-36 {no input given fails} -body {
+    set code 0
+    if {[catch {exec klayout -b -r $rule 2>@1} output]} {
+        set code [lindex $::errorCode 2]
+    }
+    list $code [lsearch -all -inline -regexp [split $output \n] {^check }]
+} -result {2 {{check wide_metal none: error, no input given (-rd input=GDS)}}}
+
+# Cells without a device
+
+set no_device [list 2 "error, no MOS gate, rppd body or MIM plate in the cell"]
+
+test wide-metal-37 {an empty cell, or metal without a device, cannot be checked} -body {
+    list [check_case empty] [check_case no_device]
+} -result [list $no_device $no_device]
+
+test wide-metal-38 {GatPoly over no Activ is no device} -body {
+    check_case poly_only
+} -result $no_device
+
+test wide-metal-39 {an rppd body or a MIM plate alone is a cell to check} -body {
+    list [check_case rppd_only] [check_case mim_only]
+} -result [list [passed 0.220 Metal1] [passed 0.220 Metal1]]
 
 cleanupTests

@@ -85,6 +85,68 @@ class Case
     cuts(counts[:east], y0 + edge, y1 - edge, x1 + width / 2, false)
   end
 
+  # Tap loop around the L-shaped hole (0, 0) (8, 0) (8, 4) (4, 4) (4, 8)
+  # (0, 8), 0.5 um wide. One cut sits at each of the six corners of the
+  # loop, and each straight stretch between them has its own count, spread
+  # evenly along the centre line. The default is a cut every 0.5 um.
+  L_STRETCHES = {
+    south:      [0.25, 7.75, -0.25, true, 16],
+    east_low:   [0.25, 3.75, 8.25, false, 8],
+    north_low:  [4.75, 7.75, 4.25, true, 7],
+    east_high:  [4.75, 7.75, 4.25, false, 7],
+    north_high: [0.25, 3.75, 8.25, true, 8],
+    west:       [0.25, 7.75, -0.25, false, 16]
+  }
+  L_CORNERS = [[-0.25, -0.25], [8.25, -0.25], [8.25, 4.25], [4.25, 4.25], [4.25, 8.25], [-0.25, 8.25]]
+
+  def l_ring(contacts: {})
+    stretches = [[-0.5, -0.5, 8.5, 0], [8, 0, 8.5, 4.5], [4, 4, 8.5, 4.5],
+                 [4, 4, 4.5, 8.5], [-0.5, 8, 4.5, 8.5], [-0.5, 0, 0, 8]]
+    grow = 0.03
+    stretches.each do |x0, y0, x1, y1|
+      rect(:activ, x0, y0, x1, y1)
+      rect(:metal1, x0, y0, x1, y1)
+      rect(:psd, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    end
+    L_CORNERS.each { |x, y| cut(x, y) }
+    L_STRETCHES.each do |side, (a, b, line, along_x, count)|
+      cuts(contacts.fetch(side, count), a, b, line, along_x)
+    end
+  end
+
+  # Tap loop of the given width around a hole given by its corners, on
+  # Activ and Metal1 with pSD over it
+  def tap_loop(corners, width: 0.5)
+    dbu = @layout.dbu
+    hole = RBA::Region.new(RBA::DPolygon.new(corners.map { |x, y| RBA::DPoint.new(x, y) }).to_itype(dbu))
+    grow = ->(distance) { hole.sized((distance / dbu).round) }
+    tap = grow.(width) - hole
+    @top.shapes(@layout.layer(*LAYERS[:activ])).insert(tap)
+    @top.shapes(@layout.layer(*LAYERS[:metal1])).insert(tap)
+    @top.shapes(@layout.layer(*LAYERS[:psd])).insert(grow.(width + 0.03) - grow.(-0.03))
+  end
+
+  # Tap loop around the U-shaped hole (0, 0) (12, 0) (12, 8) (8, 8) (8, 4)
+  # (4, 4) (4, 8) (0, 8), 0.5 um wide, with cuts spread evenly along the
+  # centre line of each straight stretch and none in the corners
+  U_STRETCHES = {
+    south:       [0.25, 11.75, -0.25, true, 8],
+    east_outer:  [0.25, 7.75, 12.25, false, 6],
+    north_right: [8.25, 11.75, 8.25, true, 4],
+    west_inner:  [4.75, 7.75, 7.75, false, 4],
+    north_low:   [4.75, 7.25, 4.25, true, 4],
+    east_inner:  [4.75, 7.75, 4.25, false, 4],
+    north_left:  [0.25, 3.75, 8.25, true, 4],
+    west:        [0.25, 7.75, -0.25, false, 6]
+  }
+
+  def u_ring(contacts: {})
+    tap_loop([[0, 0], [12, 0], [12, 8], [8, 8], [8, 4], [4, 4], [4, 8], [0, 8]])
+    U_STRETCHES.each do |side, (a, b, line, along_x, count)|
+      cuts(contacts.fetch(side, count), a, b, line, along_x)
+    end
+  end
+
   # NMOS finger centred at x, y; PMOS adds pSD and lies in an n-well drawn
   # elsewhere
   def mos(x, y, pmos: false)
@@ -102,11 +164,11 @@ class Case
     rect(:mim, x - 1, y - 1, x + 1, y + 1)
   end
 
-  # p+ tie with one contact in its middle
-  def tie(x0, y0, x1, y1, contact: true)
+  # p+ tie with one contact, in its middle unless placed elsewhere
+  def tie(x0, y0, x1, y1, contact: true, at: nil)
     rect(:activ, x0, y0, x1, y1)
     rect(:psd, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    cut((x0 + x1) / 2.0, (y0 + y1) / 2.0) if contact
+    cut(*(at || [(x0 + x1) / 2.0, (y0 + y1) / 2.0])) if contact
   end
 
   # Bare N+ (Activ without pSD)
@@ -125,7 +187,23 @@ def build(out, name)
   layout.write(out)
 end
 
+# Latch-up cases hold a MIM plate west of the strip, so that the cell has a
+# device and the check runs
+def build_latch(out, name)
+  build(out, name) do |c|
+    yield c
+    c.capacitor(-10, 0)
+  end
+end
+
 BOX = [0, 0, 8, 4]
+
+# Layouts without one top cell: none at all, or two
+RBA::Layout.new.write(File.join(out, "no_cell.gds"))
+two = RBA::Layout.new
+two.create_cell("first")
+two.create_cell("second")
+two.write(File.join(out, "two_cells.gds"))
 
 # Ring check
 build(out, "ring_pass") { |c| c.ring(BOX); c.mos(4, 2) }
@@ -156,6 +234,26 @@ build(out, "ring_well_gap") do |c|
   c.mos(4, 2, pmos: true)
 end
 
+# Cells without a device: no shapes at all, a ring around nothing, or a
+# ring around GatPoly without Activ
+build(out, "empty") { |c| }
+build(out, "ring_no_device") { |c| c.ring(BOX) }
+build(out, "ring_poly_only") { |c| c.ring(BOX); c.rect(:gatpoly, 3.75, 1, 4.25, 3) }
+
+# L-shaped rings: the inner east side runs from (4, 4) to (4, 8) and the
+# two north sides lie at y 4 and 8 um
+build(out, "ring_l") { |c| c.l_ring; c.mos(2, 2) }
+build(out, "ring_l_east_0") { |c| c.l_ring(contacts: { east_high: 0 }); c.mos(2, 2) }
+build(out, "ring_l_east_1") { |c| c.l_ring(contacts: { east_high: 1 }); c.mos(2, 2) }
+build(out, "ring_l_east_2") { |c| c.l_ring(contacts: { east_high: 2 }); c.mos(2, 2) }
+build(out, "ring_l_low_least") { |c| c.l_ring(contacts: { north_low: 3, north_high: 5 }); c.mos(2, 2) }
+build(out, "ring_l_high_least") { |c| c.l_ring(contacts: { north_low: 5, north_high: 3 }); c.mos(2, 2) }
+
+# U-shaped rings: two north sides at y 8 um, the tops of the arms
+build(out, "ring_u") { |c| c.u_ring; c.mos(6, 2) }
+build(out, "ring_u_right_1") { |c| c.u_ring(contacts: { north_right: 1 }); c.mos(6, 2) }
+build(out, "ring_u_left_1") { |c| c.u_ring(contacts: { north_left: 1 }); c.mos(6, 2) }
+
 # Latch-up check: a tie strip from x 0 to 1 um, and 0.5 um N+ squares whose
 # far edge lies the given distance east of it
 def strip(c)
@@ -167,24 +265,46 @@ def square(c, distance, y)
 end
 
 [["19_9", 19.9], ["20", 20.0], ["20_1", 20.1]].each do |suffix, distance|
-  build(out, "latch_#{suffix}") { |c| strip(c); square(c, distance, 0) }
+  build_latch(out, "latch_#{suffix}") { |c| strip(c); square(c, distance, 0) }
 end
-build(out, "latch_near_first") { |c| strip(c); square(c, 20.5, 5); square(c, 25, -5) }
-build(out, "latch_far_first") { |c| strip(c); square(c, 25, 5); square(c, 20.5, -5) }
+build_latch(out, "latch_near_first") { |c| strip(c); square(c, 20.5, 5); square(c, 25, -5) }
+build_latch(out, "latch_far_first") { |c| strip(c); square(c, 25, 5); square(c, 20.5, -5) }
 
 # Tie corner at (1, 1); far N+ corner 12, 15 and 15, 15 um beyond it
-build(out, "latch_diagonal_in") { |c| c.tie(0, 0, 1, 1); c.nplus(12.5, 15.5, 13, 16) }
-build(out, "latch_diagonal_out") { |c| c.tie(0, 0, 1, 1); c.nplus(15.5, 15.5, 16, 16) }
+build_latch(out, "latch_diagonal_in") { |c| c.tie(0, 0, 1, 1); c.nplus(12.5, 15.5, 13, 16) }
+build_latch(out, "latch_diagonal_out") { |c| c.tie(0, 0, 1, 1); c.nplus(15.5, 15.5, 16, 16) }
 
 # 10 um square in the middle of a 50 um ring hole; the centre is farthest
-build(out, "latch_centre") { |c| c.ring([0, 0, 50, 50]); c.nplus(20, 20, 30, 30) }
+build_latch(out, "latch_centre") { |c| c.ring([0, 0, 50, 50]); c.nplus(20, 20, 30, 30) }
 
 # N+ from 15 to 25 um, in an n-well from 19 um on
-build(out, "latch_well") do |c|
+build_latch(out, "latch_well") do |c|
   strip(c)
   c.nplus(16, -0.25, 26, 0.25)
   c.rect(:nwell, 20, -3, 30, 3)
 end
-build(out, "latch_no_tie") { |c| square(c, 5, 0) }
-build(out, "latch_floating_tie") { |c| c.tie(0, -15, 1, 15, contact: false); square(c, 5, 0) }
-build(out, "latch_no_nplus") { |c| strip(c) }
+build_latch(out, "latch_no_tie") { |c| square(c, 5, 0) }
+build_latch(out, "latch_floating_tie") { |c| c.tie(0, -15, 1, 15, contact: false); square(c, 5, 0) }
+build_latch(out, "latch_no_nplus") { |c| strip(c) }
+
+# Tie strip with its only contact beside its east edge at x 1 um: outside
+# and touching it, over it by one grid step, or inside and flush with it
+build_latch(out, "latch_cut_outside") { |c| c.tie(0, -15, 1, 15, at: [1.08, 0]); square(c, 5, 0) }
+build_latch(out, "latch_cut_overlap") { |c| c.tie(0, -15, 1, 15, at: [1.075, 0]); square(c, 5, 0) }
+build_latch(out, "latch_cut_flush") { |c| c.tie(0, -15, 1, 15, at: [0.92, 0]); square(c, 5, 0) }
+
+# N+ 25 um from the strip and 1.5 um from a tie whose contact lies off it
+build_latch(out, "latch_cut_off_near") do |c|
+  strip(c)
+  square(c, 25, 0)
+  c.tie(27, -1, 28, 1, at: [28.08, 0])
+end
+
+# Without a device: N+ and a tie alone, or with GatPoly over no Activ
+build(out, "latch_no_device") { |c| strip(c); square(c, 5, 0) }
+build(out, "latch_poly_only") { |c| strip(c); square(c, 5, 0); c.rect(:gatpoly, -10.25, -1, -9.75, 1) }
+
+# One device of each kind and nothing else
+build(out, "latch_mos_only") { |c| c.mos(4, 2) }
+build(out, "latch_rppd_only") { |c| c.resistor(4, 2) }
+build(out, "latch_mim_only") { |c| c.capacitor(4, 2) }

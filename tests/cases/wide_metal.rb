@@ -16,7 +16,17 @@ LAYERS = {
   "Metal4"    => [50, 0],
   "Metal5"    => [67, 0],
   "TopMetal2" => [134, 0],
+  "Activ"     => [1, 0],
+  "GatPoly"   => [5, 0],
+  "MIM"       => [36, 0],
+  "PolyRes"   => [128, 0],
 }
+
+# Devices far from the metal, so that a cell has one and the check runs
+MOS       = [["Activ", -31.0, -30.5, -29.0, -29.5], ["GatPoly", -30.25, -30.7, -29.75, -29.3]]
+RPPD      = [["GatPoly", -30.25, -31.0, -29.75, -29.0], ["PolyRes", -30.25, -30.6, -29.75, -29.4]]
+PLATE     = [["MIM", -31.0, -31.0, -29.0, -29.0]]
+BARE_POLY = [["GatPoly", -30.25, -31.0, -29.75, -29.0]]
 
 # A wide line along x from 0 to run + 1 um, and above it at the given space
 # a neighbour 0.2 um wide (2 um on TopMetal2) from 0.5 um to 0.5 um + run,
@@ -84,9 +94,18 @@ CASES = {
   "narrow"           => [["Metal1", 0.0, 0.0, 3.0, 0.2], ["Metal1", 0.0, 0.3, 3.0, 0.5]],
 }
 
+# Cases drawn as given, without the MOS of the cases above
+AS_DRAWN = {
+  "empty"            => [],
+  "no_device"        => pair("Metal1", 0.31, 1.2, 0.215),
+  "poly_only"        => pair("Metal1", 0.31, 1.2, 0.215) + BARE_POLY,
+  "rppd_only"        => pair("Metal1", 0.31, 1.2, 0.22) + RPPD,
+  "mim_only"         => pair("Metal1", 0.31, 1.2, 0.22) + PLATE,
+}
+
 # Layouts
 
-CASES.each do |name, boxes|
+CASES.transform_values { |boxes| boxes + MOS }.merge(AS_DRAWN).each do |name, boxes|
   layout = RBA::Layout.new
   layout.dbu = 0.001
   cell = layout.create_cell(name)
@@ -96,3 +115,10 @@ CASES.each do |name, boxes|
   end
   layout.write(File.join(folder, "#{name}.gds"))
 end
+
+# Layouts without one top cell: none at all, or two
+RBA::Layout.new.write(File.join(folder, "no_cell.gds"))
+two = RBA::Layout.new
+two.create_cell("first")
+two.create_cell("second")
+two.write(File.join(folder, "two_cells.gds"))
