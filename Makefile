@@ -14,6 +14,23 @@ TCLSH           := tclsh
 PYTHON          := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD           := build
 
+# Process kit: every goal but these stops here, before any tool runs, on
+# another PDK or on the first kit file missing under PDK_ROOT
+KIT_FREE_GOALS  := help pending clean
+KIT_FILES       := xschem/xschemrc magic/ihp-sg13g2.magicrc ngspice/.spiceinit
+KIT_FILES       += ngspice/osdi/psp103.osdi ngspice/models/cornerMOShv.lib
+KIT_FILES       += ngspice/models/cornerRES.lib ngspice/models/cornerCAP.lib
+
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK) is refused, because the project is drawn for ihp-sg13g2 only)
+endif
+KIT_MISSING     := $(firstword $(foreach file,$(KIT_FILES),$(if $(wildcard $(KIT)/$(file)),,$(KIT)/$(file))))
+ifneq ($(KIT_MISSING),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no usable $(PDK) kit, as $(KIT_MISSING) is missing)
+endif
+endif
+
 # Own layout checks
 CHECKS          := ring latch_up wide_metal
 
@@ -49,11 +66,14 @@ OTRA_SRC        := $(OTRA_DIR)/sizes.tcl $(OSC_DIR)/sizes.tcl
 OTRA_NETLISTS   := $(OTRA_CELLS:%=$(BUILD)/netlist/%.spice)
 OTRA_BENCHES    := $(OTRA_TBS:%=$(BUILD)/bench/%.spice)
 
+# Size files of each group of schematics, in the order they are sourced
+PRIMITIVE_SIZES := $(PRIMITIVE_DIR)/sizes.tcl
+OSC_SIZES       := $(OSC_DIR)/sizes.tcl
+OTRA_SIZES      := $(OSC_DIR)/sizes.tcl $(OTRA_DIR)/sizes.tcl
+
 # xschem settings go in one --tcl string, because only the last one is kept.
 # A memory undo buffer avoids clashing temporary folders between parallel runs.
-XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(PRIMITIVE_DIR); source $(PRIMITIVE_DIR)/sizes.tcl
-OSC_TCL          = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(OSC_DIR); source $(OSC_DIR)/sizes.tcl
-OTRA_TCL         = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(OTRA_DIR); source $(OSC_DIR)/sizes.tcl; source $(OTRA_DIR)/sizes.tcl
+XSCHEM_TCL       = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(1); $(2:%=source %;)
 
 # xschem exits 0 when a symbol is missing, so the netlist is read for it
 NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
@@ -63,10 +83,16 @@ NETLIST_OK       = test -s $@ && ! grep -q 'IS MISSING' $@ \
 VALUES_OK        = ! grep -Eq '(^|[ =])[?]$$' $@ \
 	|| { cat $@.log; echo "netlist $@ has a value that failed in Tcl: check the size file"; rm -f $@; exit 1; }
 
-# One netlist from the schematic $< with the xschem settings $(1)
+# xschem also hides every Tcl error of a size file, so tclsh reads the size
+# files and the tcleval attributes first and names the file, block and key
+SIZES_OK         = $(TCLSH) blocks/check_sizes.tcl $< $(1)
+
+# One netlist from the schematic $< of the folder $(1), with the size files
+# $(2) and further xschem settings $(3)
 define XSCHEM_NETLIST
 	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) --tcl '$(1)' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@$(call SIZES_OK,$(2))
+	$(XSCHEM) --tcl '$(call XSCHEM_TCL,$(1),$(2))$(3)' -o $(@D) -N $(@F) $< >$@.log 2>&1
 	@$(NETLIST_OK)
 	@$(VALUES_OK)
 endef
@@ -77,7 +103,7 @@ endef
 all: netlists layouts checks study signoff
 
 help:
-	@echo "make            netlists, layouts, own layout checks, then signoff run on every configuration"
+	@echo "make            netlists, layouts, own layout checks, OTRA studies, then signoff run on every configuration"
 	@echo "make netlists   xschem netlists of the cells, testbenches and study benches"
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
@@ -96,21 +122,21 @@ layouts: $(LAYOUTS)
 # Netlists
 
 $(BUILD)/netlist/%.spice: $(PRIMITIVE_DIR)/%.sch $(PRIMITIVE_DIR)/%.sym $(PRIMITIVE_SRC)
-	$(call XSCHEM_NETLIST,$(XSCHEM_TCL); set top_is_subckt 1)
+	$(call XSCHEM_NETLIST,$(PRIMITIVE_DIR),$(PRIMITIVE_SIZES),set top_is_subckt 1)
 
 $(BUILD)/bench/%.spice: $(PRIMITIVE_DIR)/%.sch $(CELL_NETLISTS) $(PRIMITIVE_SRC)
-	$(call XSCHEM_NETLIST,$(XSCHEM_TCL))
+	$(call XSCHEM_NETLIST,$(PRIMITIVE_DIR),$(PRIMITIVE_SIZES))
 
 # Study benches are never signed off
 $(STUDY_NETLISTS): $(BUILD)/bench/%.spice: $(OSC_DIR)/%.sch $(OSC_SRC)
-	$(call XSCHEM_NETLIST,$(OSC_TCL))
+	$(call XSCHEM_NETLIST,$(OSC_DIR),$(OSC_SIZES))
 
 # OTRA and bias generator: the benches read the oscillator's size file too
 $(OTRA_NETLISTS): $(BUILD)/netlist/%.spice: $(OTRA_DIR)/%.sch $(OTRA_DIR)/%.sym $(OTRA_SRC)
-	$(call XSCHEM_NETLIST,$(OTRA_TCL); set top_is_subckt 1)
+	$(call XSCHEM_NETLIST,$(OTRA_DIR),$(OTRA_SIZES),set top_is_subckt 1)
 
 $(OTRA_BENCHES): $(BUILD)/bench/%.spice: $(OTRA_DIR)/%.sch $(OTRA_CELLS:%=$(OTRA_DIR)/%.sym) $(OTRA_SRC)
-	$(call XSCHEM_NETLIST,$(OTRA_TCL))
+	$(call XSCHEM_NETLIST,$(OTRA_DIR),$(OTRA_SIZES))
 
 $(OSC_DIR)/sizes.tcl:
 	@test -f $@ || { echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2; exit 1; }
@@ -120,10 +146,23 @@ $(OSC_DIR)/sizes.tcl:
 # Magic writes rppd without EXTBlock, so KLayout adds it to the GDS
 $(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl $(PRIMITIVE_DIR)/extblock.rb
 	@mkdir -p $(@D)
+	@rm -f $@
 	CELL=$* GDS=$@ $(MAGIC) $(PRIMITIVE_DIR)/layout.tcl </dev/null >$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log; echo "layout: Magic wrote no $@ (see $(BUILD)/gds/$*.log)"; exit 1; }
 	$(KLAYOUT) -r $(PRIMITIVE_DIR)/extblock.rb -rd gds=$@ >>$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+
+# A missing script or size file is named here. Without these rules make
+# finds no rule for the GDS, and Magic itself exits 0 on a missing script.
+$(PRIMITIVE_DIR)/layout.tcl:
+	@test -f $@ || { echo "$@ is missing: the layouts of the test cells are drawn by it" >&2; exit 1; }
+
+$(PRIMITIVE_DIR)/extblock.rb:
+	@test -f $@ || { echo "$@ is missing: it adds the rppd EXTBlock layer to every GDS" >&2; exit 1; }
+
+$(PRIMITIVE_DIR)/sizes.tcl:
+	@test -f $@ || { echo "$@ is missing: the netlists and layouts of the test cells read it" >&2; exit 1; }
 
 # Own layout checks: each rules/NAME.drc runs in KLayout on one GDS, prints
 # its result and exits non-zero on a violation or when it cannot run
