@@ -33,6 +33,11 @@ set cases {
         freeze  {}
         budget  50e-6
     }
+    slow_hot_frozen {
+        params  {vdd 2.7 cscale 1.235 tfreeze 50u stop 66u}
+        freeze  50e-6
+        budget  50e-6
+    }
     small_kick {
         params  {vdd 2.7 cscale 1 stop 61u kick 0.001}
         freeze  {}
@@ -194,12 +199,40 @@ test agc-bench-11 {slow_hot RC: frequency within 1 % of the project's eq. (23)} 
     expr {abs($ratio - 1.0) <= 0.01 ? "near" : $ratio}
 } -result near
 
+# The window after the freeze of a case: its frequency without the
+# control's ripple
+proc frozen_mhz {name} {
+    global root block
+    set wave [file join $root build tests agc_bench $name oscillation.txt]
+    # The frozen run decays, so the measure prints no start-up time and exits 1
+    catch {exec [info nameofexecutable] [file join $root $block waveform.tcl] $wave 2>@1} output
+    if {![regexp -line {^frequency_mhz = (\S+)$} $output -> value]} {
+        error "no frequency in the frozen window of $name: $output"
+    }
+    return $value
+}
+
+test agc-bench-21 {slow_hot RC: ripple's share of THD under 1 %} -body {
+    judged slow_hot_frozen ripple_thd_percent $ripple_bound max
+} -result inside
+
+test agc-bench-22 {control frozen: frequency within 1 % of eq. (23) at both RC products} -body {
+    set result {}
+    foreach {name scale} {typical 1.0 slow_hot_frozen 1.235} {
+        run_case $name
+        set ratio [expr {[frozen_mhz $name] / [eq23_mhz $scale]}]
+        lappend result [expr {abs($ratio - 1.0) <= 0.01 ? "near" : $ratio}]
+    }
+    set result
+} -result {near near}
+
 # ============================================================================
 # Patched size files
 # ============================================================================
 
-# Copies the block and the Makefile, lets EDIT change the size file (the
-# path is appended), and builds the deck there; returns {code output deck}
+# Copies the block, the Makefile and the size check, lets EDIT change the
+# size file (the path is appended), and builds the deck there; returns
+# {code output deck}
 proc build_copy {run edit} {
     global root block deck
     set folder [file join $root build tests agc_bench $run tree]
@@ -207,6 +240,7 @@ proc build_copy {run edit} {
     file mkdir [file join $folder blocks]
     file copy [file join $root Makefile] $folder
     file copy [file join $root $block] [file join $folder blocks]
+    file copy [file join $root blocks check_sizes.tcl] [file join $folder blocks]
     {*}$edit [file join $folder $block sizes.tcl]
     set code [catch {exec make -C $folder $deck 2>@1} output]
     return [list $code $output [file join $folder $deck]]
@@ -231,17 +265,17 @@ test agc-bench-12 {a missing size file fails the netlist} -body {
 
 test agc-bench-13 {a garbled gain fails the netlist} -body {
     lassign [build_copy garbled_gain {replace_matching {(\n    kp +)[^\n]+} {\12m0}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+    list $code [string match "*attribute kp: expected floating-point number but got \"2m0\"*" $output] [file exists $copy]
 } -result {1 1 0}
 
 test agc-bench-14 {a missing gmax fails the netlist} -body {
     lassign [build_copy missing_gmax {replace_matching {\n    gmax +[^\n]+} {}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+    list $code [string match "*block amplitude_control in blocks/quadrature_oscillator/sizes.tcl has no key gmax*" $output] [file exists $copy]
 } -result {1 1 0}
 
 test agc-bench-15 {a ripple pole of 159 kHz fails the netlist} -body {
     lassign [build_copy ripple_past {replace_matching {(\n    ripple +)[^\n]+} {\1159000}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+    list $code [string match "*attribute ripple: ripple_under_160kHz*" $output] [file exists $copy]
 } -result {1 1 0}
 
 test agc-bench-16 {a ripple pole of 160 kHz builds} -body {
@@ -254,7 +288,7 @@ test agc-bench-16 {a ripple pole of 160 kHz builds} -body {
 
 test agc-bench-17 {a missing OTRA figure fails the netlist} -body {
     lassign [build_copy missing_p2 {replace_matching {\n    p2 +[^\n]+} {}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists $copy]
+    list $code [string match "*block otra_model in blocks/quadrature_oscillator/sizes.tcl has no key p2*" $output] [file exists $copy]
 } -result {1 1 0}
 
 # ============================================================================
@@ -267,7 +301,7 @@ test agc-bench-18 {from a 1 mV disturbance: start-up under 35 us, amplitude held
         [expr {abs([dict get $figures amplitude_vpp] / [size operating set_point] - 1) < 0.03}]
 } -result {inside 1}
 
-# B peaks near 81 uA in the start-up overshoot, so a 100 uA limit must not act
+# B peaks near 79 uA in the start-up overshoot, so a 100 uA limit must not act
 test agc-bench-19 {B limited to 100 uA runs as unlimited} -body {
     lassign [run_case typical] code unlimited
     lassign [run_case limit_above] code limited
@@ -275,7 +309,7 @@ test agc-bench-19 {B limited to 100 uA runs as unlimited} -body {
         [expr {abs([dict get $limited amplitude_vpp] / [size operating set_point] - 1) < 0.03}]
 } -result {1 1}
 
-# Under its steady peak (about 61 uA) the limit takes over: the loop locks
+# Under its steady peak (about 62 uA) the limit takes over: the loop locks
 # at a larger amplitude, out of the control's reach, below eq. (23)
 test agc-bench-20 {B limited to 45 uA leaves eq. (23) and distorts} -body {
     lassign [run_case limit_below] code figures

@@ -65,3 +65,40 @@ proc rounded {figures digits} {
     }
     return $result
 }
+
+# Names of the figures that the rows of CONFIG (and the files it includes)
+# read from BENCH. A figure line that does not parse, or a bench that no row
+# reads, is an error.
+proc row_figures {config bench} {
+    set text [read_file $config]
+    foreach {line path} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"\s*$} $text] {
+        append text \n [read_file $path]
+    }
+    set names {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*figure\s*=} $line]} {
+            continue
+        }
+        if {![regexp {^\s*figure\s*=\s*"([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)"\s*(#.*)?$} $line -> owner name]} {
+            error "$config: figure line not understood: [string trim $line]"
+        }
+        if {$owner eq $bench} {
+            lappend names $name
+        }
+    }
+    if {![llength $names]} {
+        error "$config: no row reads a figure of bench $bench"
+    }
+    return [lsort -unique $names]
+}
+
+# Figures that a row of CONFIG reads from BENCH but the run did not print
+proc unprinted {config bench figures} {
+    set missing {}
+    foreach name [row_figures $config $bench] {
+        if {![dict exists $figures $name]} {
+            lappend missing $name
+        }
+    }
+    return $missing
+}

@@ -79,6 +79,11 @@ test bias-bench-10 {a start 20 us before the measure is seen} -body {
     bias_figures [bias_case early_start 1 switch_a 10.03e-3]
 } -result {10.000 5.000 1.000}
 
+test bias-bench-16 {every figure that a row reads from the bench is printed} -body {
+    lassign [bias_case rows 0.9] code figures
+    unprinted signoff/otra.toml startup $figures
+} -result {}
+
 test bias-bench-11 {a failed measure prints no ratio} -body {
     set garbled [file join $tests_root build tests bias_garbled_source.spice]
     file mkdir [file dirname $garbled]

@@ -52,6 +52,11 @@ test capacitor-bench-5 {unequal errors in the other order} -body {
     rounded $figures 4
 } -result {ratio_error_percent 0.1000 ratio_signed_percent 0.1000 ratio_error_percent 0.3000 ratio_signed_12_percent 0.3000 ratio_error_percent 0.0000 ratio_signed_30_percent 0.0000}
 
+test capacitor-bench-9 {every figure that a row reads from the bench is printed} -body {
+    lassign [capacitor_case rows 4.02 3.98 4.0] code figures
+    unprinted signoff/primitives.toml capacitor $figures
+} -result {}
+
 test capacitor-bench-6 {a missing cell prints no figure} -body {
     lassign [capacitor_case missing 4 4 4 \
         [regsub {\.subckt capacitor_array_30 .*} $standins {}]] code figures output

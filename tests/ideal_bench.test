@@ -42,8 +42,9 @@ proc run_ideal {run deck} {
     return [set runs($run) [list 0 $code_measure $figures [join $messages \n]]]
 }
 
-# Copies the block and the Makefile, lets EDIT change the size file (the
-# path is appended), and builds the deck there; returns {code output deck}
+# Copies the block, the Makefile and the size check, lets EDIT change the
+# size file (the path is appended), and builds the deck there; returns
+# {code output deck}
 proc build_copy {run edit} {
     global root block deck
     set folder [file join $root build tests ideal $run tree]
@@ -51,6 +52,7 @@ proc build_copy {run edit} {
     file mkdir [file join $folder blocks]
     file copy [file join $root Makefile] $folder
     file copy [file join $root $block] [file join $folder blocks]
+    file copy [file join $root blocks check_sizes.tcl] [file join $folder blocks]
     {*}$edit [file join $folder $block sizes.tcl]
     set code [catch {exec make -C $folder $deck 2>@1} output]
     return [list $code $output [file join build tests ideal $run tree $deck]]
@@ -113,7 +115,7 @@ test ideal-1 {the frequency lies within 2 % of eq. (13)} -body {
     list $code [within $figures frequency_mhz [eq13_mhz] 0.02]
 } -result {0 within}
 
-# With 4.3 pF and 33 kOhm, eq. (13) is 1.1216 MHz, and the bench lands
+# With 4.14 pF and 33.0 kOhm, eq. (13) is 1.1643 MHz, and the bench lands
 # within 0.1 % of it
 test ideal-2 {the frequency lies within 0.1 % of eq. (13)} -body {
     lassign [run_ideal sized $deck] code code_measure figures
@@ -127,7 +129,7 @@ test ideal-3 {the envelope grows at sigma within 5 %} -body {
 
 # While the envelope grows at sigma, V02 / V01 = G2 / ((s C4 - G5)) with
 # s = sigma + jw puts V02 behind V01 by 90 degrees plus atan(q (1 + 1/k) / 2),
-# q = G5 / (w C4): 4.27 degrees for the sized network.
+# q = G5 / (w C4): 5.15 degrees for the sized network.
 test ideal-4 {V02 lags V01 by the quadrature error of the growing loop} -body {
     lassign [run_ideal sized $deck] code code_measure figures
     set k [size ideal_bench k]
@@ -157,7 +159,7 @@ test ideal-6 {k of 0.95 decays at sigma and prints no start-up time} -body {
 
 test ideal-7 {k above 1.05 fails the netlist} -body {
     lassign [build_copy large_margin {replace_in "k     1.05" "k     1.10"}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists [file join $root $copy]]
+    list $code [string match "*instance R5, attribute value: k_above_1.05*" $output] [file exists [file join $root $copy]]
 } -result {1 1 0}
 
 test ideal-8 {a missing size file fails the netlist} -body {
@@ -167,17 +169,17 @@ test ideal-8 {a missing size file fails the netlist} -body {
 
 test ideal-9 {a garbled value fails the netlist} -body {
     lassign [build_copy garbled_value {replace_matching {(\n    r2 +)[0-9.e+-]+} {\1 33k0}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists [file join $root $copy]]
+    list $code [string match "*instance R2, attribute value: expected floating-point number but got \"33k0\"*" $output] [file exists [file join $root $copy]]
 } -result {1 1 0}
 
 test ideal-10 {an unbalanced brace fails the netlist} -body {
     lassign [build_copy garbled_brace {replace_in "    kick  0.01\n\}" "    kick  0.01\n"}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists [file join $root $copy]]
+    list $code [string match "*quadrature_oscillator/sizes.tcl, in the command from line *: missing close-brace*" $output] [file exists [file join $root $copy]]
 } -result {1 1 0}
 
 test ideal-11 {a missing key fails the netlist} -body {
     lassign [build_copy missing_key {replace_matching {\n    c4 +[^\n]+} {}}] code output copy
-    list $code [string match "*failed in Tcl*" $output] [file exists [file join $root $copy]]
+    list $code [string match "*block network in blocks/quadrature_oscillator/sizes.tcl has no key c4*" $output] [file exists [file join $root $copy]]
 } -result {1 1 0}
 
 cleanupTests

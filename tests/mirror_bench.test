@@ -66,6 +66,11 @@ test mirror-bench-12 {the sized gains read as no error on every output} -body {
     rounded $figures 4
 } -result {ratio_error_percent 0.0000 ratio_percent 0.0000 ratio_error_percent 0.0000 ratio_pmos_percent 0.0000 ratio_error_percent 0.0000 ratio_error_percent 0.0000 ratio_error_percent 0.0000}
 
+test mirror-bench-13 {every figure that a row reads from the bench is printed} -body {
+    lassign [mirror_case rows 2 1] code figures
+    unprinted signoff/primitives.toml mirror $figures
+} -result {}
+
 test mirror-bench-6 {a missing cell prints no figure} -body {
     lassign [run_bench mirror_missing $deck $cells \
         ".param vdd=3.3 gain_n=2 gain_p=1\n[regsub {\.subckt mirror_pmos.*} $standins {}]"] code figures output

@@ -288,6 +288,15 @@ test otra-swing-6 {a cell with the wrong ports prints no figure} -body {
     list $figures [regexp {Error} $output]
 } -result {{} 1}
 
+test otra-rows-1 {every figure that a row reads from each bench is printed} -body {
+    set missing {}
+    foreach {bench changes} {transfer {ios 0.3e-6} impedance {} swing {vdd 2.7 swing 1.0}} {
+        lassign [otra_case $bench rows $changes] code figures
+        lappend missing $bench [unprinted signoff/otra.toml $bench $figures]
+    }
+    set missing
+} -result {transfer {} impedance {} swing {}}
+
 # ============================================================================
 # Cp from a current step
 # ============================================================================

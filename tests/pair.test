@@ -221,6 +221,11 @@ test pair-bench-7 {a dead B side reads at the 1 V limit of the gate swing} -body
     rounded $figures 1
 } -result {offset_mv 1000.0 offset_signed_mv 1000.0 offset_mv 0.0 offset_small_signed_mv 0.0 offset_mv 0.0 offset_pmos_signed_mv 0.0}
 
+test pair-bench-11 {every figure that a row reads from the bench is printed} -body {
+    lassign [pair_case rows 0.5e-3 -0.5e-3 0.5e-3] code figures
+    unprinted signoff/primitives.toml pair $figures
+} -result {}
+
 test pair-bench-8 {a missing cell prints no figure} -body {
     lassign [pair_case missing 0 0 0 [regsub {\.subckt pair_pmos.*} $standins {}]] code figures output
     list $figures [regexp {unknown subckt} $output]

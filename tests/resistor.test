@@ -53,6 +53,11 @@ test resistor-bench-6 {a factor of two reads as 100 %} -body {
     rounded $figures 2
 } -result {ratio_error_percent 100.00 ratio_signed_percent 100.00 ratio_error_percent 50.00 ratio_narrow_percent -50.00 ratio_error_percent 0.00 ratio_wide_percent 0.00}
 
+test resistor-bench-10 {every figure that a row reads from the bench is printed} -body {
+    lassign [resistor_case rows 4.008 3.992 4] code figures
+    unprinted signoff/primitives.toml resistor $figures
+} -result {}
+
 test resistor-bench-7 {a missing cell prints no figure} -body {
     lassign [run_bench resistor_missing $deck $cells \
         ".param vdd=3.3 k_array=4 k_narrow=4 k_wide=4\n[regsub {\.subckt resistor_array_wide .*} $standins {}]"] code figures output
