@@ -63,12 +63,14 @@ cover each one are listed in the table below.
      - Amplitude control on G5 as the baseline (architecture section 3.3),
        both OTRAs linear, w0 C1 (R1 + Rin) = 0.03, atan(w0 Cp R3) in the
        quadrature budget.
-     - Amplitude-control study bench with both OTRAs linear (quadrature
-       1.83 and 2.04 degrees) and with B's output current limited above and
+     - Amplitude-control study bench with the committed sizes and both
+       OTRAs linear (quadrature 3.31 and 3.71 degrees at the typical and
+       slow_hot RC products) and with B's output current limited above and
        below its peak (``tests/agc_bench.test`` agc-bench-3, -19 and -20, run
-       in CI). B must deliver about 1.35 times its steady peak, or the start-up
-       overshoot locks the loop at its current limit. The oscillation bench
-       ``phase_error_deg`` is pending.
+       in CI). B must deliver about 1.27 times its steady peak (79 against
+       62 uA, read once outside CI), or the start-up overshoot locks the loop
+       at its current limit. The oscillation bench ``phase_error_deg`` is
+       pending.
    * - 2
      - Clipping moves the frequency out of the window
      - Clipped loop runs at up to sqrt(k) f0. The tanh model gave 1.086 MHz
@@ -77,10 +79,14 @@ cover each one are listed in the table below.
      - high
      - Amplitude control keeps OTRA nodes clear of clipping, so the
        frequency returns to the project's eq. (23).
-     - Amplitude-control study bench: frequency within 1 % of the project's
-       eq. (23) at the typical and slow_hot RC products, with no node at its
-       clip level (``tests/agc_bench.test`` agc-bench-4, -8, -10 and -11, run
-       in CI). The oscillation bench ``frequency_mhz`` is pending.
+     - Amplitude-control study bench with the committed sizes: no node at
+       its clip level (``tests/agc_bench.test`` agc-bench-4 and -10), and the
+       frequency 0.76 % above the project's eq. (23) at the typical RC
+       product (agc-bench-8) but 1.25 % above it at slow_hot's, past the 1 %
+       bound (agc-bench-11, a listed miss). With the control frozen both lie
+       within 0.42 % of it (agc-bench-22), so the excess comes with the
+       control's ripple. All run in CI. The oscillation bench
+       ``frequency_mhz`` is pending.
    * - 3
      - Start-up misses 50 us at the slow-passive corners
      - 44 us from a 10 mV disturbance became 53 to 54 us at slow_hot (RC
@@ -89,10 +95,11 @@ cover each one are listed in the table below.
      - q near 0.25 at start-up, brought back to k = 1 by the control.
        Start-up under 35 us at typical. A 100 us supply ramp at slow_hot
        outside CI, and a start-up aid if needed.
-     - Amplitude-control study bench: start-up 16.5 us at the typical RC
-       product and 17.9 us at slow_hot's, 19.8 us from 1 mV
-       (``tests/agc_bench.test`` agc-bench-1, -9 and -18, run in CI). The
-       oscillation bench ``startup_us`` and the crossings run are pending.
+     - Amplitude-control study bench with the committed sizes: start-up
+       11.0 us at the typical RC product and 15.1 us at slow_hot's, 14.8 us
+       from 1 mV (``tests/agc_bench.test`` agc-bench-1, -9 and -18, run in
+       CI). The oscillation bench ``startup_us`` and the crossings run are
+       pending.
    * - 4
      - Unstable high-frequency loop
      - Loop through Cp1 and Cp2 with a Q near 28 at 4.75 GHz (single pole).
@@ -155,8 +162,9 @@ cover each one are listed in the table below.
      - medium
      - One shared bias generator, a 160 uA OTRA target, C1 = C4 = 5 pF and
        an amplitude held by the control.
-     - The fixed set point (1.25 Vpp) is held at 2.7 V and 3.6 V by the
-       amplitude-control study bench (``tests/agc_bench.test`` agc-bench-2),
+     - The fixed set point (1.25 Vpp) is held by the amplitude-control
+       study bench at 2.7 V (``tests/agc_bench.test`` agc-bench-2, run in
+       CI) and at 3.6 V (the same case once outside CI, 1.250 Vpp),
        and the sizing report gives B's input current at it (21.2 uA at
        fast_cold; the report is regenerated and compared in CI,
        ``tests/sizing.test`` sizing-6). The oscillation bench
@@ -263,8 +271,9 @@ cover each one are listed in the table below.
      - medium
      - Fixed set point near 1.25 Vpp (at most 21 uA), and a lower input
        bias for A, whose inputs carry about 4 uA.
-     - The fixed set point (1.25 Vpp) is held at 2.7 V and 3.6 V by the
-       amplitude-control study bench (``tests/agc_bench.test`` agc-bench-2),
+     - The fixed set point (1.25 Vpp) is held by the amplitude-control
+       study bench at 2.7 V (``tests/agc_bench.test`` agc-bench-2, run in
+       CI) and at 3.6 V (the same case once outside CI, 1.250 Vpp),
        and the sizing report gives B's input current at it (21.2 uA at
        fast_cold; the report is regenerated and compared in CI,
        ``tests/sizing.test`` sizing-6). The oscillation bench
@@ -302,7 +311,7 @@ cover each one are listed in the table below.
        failing unless the bias current reaches its normal value.
      - ``bias_tb_startup`` (``signoff run signoff/otra.toml``, row
        ``bias_startup``): 1.0000 at slow_cold and fast_cold on the schematic,
-       and the ``no_startup`` fault reads 4e-8 at both. Open after
+       and the ``no_startup`` fault reads 2.30e-8 and 2.32e-8. Open after
        extraction until the bias layout exists.
    * - 22
      - Oscillator has no stated output load
@@ -368,7 +377,8 @@ and in its pending row.
        sweep from 1 fA to the normal current, whose return ratio must stay
        above 1.2 below the normal point at -40 C and 125 C.
      - ``bias_tb_startup`` and the ``no_startup`` fault, caught at
-       slow_cold and fast_cold (4e-8). Without the start-up device the
+       slow_cold and fast_cold (2.30e-8 and 2.32e-8 in the faults check of
+       ``signoff run signoff/otra.toml``). Without the start-up device the
        threshold-referenced bias still starts by leakage 10 to 40 ms after
        the ramp at fast_cold, and by itself at the hot corners, so the catch
        holds by a margin in time only. The broken-loop return-ratio bench is
@@ -580,6 +590,18 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 2
      - 780 s
      - unchanged; signoff/otra.toml's spec rows take 169 s of their own
+   * - repairs: errors on bad input, figures printed for every row, own
+       check mends
+     - 2
+     - 921 s
+     - checks drc 16 s, lvs 12 s, pex 15 s, spec 52 s, faults 10 s;
+       signoff/otra.toml's spec rows take 182 s
+   * - repairs: errors on bad input, figures printed for every row, own
+       check mends
+     - 8
+     - 650 to 660 s, two runs at once
+     - checks drc 8 s, lvs 2 s, pex 3 s, spec 13 s, faults 11 s;
+       signoff/otra.toml's spec rows take 100 s
 
 6 Coverage Now
 ==============
@@ -668,3 +690,51 @@ built on the schematic. Each was found by a run, named in its row.
        slow_hot), and the THD at it is printed (1.8 % to 3.7 %). The
        oscillator's distortion row judges the oscillator's own THD.
      - ``otra_tb_swing`` and ``tests/otra_bench.test`` (otra-swing-1 to -6).
+
+8 Findings of the Repair Runs
+=============================
+
+The repairs of the own checks and the re-run of the studies at the committed
+sizes raised the findings below. Each was found by a run or a layout case,
+named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 39
+     - The amplitude-control study's ripple moves the frequency at the
+       sizing of the measured OTRA
+     - At the committed sizes the study bench runs 1.2 % (typical RC) and
+       1.7 % (slow_hot RC) faster than with the control frozen, against
+       0.37 % and 0.6 % at the first sizing. slow_hot lands 1.25 % above the
+       project's eq. (23) and its ripple's share of THD is 1.26 %, both past
+       the study's 1 % bounds. With the control frozen both RC products lie
+       within 0.42 % of eq. (23).
+     - medium
+     - None in the study, whose control values were chosen at the first
+       sizing. The transistor-level control's detector must keep the ripple
+       small, or the shift is measured at every corner and carried in the
+       frequency budget.
+     - ``tests/agc_bench.test`` agc-bench-11 and -21 (listed misses) and
+       agc-bench-22, run in CI.
+   * - 40
+     - Three own layout checks passed layouts that break their rules
+     - An L-shaped ring with no contact on its inner east side passed the
+       ring check, which counted that side with the outer east side. A tie
+       whose only contact touched its diffusion from outside read 1.50 um
+       to the farthest N+ instead of 25.00 um. An empty cell passed the
+       latch-up and wide-metal checks with exit 0.
+     - medium
+     - Contacts count per edge of the ring's hole, a tie needs a contact
+       inside its diffusion, and every check refuses a cell with no MOS
+       gate, rppd body or MIM plate. All three exit 0 on a pass, 1 on a
+       violation and 2 when they cannot run.
+     - ``tests/checks.test`` and ``tests/wide_metal.test``, run in CI, each
+       case written first and seen failing on the old checks.

@@ -1239,7 +1239,8 @@ def report_control(log):
     log.add(f"    kp {CONTROL['kp'] * 1e3:g} mS/V, zero {CONTROL['zero'] / 1e3:g} kHz, ripple pole "
             f"{CONTROL['ripple'] / 1e3:g} kHz, gmax {CONTROL['gmax'] * 1e3:g} mS")
     log.check("the ripple pole is 160 kHz or more", CONTROL["ripple"] >= 160e3)
-    log.add("  Runs at 2.7 V, typical / slow_hot RC product:")
+    log.add("  Runs at 2.7 V, typical / slow_hot RC product, with the network of the first sizing")
+    log.add("  (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF, the assumed OTRA):")
     log.add(f"    {'run':12s} {'kp':>4s} {'zero':>5s} {'ripple':>6s} {'gmax':>5s} {'overshoot %':>12s}"
             f" {'start-up us':>12s} {'hunting %':>10s} {'headroom V':>14s} {'THD %':>12s}")
     for run in CONTROL_RUNS:

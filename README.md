@@ -20,6 +20,8 @@ The state of each part is given in the table below.
 
 The project needs the `signoff` command of the machine image, which judges every layout, netlist and bench against the locked specification in `signoff/*.limits.toml`. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
+A stretch row gates nothing, and signoff prints a stretch row that gets no value only as a note, so a figure name misspelt in a testbench would still end in `SIGNOFF PASS`. Each testbench's own test therefore runs the testbench on stand-in cells and fails when a figure that any row of its configuration reads (binding, stretch or own) is not printed (`row_figures` and `unprinted` in `tests/bench.tcl`, tested by `tests/rows.test`). These tests run no corner, so a measure that fails at one corner only leaves a stretch row without a value at that corner, and signoff notes it there.
+
 ## 3 Primitives
 
 The package `primitives` (in `primitives/`, one file per primitive) draws each primitive as one cell from its parameters. The kit's device generators draw the single MOS fingers, rppd units and cap_cmim units, and the primitives add the arrangement, the routing and the taps. The primitives are listed below.
@@ -93,7 +95,7 @@ The MOS test cells are listed below. The mirrors span the OTRA's bias and output
 | pair_nmos_small | sg13_hv_nmos | 1 um / 0.5 um | 2 : 2 | 2 | DABBAD |
 | pair_pmos | sg13_hv_pmos | 10 um / 4 um | 8 : 8 | 4 | DABBAABBAD/DBAABBAABD |
 
-The rppd arrays are listed below with their nominal values at 260 ohm/sq. resistor_array holds R1 (about 2.4 kohm) as A, resistor_array_narrow holds R2 and R3 (about 33 kohm) as A and R5a + R5b (about 132 kohm) as B, and resistor_array_wide covers the bias and mid-rail dividers of tens of kohm.
+The rppd arrays are listed below with their nominal values at 260 ohm/sq. resistor_array holds a resistor of R1's size as A (the committed sizing gives R1 2.90 kohm), resistor_array_narrow holds R2 and R3 (33.0 kohm) as A and R5a + R5b (131.5 kohm) as B, and resistor_array_wide covers the bias and mid-rail dividers of tens of kohm.
 
 | Cell | Unit W / L | Units A : B | Dummies | Pattern | A | B |
 |---|---|---|---|---|---|---|
@@ -101,7 +103,7 @@ The rppd arrays are listed below with their nominal values at 260 ohm/sq. resist
 | resistor_array_narrow | 0.5 um / 16 um | 4 : 16 | 2 | DBBABBBBABBBBABBBBABBD | 33.4 kohm | 134 kohm |
 | resistor_array_wide | 2 um / 25 um | 3 : 12 | 2 | DBBBABBBABBBABBBD | 9.8 kohm | 39.3 kohm |
 
-The cap_cmim arrays are listed below. Their units run from 5 um for filters and trims through 12 um for the OTRA's Miller capacitor (four units are about 0.87 pF) to 30 um, the kit's largest, for C1 and C4 (about 4.3 pF each).
+The cap_cmim arrays are listed below. Their units run from 5 um for filters and trims through 12 um for the OTRA's Miller capacitor (four units are about 0.87 pF) to 30 um, the kit's largest, for C1 and C4 (4.1417 pF each in the committed sizing, four units of 26.22 um).
 
 | Cell | Unit W / L | Units A : B | Dummies | Pattern |
 |---|---|---|---|---|
@@ -201,7 +203,7 @@ The sign-off's lvs is Magic and Netgen. The kit's KLayout LVS (`run_lvs.py --run
 
 ### 5.5 Own Layout Checks
 
-The project's own layout checks are KLayout DRC scripts in `rules/`, which `make checks` runs on the GDS of every test cell (`make test` runs them too). Each prints one line `check NAME CELL: pass (...)` or `check NAME CELL: fail (...)` with its figures, writes its markers to `build/checks/NAME.CELL.lyrdb` and exits non-zero on a violation or on an input that it cannot read. One check on one cell is run as `make checks CHECKS=ring LAYOUTS=build/gds/pair_nmos.gds`. The kit's own decks run inside `signoff run` and are not repeated here. The checks are listed below.
+The project's own layout checks are KLayout DRC scripts in `rules/`, which `make checks` runs on the GDS of every test cell (`make test` runs them too). Each prints exactly one line that starts `check NAME CELL:`, with its figures on a pass or a violation and the cause when it cannot run, and writes its markers to `build/checks/NAME.CELL.lyrdb`. One check on one cell is run as `make checks CHECKS=ring LAYOUTS=build/gds/pair_nmos.gds`. The kit's own decks run inside `signoff run` and are not repeated here. The checks are listed below.
 
 | Check | Script | Rule | Figure printed |
 |---|---|---|---|
@@ -209,9 +211,19 @@ The project's own layout checks are KLayout DRC scripts in `rules/`, which `make
 | latch-up | `rules/latch_up.drc` | every part of N+ outside an n-well lies within 20 um of a substrate tie (LU.b) | farthest N+ from a tie, in um |
 | wide metal | `rules/wide_metal.drc` | wide-metal spacing on Metal1 to Metal5 and TopMetal2, section 5.6 | least space beside a wide line, in um |
 
-A substrate tap is Activ with pSD outside NWell and an n-well tap is Activ without pSD inside NWell, neither under GatPoly. A tap polygon with a hole is a ring. One without a hole is an open ring when its extent reaches over a device, and a plain tie otherwise. Contacts count on the side of the hole that they sit beside, with the corners on the south and north sides as the rings are drawn (section 3.5).
+The three checks share the exit codes below, and `make checks` fails on any code other than 0.
 
-N+ is Activ without pSD, as in the kit's deck, because Magic writes no nSD. A substrate tie is p+ Activ outside NWell with a contact on it. The farthest distance is found by halving, with the ties grown by a 256-sided polygon inside the circle, so a distance is never read short and at most 0.002 um long at 25 um. A cell without N+ outside an n-well passes with no distance.
+| Exit code | Outcome |
+|---|---|
+| 0 | pass |
+| 1 | rule violation |
+| 2 | the check cannot run: input missing or unreadable, cell missing, several top cells and no `-rd cell=`, a bad option (a contact limit that is not a whole number of 1 or more, a report folder that does not exist), or a cell without a device |
+
+Every check refuses a cell that holds no device, because a check that finds nothing to check must not read as a pass. A device is a MOS gate (Activ under GatPoly), an rppd body (PolyRes, 128/0) or a MIM plate (36/0). A cell with devices but nothing of the checked kind still passes, for example one without N+ outside an n-well or without a wide line.
+
+A substrate tap is Activ with pSD outside NWell and an n-well tap is Activ without pSD inside NWell, neither under GatPoly. A tap polygon with a hole is a ring. One without a hole is an open ring when its extent reaches over a device, and a plain tie otherwise. Every edge of the hole is a side, so an L-shaped ring has six sides and each needs its contacts. A contact counts on the side nearest to it, and one as near to two sides (in an outer corner of the loop) counts on the south or north side, as the rings are drawn (section 3.5). Where a ring has more than one side facing the same way, the side is named with the position of its edge (`east at x 4.00 um`), and with its extent where two such edges lie on one line (`north at y 8.00 um from x 8.00 to 12.00 um`).
+
+N+ is Activ without pSD, as in the kit's deck, because Magic writes no nSD. A substrate tie is p+ Activ outside NWell with a contact inside it, and a contact that only touches or overlaps its edge makes no tie. The farthest distance is found by halving, with the ties grown by a 256-sided polygon inside the circle, so a distance is never read short and at most 0.002 um long at 25 um. A cell without N+ outside an n-well passes with no distance.
 
 The results on the test cells are given below (`make checks`).
 
@@ -246,7 +258,7 @@ In mirror_nmos, mirror_nmos_short and pair_nmos_small the N+ row crosses the mid
 
 The wide part of a layer is its metal opened by half the width limit (shrunk and grown back), so a line of exactly the limit is not wide. The space is measured with projection metrics from the edges of the wide part to the facing edges of any metal of the same layer, notches included. A pair counts where its parallel run is above the run limit and its space is under the space limit, so a space of exactly the limit passes. Shielding is turned off, because one wide line would otherwise hide the wide part of its neighbour. A gap that is found from both sides, or by both rules of a layer, is one violation. The run is that of one pair of straight edges, so a neighbour drawn in steps is judged step by step.
 
-The check prints one line, `check wide_metal CELL: pass (least space S um on LAYER beside a wide line)` or `check wide_metal CELL: fail N violations, least space S um on LAYER beside a wide line (limit L um)`, and writes the markers to the report given with `-rd report=`. It exits 1 on a violation, and with an error line when the input, the cell or the report folder is missing or the GDS cannot be read. The least space is taken over the metal within 20 um of a wide line, over runs above the layer's smaller run limit. The results on the test cells are listed below.
+The check prints one line, `check wide_metal CELL: pass (least space S um on LAYER beside a wide line)` or `check wide_metal CELL: fail N violations, least space S um on LAYER beside a wide line (limit L um)`, and writes the markers to the report given with `-rd report=`. It exits 1 on a violation, and 2 with an error line when it cannot run (section 5.5). The least space is taken over the metal within 20 um of a wide line, over runs above the layer's smaller run limit. The results on the test cells are listed below.
 
 | Cells | Least space | Layer | Limit there |
 |---|---|---|---|
@@ -316,7 +328,7 @@ The budget over the nine locked corners, at the steady state of the full model w
 | peak output current at 1.25 Vpp | 68.5 uA (A), 68.3 uA (B), 10 pF load included | fast_cold |
 | peak input current | 21.2 uA (B), 3.6 uA (A) | fast_cold |
 
-The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (1.092 against 1.087 uS).
+The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (1.094 against 1.089 uS in the committed report).
 
 The model gives both inputs of an OTRA the same transresistance. The measured plus input lags the minus input by 1.0 to 1.5 degrees at 1 MHz (`plus_lag_deg`, the mirror of the plus path), and B's plus input carries R2's current, so the quadrature error can be that much larger than the model's 3.11 degrees. The oscillation bench will measure it.
 
@@ -349,15 +361,15 @@ The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_o
 
 A start-up time is printed only for a run whose final amplitude is 0.5 Vpp or more and whose envelope drifts by 10 % or less across the window. A missing, empty or garbled file, too few periods, or an output that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
 
-The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. It ran at 1.1513 MHz against 1.1514 MHz from eq. (13), and grew at 0.0102 /us against 0.0104 /us from sigma = G5 (1 - 1/k) / (2 C4) (tests/ideal_bench.test). It is a study, never signed off.
+The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. With the committed sizes it runs at 1.16431 MHz against 1.16434 MHz from eq. (13), grows at 0.0158 /us against 0.0161 /us from sigma = G5 (1 - 1/k) / (2 C4), and V02 lags V01 by 5.15 degrees more than 90, as the growing loop predicts (tests/ideal_bench.test, case `sized`, run in CI). It is a study, never signed off.
 
 ### 7.1 Amplitude-Control Study
 
 The amplitude-control study bench (`quadrature_oscillator_tb_agc.sch`) runs the netlist of the architecture, section 3.1, with R1, R2, R3, C1, C4, R5a and R5b from the size file and 10 pF on each output. Each OTRA is the behavioural model `otra_model.spice`, with 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)), R0 = r0_max, Cp and p2 from the size file, 200 Ohm from each input to mid-rail, an output that stops 0.35 V from either rail (a soft clamp 10 mV wide on the gain node), and an optional output current limit (ilim_b on OTRA B). The mid-rail is VDD / 2. The shunt from node T of the R5 T-network to mid-rail is a behavioural conductance set by `agc_model.spice`, a full-wave rectifier of V02 scaled by pi / 2 with one pole at the ripple frequency, and a PI control of gain kp and zero, clamped between 0 and gmax, whose integrator stops while the output is clamped. From tfreeze on, the proportional term and the integrator stop, so the shunt holds kp times the integrator. The bench has no supply ramp: it starts from 10 mV on C1 at t = 0, and cscale multiplies C1, C4 and Cp (1.235 gives the RC product of slow_hot). It is a study, never signed off.
 
-The control's values were chosen with the bench and are listed below.
+The control's values were chosen with the bench at the first sizing (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF) and are listed below with the reasons of that choice. They have not been tuned again for the present sizing.
 
-| Parameter | Value | Reason |
+| Parameter | Value | Reason at the first sizing |
 |---|---|---|
 | kp | 2 mS/V | start-up near 16 us, ripple share of THD under 0.5 % |
 | zero | 15 kHz | no hunting, 2 % settling near 25 us |
@@ -375,23 +387,26 @@ The control's values were chosen with the bench and are listed below.
 | thd_frozen_percent | THD of the last N periods after -freeze, each output divided by its envelope's exponential trend first | |
 | ripple_thd_percent | THD of the live window less thd_frozen_percent | under 1 % |
 
-tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23). It also runs the start from 1 mV and OTRA B's output current limited above and below its peak. The runs that chose the values are listed in section 6 of the sizing report.
+tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23). It also runs slow_hot with the control frozen from 50 us, the start from 1 mV and OTRA B's output current limited above and below its peak. The runs that chose the values are listed in section 6 of the sizing report.
 
-The results at the chosen values are given below, from runs of the first sizing (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF). With the sizing of the measured OTRA, tests/agc_bench.test reads the slow_hot frequency 1.25 % below the project's eq. (23), past its 1 % bound, and that case is a listed miss (tests/misses); the table has not been run again at the new sizes. The two supplies differ only in headroom, because the clip level is the model's only dependence on the supply, and all of the THD is the ripple's share (the frozen control gives under 1e-5 %).
+The results at the chosen values and the committed sizes are given below, at 2.7 V, from the cases `typical`, `slow_hot` and `slow_hot_frozen` of tests/agc_bench.test (run in CI). Two of them miss a bound of the study at the slow_hot RC product, the frequency against eq. (23) and the ripple's share of THD, and both are listed misses (tests/misses). All of the THD is the ripple's share, since the frozen control gives under 1e-4 %. The same cases at 3.6 V, run once outside CI, differ only in headroom (0.640 V and 0.668 V), because the clip level is the model's only dependence on the supply.
 
-| Figure | typical RC, 2.7 V | typical RC, 3.6 V | slow_hot RC, 2.7 V | slow_hot RC, 3.6 V |
-|---|---|---|---|---|
-| frequency, against the project's eq. (23) | 0.9664 MHz (-0.07 %) | 0.9664 MHz | 0.7843 MHz (+0.16 %) | 0.7843 MHz |
-| quadrature error | 1.83 deg | 1.83 deg | 2.04 deg | 2.04 deg |
-| THD | 0.26 % | 0.26 % | 0.43 % | 0.43 % |
-| start-up | 16.5 us | 16.5 us | 17.9 us | 17.9 us |
-| amplitude | 1.251 Vpp | 1.251 Vpp | 1.249 Vpp | 1.249 Vpp |
-| headroom to the clip level | 0.165 V | 0.615 V | 0.195 V | 0.645 V |
-| mean shunt, G5 at it | 298 uS, 0.70 uS | same | 283 uS, 0.74 uS | same |
+| Figure | typical RC | slow_hot RC |
+|---|---|---|
+| frequency, against the project's eq. (23) | 0.9833 MHz (+0.76 %) | 0.8000 MHz (+1.25 %) |
+| frequency with the control frozen | 0.9719 MHz (-0.40 %) | 0.7869 MHz (-0.42 %) |
+| quadrature error | 3.31 deg | 3.71 deg |
+| THD | 0.85 % | 1.26 % |
+| start-up | 11.0 us | 15.1 us |
+| amplitude | 1.250 Vpp | 1.239 Vpp |
+| headroom to the clip level | 0.190 V | 0.218 V |
+| mean shunt, G5 at it | 196 uS, 1.02 uS | 216 uS, 0.94 uS |
 
-The ripple raises the frequency by 0.37 % (typical) and 0.6 % (slow_hot) against the frozen control and adds 0.15 to 0.3 degrees of quadrature error. From a 1 mV disturbance the start-up is 19.8 us (typical RC) and 22.1 us (slow_hot RC), with every other figure unchanged. OTRA B peaks at 61 uA in steady state and at 81 uA in the start-up overshoot (72 uA at slow_hot). With B's output current limited to 80 uA or more nothing changes. From 57 to 75 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach (at 70 uA: 1.79 Vpp, 0.926 MHz, THD 5.0 %, shunt at gmax). At 45 uA the loop runs at 0.850 MHz (-12 %) with 5.3 degrees of quadrature error and 9.4 % THD. B's output stage must therefore deliver about 1.35 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
+The ripple raises the frequency by 1.2 % (typical) and 1.7 % (slow_hot) against the frozen control, three times what the first sizing gave (0.37 % and 0.6 %). The frozen runs decay by 31 % and 44 % over their last ten periods, and these differences include that. The detector of the transistor-level control must therefore keep the ripple small, or its shift is carried in the frequency budget. From a 1 mV disturbance the start-up is 14.8 us (typical RC, case `small_kick`) and 19.7 us (slow_hot RC, once outside CI), with every other figure unchanged.
 
-The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V the headroom falls to 0.113 V, because the start-up overshoot grows with the growth rate. The hunting figure leaves out the start-up overshoot (33 % at typical), which the headroom bound covers.
+OTRA B's output current, read once outside CI from the model's output source at 3.3 V, peaks at 62 uA in steady state and at 79 uA in the start-up overshoot at the typical RC product (57 and 70 uA at slow_hot's). With B's output current limited to 75 uA or more nothing changes (100 uA is the case `limit_above`, 75 and 80 uA were run once outside CI). At 57 and 65 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach, at 1.52 and 1.64 Vpp, 5.6 % and 3.6 % below eq. (23), with 6.6 % and 5.3 % THD and the shunt near gmax. At 70 uA the envelope hunts by 73 % about 1.02 Vpp. At 45 uA (case `limit_below`) the loop runs at 0.8665 MHz (11.2 % below eq. (23)) with 3.94 degrees of quadrature error and 9.1 % THD. B's output stage must therefore deliver about 1.27 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
+
+The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V, run once outside CI, the headroom falls to 0.142 V, because the start-up overshoot grows with the growth rate (37 % of the final peak, against 30 % at typical). The hunting figure leaves out the start-up overshoot, which the headroom bound covers.
 
 ## 8 OTRA and Bias Generator
 
@@ -418,7 +433,7 @@ Every current of the OTRA is a multiple of the 5 uA that IBIAS carries, so the b
 | compensation | CMILLERN, CMILLERP | two cap_cmim Miller capacitors of 16 um square from OUT to ZN and ZP set Cp near 0.86 pF |
 | reference | RTOP, RBOTTOM, CREF | 1 MOhm rppd a side, bypassed by 2 pF |
 
-The output stage is class AB, chosen against a class A stage of the same gm2 by their current at fast_hot and 3.6 V, where the oscillator's 400 uA row is tightest. `make study` runs the comparison (`blocks/otra/otra_study_output_stage.spice`), with the class A variant typed out from the OTRA netlist: its output PMOS is a 105 uA source, 1.5 times the 69 uA peak of OTRA B at the set point. The results at fast_hot and 3.6 V with an ideal 5 uA bias are given below.
+The output stage is class AB, chosen against a class A stage of the same gm2 by their current at fast_hot and 3.6 V, where the oscillator's 400 uA row is tightest. `make study` runs the comparison (`blocks/otra/otra_study_output_stage.spice`), with the class A variant typed out from the OTRA netlist: its output PMOS is a 105 uA source, about 1.5 times the peak output current of OTRA B at the set point (68.3 uA at fast_cold in the sizing report). The results at fast_hot and 3.6 V with an ideal 5 uA bias are given below.
 
 | Output stage | OTRA supply | gm2 | output devices' current |
 |---|---|---|---|
@@ -436,7 +451,7 @@ The bias generator is a threshold-referenced self-biased loop. A follower places
 | bias current (IBA) | 4.39 uA (slow_hot) to 5.65 uA (slow_devices_fast_passives), 5.08 uA at typical |
 | own supply current, outputs excluded | 8.97 to 11.78 uA |
 | start-up ratio at slow_cold and fast_cold | 1.0000 and 1.0000 |
-| start-up ratio with the start-up device removed (fault no_startup) | 4e-8 at both |
+| start-up ratio with the start-up device removed (fault no_startup) | 2.30e-8 at slow_cold, 2.32e-8 at fast_cold |
 
 Without the start-up device the loop still starts by leakage: at fast_cold between 10 and 40 ms after the ramp, at slow_cold not within 2 s, and at the hot corners by itself. The fault is therefore caught only at the two cold corners that the row names, with a margin in time at fast_cold.
 
@@ -473,7 +488,7 @@ The 40 uA inputs and 10 uA input amplifiers that damp the inputs (section 8.6) c
 
 ### 8.5 Planted Fault
 
-The fault `no_startup` (tests/faults/no_startup.patch) removes the start-up device from the bias generator's schematic and must fail `spec:bias_startup`. It does: the ratio reads 4e-8 at slow_cold and fast_cold.
+The fault `no_startup` (tests/faults/no_startup.patch) removes the start-up device from the bias generator's schematic and must fail `spec:bias_startup`. It does: the ratio reads 2.30e-8 at slow_cold and 2.32e-8 at fast_cold (the faults check of `signoff run signoff/otra.toml`).
 
 ### 8.6 Own Loops in the Oscillator Positions
 
@@ -502,10 +517,10 @@ On a fresh machine of the project's kind, two commands set up and run everything
 
 | Command | Action |
 |---|---|
-| `make` | builds every netlist (xschem) and layout (Magic), then runs `signoff run` on each configuration |
+| `make` | builds every netlist (xschem) and layout (Magic), runs the own layout checks and the OTRA studies, then runs `signoff run` on each configuration |
 | `make test` | runs the own tests, the own layout checks and the OTRA studies, then the same sign-off |
 
-`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
+`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. A goal other than `help`, `pending` and `clean` stops before any tool runs on another `PDK` or on the first kit file missing under `$PDK_ROOT`, and each netlist rule reads the size files and the schematic's `tcleval` attributes in tclsh (`blocks/check_sizes.tcl`) before xschem, which hides their Tcl errors, so that a failure names the file, block and key at fault. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
 
 ## 11 Repository
 
