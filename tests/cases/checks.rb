@@ -100,14 +100,7 @@ class Case
   L_CORNERS = [[-0.25, -0.25], [8.25, -0.25], [8.25, 4.25], [4.25, 4.25], [4.25, 8.25], [-0.25, 8.25]]
 
   def l_ring(contacts: {})
-    stretches = [[-0.5, -0.5, 8.5, 0], [8, 0, 8.5, 4.5], [4, 4, 8.5, 4.5],
-                 [4, 4, 4.5, 8.5], [-0.5, 8, 4.5, 8.5], [-0.5, 0, 0, 8]]
-    grow = 0.03
-    stretches.each do |x0, y0, x1, y1|
-      rect(:activ, x0, y0, x1, y1)
-      rect(:metal1, x0, y0, x1, y1)
-      rect(:psd, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-    end
+    tap_loop([[0, 0], [8, 0], [8, 4], [4, 4], [4, 8], [0, 8]])
     L_CORNERS.each { |x, y| cut(x, y) }
     L_STRETCHES.each do |side, (a, b, line, along_x, count)|
       cuts(contacts.fetch(side, count), a, b, line, along_x)
