@@ -26,7 +26,7 @@ def conclude(line, code)
 end
 
 def refuse(reason)
-  conclude("check latch_up #{$name}: fail (#{reason})", 2)
+  conclude("check latch_up #{$name}: error, #{reason}", 2)
 end
 
 # Saving a report into a missing folder raises after the check, and no

@@ -26,7 +26,7 @@ def conclude(line, code)
 end
 
 def refuse(reason)
-  conclude("check ring #{$name}: fail (#{reason})", 2)
+  conclude("check ring #{$name}: error, #{reason}", 2)
 end
 
 least = ($contacts || "2").to_s

@@ -139,7 +139,7 @@ test ring-check-16 {drawn ring: a limit of 9 passes and 10 fails} -body {
 
 test ring-check-17 {a missing input fails without figures} -body {
     run_check ring [file join $::cases nothing.gds] {cell nothing}
-} -match glob -result "2: check ring nothing: fail (no input *nothing.gds')"
+} -match glob -result "2: check ring nothing: error, no input *nothing.gds'"
 
 test ring-check-18 {a garbled input fails} -body {
     set garbled [file join $::cases garbled.gds]
@@ -147,15 +147,15 @@ test ring-check-18 {a garbled input fails} -body {
     puts $handle "not a layout"
     close $handle
     run_check ring $garbled {cell garbled}
-} -match glob -result "2: check ring garbled: fail (input * cannot be read: *)"
+} -match glob -result "2: check ring garbled: error, input * cannot be read: *"
 
 test ring-check-19 {a garbled contact limit fails} -body {
     list [check_case ring ring_pass {contacts two}] [check_case ring ring_pass {contacts 0}]
-} -match glob -result "{2: *contacts must be a whole number*} {2: *contacts must be a whole number*}"
+} -match glob -result "{2: *: error, contacts must be a whole number*} {2: *: error, contacts must be a whole number*}"
 
 test ring-check-20 {a cell that is not in the input fails} -body {
     run_check ring [file join $::cases ring_pass.gds] {cell other}
-} -match glob -result "2: check ring other: fail (*)"
+} -match glob -result "2: check ring other: error, *"
 
 # Hand calculation: ring_l has a cut every 0.5 um on the centre line of the
 # loop. The inner east side has cuts at y 4.25 to 8.25 um, 9 in all, of
@@ -210,25 +210,25 @@ test ring-check-32 {U-shaped ring: the top of either arm with 1 contact fails an
 
 test ring-check-26 {a cell that is not in the input is named} -body {
     run_check ring [file join $::cases ring_pass.gds] {cell other}
-} -match glob -result "2: check ring other: fail (no cell other in *ring_pass.gds)"
+} -match glob -result "2: check ring other: error, no cell other in *ring_pass.gds"
 
 test ring-check-27 {an input without a cell, or with two top cells and none given, fails} -body {
     list [run_check ring [file join $::cases no_cell.gds]] [run_check ring [file join $::cases two_cells.gds]]
-} -match glob -result "{2: check ring no_cell: fail (no cell in *no_cell.gds)}\
-    {2: check ring two_cells: fail (2 top cells in *two_cells.gds, give one with -rd cell=)}"
+} -match glob -result "{2: check ring no_cell: error, no cell in *no_cell.gds}\
+    {2: check ring two_cells: error, 2 top cells in *two_cells.gds, give one with -rd cell=}"
 
 test ring-check-28 {a report in a folder that does not exist fails before the check} -body {
     check_case ring ring_pass [list report [file join $::cases nofolder ring_pass.lyrdb]]
-} -match glob -result "2: check ring ring_pass: fail (report folder of *nofolder/ring_pass.lyrdb is missing)"
+} -match glob -result "2: check ring ring_pass: error, report folder of *nofolder/ring_pass.lyrdb is missing"
 
 test ring-check-29 {an empty cell, or a ring around no device, cannot be checked} -body {
     list [check_case ring empty] [check_case ring ring_no_device]
-} -result [list "2: check ring empty: fail (no MOS gate, rppd body or MIM plate in the cell)" \
-    "2: check ring ring_no_device: fail (no MOS gate, rppd body or MIM plate in the cell)"]
+} -result [list "2: check ring empty: error, no MOS gate, rppd body or MIM plate in the cell" \
+    "2: check ring ring_no_device: error, no MOS gate, rppd body or MIM plate in the cell"]
 
 test ring-check-30 {GatPoly over no Activ is no device} -body {
     check_case ring ring_poly_only
-} -result "2: check ring ring_poly_only: fail (no MOS gate, rppd body or MIM plate in the cell)"
+} -result "2: check ring ring_poly_only: error, no MOS gate, rppd body or MIM plate in the cell"
 
 # ============================================================================
 # Latch-up check
@@ -281,7 +281,7 @@ test latch-check-9 {a layout without N+ passes} -body {
 
 test latch-check-10 {a missing input fails without figures} -body {
     run_check latch_up [file join $::cases nothing.gds] {cell nothing}
-} -match glob -result "2: check latch_up nothing: fail (no input *nothing.gds')"
+} -match glob -result "2: check latch_up nothing: error, no input *nothing.gds'"
 
 test latch-check-11 {a garbled input fails} -body {
     set garbled [file join $::cases garbled.gds]
@@ -289,7 +289,7 @@ test latch-check-11 {a garbled input fails} -body {
     puts $handle "not a layout"
     close $handle
     run_check latch_up $garbled {cell garbled}
-} -match glob -result "2: check latch_up garbled: fail (input * cannot be read: *)"
+} -match glob -result "2: check latch_up garbled: error, input * cannot be read: *"
 
 test latch-check-12 {a contact off the tie that touches its edge makes no tie} -body {
     check_case latch_up latch_cut_outside
@@ -302,27 +302,27 @@ test latch-check-13 {a contact over the tie edge by 0.005 um makes no tie, one f
 
 test latch-check-15 {a cell that is not in the input fails} -body {
     run_check latch_up [file join $::cases latch_20.gds] {cell other}
-} -match glob -result "2: check latch_up other: fail (no cell other in *latch_20.gds)"
+} -match glob -result "2: check latch_up other: error, no cell other in *latch_20.gds"
 
 test latch-check-16 {an input without a cell, or with two top cells and none given, fails} -body {
     list [run_check latch_up [file join $::cases no_cell.gds]] [run_check latch_up [file join $::cases two_cells.gds]]
-} -match glob -result "{2: check latch_up no_cell: fail (no cell in *no_cell.gds)}\
-    {2: check latch_up two_cells: fail (2 top cells in *two_cells.gds, give one with -rd cell=)}"
+} -match glob -result "{2: check latch_up no_cell: error, no cell in *no_cell.gds}\
+    {2: check latch_up two_cells: error, 2 top cells in *two_cells.gds, give one with -rd cell=}"
 
 test latch-check-17 {a report in a folder that does not exist fails before the check} -body {
     list [check_case latch_up latch_20 [list report [file join $::cases nofolder latch_20.lyrdb]]] \
         [check_case latch_up latch_no_nplus [list report [file join $::cases nofolder latch_no_nplus.lyrdb]]]
-} -match glob -result "{2: check latch_up latch_20: fail (report folder of *nofolder/latch_20.lyrdb is missing)}\
-    {2: check latch_up latch_no_nplus: fail (report folder of *nofolder/latch_no_nplus.lyrdb is missing)}"
+} -match glob -result "{2: check latch_up latch_20: error, report folder of *nofolder/latch_20.lyrdb is missing}\
+    {2: check latch_up latch_no_nplus: error, report folder of *nofolder/latch_no_nplus.lyrdb is missing}"
 
 test latch-check-18 {an empty cell, or N+ and a tie without a device, cannot be checked} -body {
     list [check_case latch_up empty] [check_case latch_up latch_no_device]
-} -result [list "2: check latch_up empty: fail (no MOS gate, rppd body or MIM plate in the cell)" \
-    "2: check latch_up latch_no_device: fail (no MOS gate, rppd body or MIM plate in the cell)"]
+} -result [list "2: check latch_up empty: error, no MOS gate, rppd body or MIM plate in the cell" \
+    "2: check latch_up latch_no_device: error, no MOS gate, rppd body or MIM plate in the cell"]
 
 test latch-check-19 {GatPoly over no Activ is no device} -body {
     check_case latch_up latch_poly_only
-} -result "2: check latch_up latch_poly_only: fail (no MOS gate, rppd body or MIM plate in the cell)"
+} -result "2: check latch_up latch_poly_only: error, no MOS gate, rppd body or MIM plate in the cell"
 
 test latch-check-20 {a MOS gate, an rppd body or a MIM plate alone is a cell to check} -body {
     list [check_case latch_up latch_mos_only] [check_case latch_up latch_rppd_only] [check_case latch_up latch_mim_only]
