@@ -184,6 +184,78 @@ proc note_failure {command code result operation} {
 }
 
 # ============================================================================
+# Values
+# ============================================================================
+
+# Every value must be a decimal number above zero, except the keys below.
+# Tcl's own number test is not enough, because it takes hexadecimal and
+# octal forms that ngspice reads otherwise.
+namespace eval checker {
+    variable count_keys {fingers ratio units output sense periods coarse_steps bisect_steps}
+}
+
+proc is_number {value} {
+    return [expr {[regexp {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                  && [string is double -strict $value] && $value > 0}]
+}
+
+proc is_count {value least} {
+    return [expr {[regexp {^(0|[1-9][0-9]*)$} $value] && $value >= $least}]
+}
+
+# Why a value is refused, or "" when it is taken
+proc refusal {key value} {
+    if {$key eq "type"} {
+        return [expr {$value in {nmos pmos} ? "" : "is not nmos or pmos"}]
+    }
+    if {$key eq "pattern"} {
+        return [expr {[regexp {^[A-Z/]*$} $value] ? "" : "holds other than capital letters and /"}]
+    }
+    if {[string match *dummies $key]} {
+        return [expr {[is_count $value 0] ? "" : "is not a whole number of 0 or more"}]
+    }
+    if {$key in $checker::count_keys || [string match *_units $key]} {
+        # A list of counts, or of letters each with its count
+        set refused "is not a whole number of 1 or more"
+        if {[catch {llength $value} length] || $length == 0} {
+            return $refused
+        }
+        set counts $value
+        if {$length % 2 == 0 && [regexp {^[A-Z]$} [lindex $value 0]]} {
+            set counts {}
+            foreach {letter count} $value {
+                if {![regexp {^[A-Z]$} $letter]} {
+                    return $refused
+                }
+                lappend counts $count
+            }
+        }
+        foreach count $counts {
+            if {![is_count $count 1]} {
+                return $refused
+            }
+        }
+        return ""
+    }
+    return [expr {[is_number $value] ? "" : "is not a number above zero"}]
+}
+
+proc check_values {} {
+    dict for {block keys} $::sizes {
+        set path [dict get $checker::owner $block]
+        if {[catch {dict size $keys}]} {
+            fail "$path, block $block: its sizes are not key and value pairs"
+        }
+        dict for {key value} $keys {
+            set reason [refusal $key $value]
+            if {$reason ne ""} {
+                fail "$path, block $block, key $key: '$value' $reason"
+            }
+        }
+    }
+}
+
+# ============================================================================
 # Attributes
 # ============================================================================
 
@@ -258,5 +330,6 @@ if {![file readable [lindex $argv 0]]} {
     fail "schematic [lindex $argv 0] cannot be read"
 }
 load_sizes [lrange $argv 1 end]
+check_values
 check_schematic [lindex $argv 0]
 exit 0

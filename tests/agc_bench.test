@@ -265,7 +265,7 @@ test agc-bench-12 {a missing size file fails the netlist} -body {
 
 test agc-bench-13 {a garbled gain fails the netlist} -body {
     lassign [build_copy garbled_gain {replace_matching {(\n    kp +)[^\n]+} {\12m0}}] code output copy
-    list $code [string match "*attribute kp: expected floating-point number but got \"2m0\"*" $output] [file exists $copy]
+    list $code [string match "*sizes: blocks/quadrature_oscillator/sizes.tcl, block amplitude_control, key kp: '2m0' is not a number above zero*" $output] [file exists $copy]
 } -result {1 1 0}
 
 test agc-bench-14 {a missing gmax fails the netlist} -body {

@@ -169,7 +169,7 @@ test ideal-8 {a missing size file fails the netlist} -body {
 
 test ideal-9 {a garbled value fails the netlist} -body {
     lassign [build_copy garbled_value {replace_matching {(\n    r2 +)[0-9.e+-]+} {\1 33k0}}] code output copy
-    list $code [string match "*instance R2, attribute value: expected floating-point number but got \"33k0\"*" $output] [file exists [file join $root $copy]]
+    list $code [string match "*sizes: blocks/quadrature_oscillator/sizes.tcl, block network, key r2: '33k0' is not a number above zero*" $output] [file exists [file join $root $copy]]
 } -result {1 1 0}
 
 test ideal-10 {an unbalanced brace fails the netlist} -body {

@@ -103,6 +103,87 @@ test inputs-2 {a missing close-brace in the oscillator size file gives Tcl's err
         [lost_files $folder $path]
 } -result {1 1 0 {}}
 
+# Size values: a size file that Tcl reads without error may still hold a
+# value that xschem would write into the netlist
+
+# make of one bias netlist from a copy whose bias block has one line changed
+proc bias_value {name pattern replacement} {
+    set path blocks/otra/sizes.tcl
+    set folder [scratch_copy $name]
+    damage $folder $path $pattern $replacement
+    lassign [run_make $folder {} build/netlist/bias.spice] status output
+    set netlist [file join $folder build netlist bias.spice]
+    list $status $output [expr {[file exists $netlist] ? [read_binary $netlist] : ""}] [lost_files $folder $path]
+}
+
+test inputs-7 {a letter O for a zero in a length is refused with the block, file, key and value} -body {
+    lassign [bias_value letter_in_number {^(    nmos_l +)4\.0$} {\14.O}] status output netlist lost
+    list [expr {$status > 0}] \
+        [string match "*sizes: blocks/otra/sizes.tcl, block bias, key nmos_l: '4.O' is not a number above zero*" $output] \
+        $netlist $lost
+} -result {1 1 {} {}}
+
+test inputs-8 {a negative width is refused} -body {
+    lassign [bias_value negative_width {^(    nmos_w +)5\.0$} {\1-5.0}] status output netlist lost
+    list [expr {$status > 0}] \
+        [string match "*sizes: blocks/otra/sizes.tcl, block bias, key nmos_w: '-5.0' is not a number above zero*" $output] \
+        $netlist $lost
+} -result {1 1 {} {}}
+
+test inputs-9 {a count of 2.5 is refused} -body {
+    lassign [bias_value half_count {^(    res_units +)8$} {\12.5}] status output netlist lost
+    list [expr {$status > 0}] \
+        [string match "*sizes: blocks/otra/sizes.tcl, block bias, key res_units: '2.5' is not a whole number of 1 or more*" $output] \
+        $netlist $lost
+} -result {1 1 {} {}}
+
+test inputs-10 {the smallest number that the size files use, 1e-18, reaches the netlist} -body {
+    lassign [bias_value smallest_number {^(    nmos_l +)4\.0$} {\11e-18}] status output netlist lost
+    list $status [regexp { l=1e-18u } $netlist] $lost
+} -result {0 1 {}}
+
+# The value rules alone, on the mirror_nmos block of the primitives size
+# file: each bound just inside and just past
+proc mirror_values {name pattern replacement} {
+    set path blocks/primitives/sizes.tcl
+    set folder [scratch_copy $name]
+    damage $folder $path $pattern $replacement
+    set command [list [info nameofexecutable] [file join $folder blocks check_sizes.tcl] \
+        [file join $folder blocks primitives mirror_nmos.sch] [file join $folder $path]]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status [string map [list $folder/ ""] [string trim $output]] [lost_files $folder $path]
+}
+
+set mirror_nmos {^(    w +)2\.0(\n    l +4\.0\n    fingers +)2(\n    ratio +2\n    dummies +)1$}
+
+test inputs-11 {a width of 1e-18, a count of 1 and dummies of 0 are taken} -body {
+    mirror_values least_values $mirror_nmos {\11e-18\21\30}
+} -result {0 {} {}}
+
+test inputs-12 {a width of 0, a count of 0 and dummies of -1 are refused} -body {
+    list [mirror_values zero_width $mirror_nmos {\10\22\31}] \
+        [mirror_values zero_count $mirror_nmos {\12.0\20\31}] \
+        [mirror_values negative_dummies $mirror_nmos {\12.0\22\3-1}]
+} -result [list \
+    {1 {sizes: blocks/primitives/sizes.tcl, block mirror_nmos, key w: '0' is not a number above zero} {}} \
+    {1 {sizes: blocks/primitives/sizes.tcl, block mirror_nmos, key fingers: '0' is not a whole number of 1 or more} {}} \
+    {1 {sizes: blocks/primitives/sizes.tcl, block mirror_nmos, key dummies: '-1' is not a whole number of 0 or more} {}}]
+
+test inputs-13 {a negative width stops the layout before Magic draws it} -body {
+    set path blocks/primitives/sizes.tcl
+    set folder [scratch_copy layout_width]
+    damage $folder $path $::mirror_nmos {\1-2.0\22\31}
+    lassign [run_make $folder {} build/gds/mirror_nmos.gds] status output
+    list [expr {$status > 0}] \
+        [string match "*sizes: $path, block mirror_nmos, key w: '-2.0' is not a number above zero*" $output] \
+        [file exists [file join $folder build gds mirror_nmos.gds]] \
+        [lost_files $folder $path]
+} -result {1 1 0 {}}
+
 # Process kit
 
 test inputs-3 {make PDK=nokit is refused by name before any tool runs} -body {

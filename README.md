@@ -20,7 +20,7 @@ The state of each part is given in the table below.
 
 The project needs the `signoff` command of the machine image, which judges every layout, netlist and bench against the locked specification in `signoff/*.limits.toml`. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
-A stretch row gates nothing, and signoff prints a stretch row that gets no value only as a note, so a figure name misspelt in a testbench would still end in `SIGNOFF PASS`. Each testbench's own test therefore runs the testbench on stand-in cells and fails when a figure that any row of its configuration reads (binding, stretch or own) is not printed (`row_figures` and `unprinted` in `tests/bench.tcl`, tested by `tests/rows.test`). These tests run no corner, so a measure that fails at one corner only leaves a stretch row without a value at that corner, and signoff notes it there.
+A stretch row gates nothing, and signoff prints a stretch row that gets no value only as a note, so a figure name misspelt in a testbench would still end in `SIGNOFF PASS`. Each testbench's own test therefore runs the testbench on stand-in cells and fails when a figure that any row of its configuration reads (binding, stretch or own) is not printed (`row_figures` and `unprinted` in `tests/bench.tcl`, tested by `tests/rows.test`). These tests run no corner, so a measure that fails at one corner only would leave a stretch row without a value there, which signoff only notes. After each `signoff run`, `make signoff` and `make test` therefore read `build/signoff/NAME/report.json` with `blocks/check_report.tcl`, which judges no figure. It fails when any row (binding, stretch or own) has no value at a corner or sample where its bench ran, and names the row, the number of runs without a value and the first of them, as signoff gives it. Rows whose bench or layout is not built yet are listed in its pass line. Its lines follow the own layout checks (section 5.5): `check values NAME: pass (...)`, `check values NAME: fail (ROW: ...)` with exit 1, and `check values NAME: error, REASON` with exit 2 for a report that is missing, cut short, lacks a section, or holds a row text that it cannot read.
 
 ## 3 Primitives
 
@@ -211,13 +211,13 @@ The project's own layout checks are KLayout DRC scripts in `rules/`, which `make
 | latch-up | `rules/latch_up.drc` | every part of N+ outside an n-well lies within 20 um of a substrate tie (LU.b) | farthest N+ from a tie, in um |
 | wide metal | `rules/wide_metal.drc` | wide-metal spacing on Metal1 to Metal5 and TopMetal2, section 5.6 | least space beside a wide line, in um |
 
-The three checks share the exit codes below, and `make checks` fails on any code other than 0.
+The three checks share the line forms and exit codes below, and `make checks` fails on any code other than 0.
 
-| Exit code | Outcome |
-|---|---|
-| 0 | pass |
-| 1 | rule violation |
-| 2 | the check cannot run: input missing or unreadable, cell missing, several top cells and no `-rd cell=`, a bad option (a contact limit that is not a whole number of 1 or more, a report folder that does not exist), or a cell without a device |
+| Exit code | Line | Outcome |
+|---|---|---|
+| 0 | `check NAME CELL: pass (FIGURES)` | pass |
+| 1 | `check NAME CELL: fail ...`, with the figures and the violations | rule violation |
+| 2 | `check NAME CELL: error, REASON` | the check cannot run: input missing or unreadable, cell missing, several top cells and no `-rd cell=`, a bad option (a contact limit that is not a whole number of 1 or more, a report folder that does not exist), or a cell without a device |
 
 Every check refuses a cell that holds no device, because a check that finds nothing to check must not read as a pass. A device is a MOS gate (Activ under GatPoly), an rppd body (PolyRes, 128/0) or a MIM plate (36/0). A cell with devices but nothing of the checked kind still passes, for example one without N+ outside an n-well or without a wide line.
 
@@ -520,7 +520,7 @@ On a fresh machine of the project's kind, two commands set up and run everything
 | `make` | builds every netlist (xschem) and layout (Magic), runs the own layout checks and the OTRA studies, then runs `signoff run` on each configuration |
 | `make test` | runs the own tests, the own layout checks and the OTRA studies, then the same sign-off |
 
-`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. A goal other than `help`, `pending` and `clean` stops before any tool runs on another `PDK` or on the first kit file missing under `$PDK_ROOT`, and each netlist rule reads the size files and the schematic's `tcleval` attributes in tclsh (`blocks/check_sizes.tcl`) before xschem, which hides their Tcl errors, so that a failure names the file, block and key at fault. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
+`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. A goal other than `help`, `pending` and `clean` stops before any tool runs on another `PDK` or on the first kit file missing under `$PDK_ROOT`, and each netlist rule reads the size files and the schematic's `tcleval` attributes in tclsh (`blocks/check_sizes.tcl`) before xschem, which hides their Tcl errors, so that a failure names the file, block and key at fault. The same script judges every size value, and each layout rule runs it before Magic draws from the size file. A dimension or setting must be a decimal number above zero, a count (fingers, ratio, units, output, sense, periods, steps) a whole number of 1 or more, a number of dummies a whole number of 0 or more, a type nmos or pmos and a pattern capital letters and `/`, and a refusal names the file, block, key and value. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
 
 ## 11 Repository
 
@@ -535,5 +535,5 @@ The repository is laid out by block, as listed below. Build output goes to `buil
 | blocks/otra/ | OTRA and bias generator schematics, symbols, size file, testbenches and study decks |
 | blocks/quadrature_oscillator/ | generated size file, waveform and amplitude-control measurements, behavioural OTRA and control models, study benches |
 | signoff/ | configurations, locked copies of the specification, pending list |
-| tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/faults (planted faults), tests/misses |
+| tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/fixtures (a report written by signoff), tests/faults (planted faults), tests/misses |
 | doc/ | design review table |
