@@ -109,7 +109,7 @@ help:
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make study      OTRA studies: output stage class at fast_hot, own loops in both positions"
-	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS)"
+	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS), then each report read for rows without a value"
 	@echo "make test       own tests, own layout checks, OTRA studies, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
 	@echo "make pending    print the open items of signoff/pending"
@@ -143,10 +143,12 @@ $(OSC_DIR)/sizes.tcl:
 
 # Layouts
 
-# Magic writes rppd without EXTBlock, so KLayout adds it to the GDS
+# Magic writes rppd without EXTBlock, so KLayout adds it to the GDS. The
+# size file is judged first, as for the netlists, because Magic draws from it.
 $(BUILD)/gds/%.gds: $(PRIMITIVE_SRC) $(PRIMITIVE_DIR)/layout.tcl $(PRIMITIVE_DIR)/extblock.rb
 	@mkdir -p $(@D)
 	@rm -f $@
+	@$(TCLSH) blocks/check_sizes.tcl $(PRIMITIVE_DIR)/$*.sch $(PRIMITIVE_SIZES)
 	CELL=$* GDS=$@ $(MAGIC) $(PRIMITIVE_DIR)/layout.tcl </dev/null >$(BUILD)/gds/$*.log 2>&1 \
 		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log; echo "layout: Magic wrote no $@ (see $(BUILD)/gds/$*.log)"; exit 1; }
@@ -220,9 +222,12 @@ $(BUILD)/study/%.log: $(OTRA_DIR)/otra_study_%.spice $(BUILD)/netlist/otra.spice
 
 # Sign-off
 
+# signoff only notes a stretch row without a value at a run, so every
+# report is read for rows without one
 signoff: netlists layouts pending
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
+		$(TCLSH) blocks/check_report.tcl $(BUILD)/signoff/$$config/report.json || exit 1; \
 	done
 
 pending:
