@@ -620,7 +620,8 @@ recorded at each landing, starting with the primitives landing, while the
 benchmark of the extracted oscillator transient is still pending. Findings 5,
 7, 9, 17, 19, 23, 28 and 29 are covered only by benches, studies and runs that
 are not yet built, and each of them stays open until its covering bench lands
-and passes.
+and passes. Findings 40 to 43 are covered by the tests named in their rows,
+which run in CI, and finding 39 by two listed misses and one passing test.
 
 7 Findings While Building the OTRA
 ==================================
@@ -694,9 +695,9 @@ built on the schematic. Each was found by a run, named in its row.
 8 Findings of the Repair Runs
 =============================
 
-The repairs of the own checks and the re-run of the studies at the committed
-sizes raised the findings below. Each was found by a run or a layout case,
-named in its row.
+The repairs of the own checks, the re-run of the studies at the committed
+sizes and the runs on a clean clone of main raised the findings below. Each
+was found by a run or a layout case, named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -738,3 +739,39 @@ named in its row.
        violation and 2 when they cannot run.
      - ``tests/checks.test`` and ``tests/wide_metal.test``, run in CI, each
        case written first and seen failing on the old checks.
+   * - 41
+     - A size value that Tcl reads but that is no number reached the
+       netlist
+     - With ``nmos_l 4.O`` in the bias block, ``make
+       build/netlist/bias.spice`` exited 0 and wrote ``l=4.Ou``, which
+       ngspice reads as l = 4 m (run on a clean clone of main at 678dfef).
+       A width of -5.0 went through as well.
+     - high
+     - ``blocks/check_sizes.tcl`` judges every value before xschem, and
+       before Magic for the layouts: a number above zero, a whole count of
+       1 or more, whole dummies of 0 or more, and names the file, block,
+       key and value.
+     - ``tests/inputs.test`` inputs-7 to inputs-13, run in CI.
+   * - 42
+     - A stretch row without a value at one corner left CI green
+     - signoff fails a binding row without a value at a run but only notes
+       a stretch row. A copy of the primitives configuration whose capacitor
+       deck printed one figure at 6 of 9 corners ended with the stretch
+       row's note alone.
+     - medium
+     - After each ``signoff run``, ``blocks/check_report.tcl`` reads the
+       report and fails on any row without a value at a run, naming the row
+       and the first such run.
+     - ``tests/report.test``, on the cases in ``tests/cases/reports`` and
+       on the report that signoff wrote for that copy
+       (``tests/fixtures/signoff_values``), run in CI.
+   * - 43
+     - The ring and latch-up checks printed the same word for a violation
+       and for an input they could not run on
+     - A missing GDS gave ``check ring CELL: fail (no input ...)`` with exit
+       2, as a violation gives ``fail`` with exit 1, while the wide-metal
+       check printed ``error,``.
+     - low
+     - All three print ``check NAME CELL: error, REASON`` with exit 2 when
+       they cannot run, and ``fail`` only for a violation.
+     - ``tests/checks.test`` and ``tests/wide_metal.test``, run in CI.
