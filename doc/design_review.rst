@@ -548,7 +548,10 @@ are listed below.
 
 The CI time of each landing is recorded in the table below, from a clean
 clone with an empty HOME. The 2-core figures were run with the CI processes
-bound to two cores (taskset), the smallest machine that CI may get.
+bound to two cores (taskset), the smallest machine that CI may get. The host
+ran slower at the last landing, where ``tests/checks.test`` alone took 250 s
+against about 170 s at the landing before, and there 8 cores gained little
+over 2.
 
 .. list-table::
    :header-rows: 1
@@ -601,6 +604,18 @@ bound to two cores (taskset), the smallest machine that CI may get.
      - 8
      - 650 to 660 s, two runs at once
      - checks drc 8 s, lvs 2 s, pex 3 s, spec 13 s, faults 11 s;
+       signoff/otra.toml's spec rows take 100 s
+   * - repairs: size values judged, rows without a value, one error form
+       for the own checks
+     - 2
+     - 1057 s
+     - checks drc 20 s, lvs 21 s, pex 22 s, spec 64 s, faults 13 s;
+       signoff/otra.toml's spec rows take 234 s
+   * - repairs: size values judged, rows without a value, one error form
+       for the own checks
+     - 8
+     - 1016 s
+     - checks drc 19 s, lvs 3 s, pex 5 s, spec 24 s, faults 12 s;
        signoff/otra.toml's spec rows take 100 s
 
 6 Coverage Now
