@@ -608,13 +608,14 @@ over 2.
    * - repairs: size values judged, rows without a value, one error form
        for the own checks
      - 2
-     - 1057 s
+     - 1057 s, at 36b9d5e
      - checks drc 20 s, lvs 21 s, pex 22 s, spec 64 s, faults 13 s;
        signoff/otra.toml's spec rows take 234 s
    * - repairs: size values judged, rows without a value, one error form
        for the own checks
      - 8
-     - 1016 s
+     - 1016 s at 36b9d5e, and 847 s at c3de236, which changed only this
+       section
      - checks drc 19 s, lvs 3 s, pex 5 s, spec 24 s, faults 12 s;
        signoff/otra.toml's spec rows take 100 s
 
