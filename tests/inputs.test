@@ -64,19 +64,24 @@ proc lost_files {folder damaged} {
     return $lost
 }
 
-# make in a copy with extra environment; returns {exit-status output}, the
-# status -1 when make could not be run. The calling make's flags are dropped,
-# so that its jobs and variables stay out of the copy.
-proc run_make {folder environment args} {
-    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL {*}$environment make -C $folder {*}$args]
+# A command's exit status and output, the status -1 when it could not be
+# run. Tcl's own line for a non-zero exit is dropped.
+proc run_command {command} {
     if {![catch {exec {*}$command 2>@1} output options]} {
         return [list 0 $output]
     }
+    regsub {\nchild process exited abnormally$} $output "" output
     set error_code [dict get $options -errorcode]
     if {[lindex $error_code 0] eq "CHILDSTATUS"} {
         return [list [lindex $error_code 2] $output]
     }
     return [list -1 "$output ($error_code)"]
+}
+
+# make in a copy with extra environment. The calling make's flags are
+# dropped, so that its jobs and variables stay out of the copy.
+proc run_make {folder environment args} {
+    run_command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL {*}$environment make -C $folder {*}$args]
 }
 
 # Size files
@@ -150,11 +155,7 @@ proc mirror_values {name pattern replacement} {
     damage $folder $path $pattern $replacement
     set command [list [info nameofexecutable] [file join $folder blocks check_sizes.tcl] \
         [file join $folder blocks primitives mirror_nmos.sch] [file join $folder $path]]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
+    lassign [run_command $command] status output
     list $status [string map [list $folder/ ""] [string trim $output]] [lost_files $folder $path]
 }
 
