@@ -12,6 +12,7 @@ set block blocks/quadrature_oscillator
 set deck build/bench/quadrature_oscillator_tb_ideal.spice
 set script [file join $root $block waveform.tcl]
 source [file join $root $block sizes.tcl]
+source $script
 
 # Runs a deck in its own folder and measures what it wrote; returns
 # {ngspice-code waveform-code figures stderr}, once for each run name
@@ -127,17 +128,36 @@ test ideal-3 {the envelope grows at sigma within 5 %} -body {
     within $figures growth_per_us [sigma_per_us [size ideal_bench k]] 0.05
 } -result within
 
+# The lag of V02 behind V01 as waveform.tcl measures it, from the fundamentals
+# over the last ten periods with each envelope's trend taken out. The script
+# prints no phase for a run under 0.5 Vpp, so its procedures are called here.
+proc fundamental_lag {path} {
+    lassign [waveform::read_wave $path] times first second
+    set rising [waveform::rising [waveform::crossings $times $first 0.0]]
+    set begin [lindex $rising end-10]
+    set end [lindex $rising end]
+    set period [expr {($end - $begin) / 10}]
+    set steadied {}
+    foreach values [list $first $second] {
+        set crossings [waveform::crossings $times $values 0.0]
+        set rate [waveform::growth [waveform::envelope [waveform::extremes $times $values $crossings]] $begin $end]
+        lappend steadied [waveform::detrended $times $values 0.0 $rate $begin]
+    }
+    return [waveform::lag $times {*}$steadied $begin $period 10]
+}
+
 # While the envelope grows at sigma, V02 / V01 = G2 / ((s C4 - G5)) with
 # s = sigma + jw puts V02 behind V01 by 90 degrees plus atan(q (1 + 1/k) / 2),
 # q = G5 / (w C4): 5.15 degrees for the sized network.
 test ideal-4 {V02 lags V01 by the quadrature error of the growing loop} -body {
-    lassign [run_ideal sized $deck] code code_measure figures
+    run_ideal sized $deck
     set k [size ideal_bench k]
     set g5 [expr {$k * [size network r1] / ([size network r2] * [size network r3])}]
     set omega [expr {2e6 * acos(-1.0) * [eq13_mhz]}]
     set q [expr {$g5 / ($omega * [size network c4])}]
     set expected [expr {atan($q * (1.0 + 1.0 / $k) / 2.0) * 180.0 / acos(-1.0)}]
-    expr {abs([dict get $figures phase_error_deg] - $expected) < 0.1 ? "within" : [dict get $figures phase_error_deg]}
+    set error [expr {[fundamental_lag [file join $root build tests ideal sized run oscillation.txt]] - 90.0}]
+    expr {abs($error - $expected) < 0.1 ? "within" : $error}
 } -result within
 
 test ideal-5 {the small growing run prints no start-up time} -body {

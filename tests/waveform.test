@@ -102,6 +102,37 @@ test waveform-8 {V02 in phase with V01 is 90 degrees of error} -body {
     figure $figures phase_error_deg 2
 } -result 90.00
 
+# Hand calculation: 85 - 90 = -5 and 95 - 90 = 5, both 5 degrees off, and
+# -90 - 90 = -180 wraps to 180
+test waveform-47 {hand calculation: lags of 85 and 95 degrees read 5, -90 reads 180} -body {
+    set result {}
+    foreach lag {85 95 -90} {
+        lassign [synthetic lag_$lag [list -lag $lag]] code figures
+        lappend result [figure $figures phase_error_deg 2]
+    }
+    set result
+} -result {5.00 5.00 180.00}
+
+# V01 carries 3 % of cos(2wt) and V02 3 % of -cos(2(wt - lag)), which move
+# their rising crossings by 0.03 rad (1.72 degrees) earlier and later. The
+# fundamentals keep the lag of 87.2 degrees.
+test waveform-48 {3 % second harmonic that moves the crossings leaves 2.8 degrees} -body {
+    lassign [synthetic second_moved {-lag 87.2 -harmonics1 {2 0.03} -harmonics2 {2 0.03}
+        -phase1 90 -phase2 -90}] code figures
+    set value [dict get $figures phase_error_deg]
+    list $code [expr {abs($value - 2.8) < 0.05 ? "2.8" : $value}]
+} -result {0 2.8}
+
+test waveform-49 {an error just past 5 degrees reads 5.05} -body {
+    lassign [synthetic error_past {-lag 84.95}] code figures
+    figure $figures phase_error_deg 2
+} -result 5.05
+
+test waveform-50 {an error just inside 5 degrees reads 4.95} -body {
+    lassign [synthetic error_inside {-lag 85.05}] code figures
+    figure $figures phase_error_deg 2
+} -result 4.95
+
 # ============================================================================
 # Amplitude and distortion, the lesser and the greater of the two outputs
 # ============================================================================
@@ -213,21 +244,21 @@ test waveform-25 {11 % growth over the last periods is not} -body {
     list $code [dict exists $figures startup_us] [string match "*grows by 11.0 %*" $message]
 } -result {1 0 1}
 
-test waveform-26 {a final amplitude of 0.49 Vpp prints no start-up time} -body {
+test waveform-26 {a final amplitude of 0.49 Vpp prints no start-up time and, as no oscillation, no amplitude} -body {
     lassign [synthetic small {-a1 0.49 -a2 0.49}] code figures message
     list $code [figure $figures amplitude_vpp 3] [dict exists $figures startup_us] \
-        [string match "*0.49 Vpp is under 0.5 Vpp*" $message]
-} -result {1 0.490 0 1}
+        [string match "*0.49 Vpp, under 0.5 Vpp*" $message]
+} -result {1 none 0 1}
 
 test waveform-27 {0.51 Vpp prints a start-up time} -body {
     lassign [synthetic large {-a1 0.51 -a2 0.51}] code figures
     list $code [figure $figures amplitude_vpp 3] [dict exists $figures startup_us]
 } -result {0 0.510 1}
 
-test waveform-28 {0.49 Vpp on V02 alone prints no start-up time} -body {
+test waveform-28 {0.49 Vpp on V02 alone prints no start-up time and, as no oscillation, no amplitude} -body {
     lassign [synthetic small_second {-a1 1.0 -a2 0.49}] code figures
     list $code [figure $figures amplitude_vpp 3] [dict exists $figures startup_us]
-} -result {1 0.490 0}
+} -result {1 none 0}
 
 # ============================================================================
 # Inputs that cannot be measured
@@ -243,9 +274,9 @@ test waveform-30 {an empty file fails with no figure} -body {
     list $code $figures [string match "*holds no waveform*" $message]
 } -result {1 {} 1}
 
-proc garble {name line replacement} {
+proc garble {name line replacement {source clean}} {
     global folder
-    set handle [open [file join $folder clean.txt]]
+    set handle [open [file join $folder $source.txt]]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
     return [write_text $name [join [lreplace $lines $line $line $replacement] \n]\n]
@@ -287,11 +318,11 @@ test waveform-37 {six periods fail for ten and pass for five} -body {
     list $code $figures $code_five [figure $figures_five frequency_mhz 4]
 } -result {1 {} 0 1.0000}
 
-test waveform-38 {V02 off mid-rail gives the frequency alone} -body {
+test waveform-38 {V02 off mid-rail gives the frequency and, as the window of V01 exists, the THD} -body {
     lassign [synthetic v02_off {-offset2 0.6}] code figures message
     list $code [dict keys $figures] [figure $figures frequency_mhz 4] \
         [string match "*V02 never crosses mid-rail*" $message]
-} -result {1 frequency_mhz 1.0000 1}
+} -result {1 {frequency_mhz thd_percent} 1.0000 1}
 
 test waveform-39 {V01 off mid-rail gives no figure} -body {
     lassign [synthetic v01_off {-offset1 -0.6}] code figures message
@@ -312,6 +343,117 @@ test waveform-42 {a missing option value fails} -body {
     set code [catch {exec [info nameofexecutable] $script [file join $folder clean.txt] -start 2>@1} output]
     list $code [regexp { = } $output] [string match "*-start needs a value*" $output]
 } -result {1 0 1}
+
+# ============================================================================
+# Runs that do not oscillate
+# ============================================================================
+
+set quiet {startup_us phase_error_deg amplitude_vpp}
+
+# The figures of the list that are printed
+proc printed {figures names} {
+    set result {}
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# exp(-10 us / 40 us) = 0.779 over the last ten periods, a decay of 22.1 %
+test waveform-51 {a decaying pair prints the frequency alone and names the decay} -body {
+    lassign [synthetic decay_40 {-stop 30e-6 -envelope {exp -40e-6}}] code figures message
+    list $code [printed $figures $quiet] [figure $figures frequency_mhz 4] \
+        [string match "*no oscillation: V01 still decays by 22.1 %*" $message]
+} -result {1 {} 1.0000 1}
+
+test waveform-52 {a pair of 0.45 Vpp prints no start-up, phase or amplitude} -body {
+    lassign [synthetic pair_045 {-a1 0.45 -a2 0.45}] code figures message
+    list $code [printed $figures $quiet] [figure $figures frequency_mhz 4] \
+        [string match "*no oscillation: V01 swings 0.45 Vpp, under 0.5 Vpp*" $message]
+} -result {1 {} 1.0000 1}
+
+test waveform-53 {a pair of 0.55 Vpp prints start-up, phase and amplitude} -body {
+    lassign [synthetic pair_055 {-a1 0.55 -a2 0.55}] code figures
+    list $code [printed $figures $quiet] [figure $figures amplitude_vpp 3]
+} -result {0 {startup_us phase_error_deg amplitude_vpp} 0.550}
+
+test waveform-54 {0.45 Vpp on V01 alone prints none of the three} -body {
+    lassign [synthetic first_045 {-a1 0.45 -a2 1.0}] code figures message
+    list $code [printed $figures $quiet] [string match "*V01 swings 0.45 Vpp*" $message]
+} -result {1 {} 1}
+
+test waveform-55 {V02 flat at mid-rail prints none of the three} -body {
+    lassign [synthetic v02_flat {-a2 0}] code figures message
+    list $code [printed $figures $quiet] [figure $figures frequency_mhz 4] \
+        [string match "*no oscillation: V02 never crosses mid-rail*" $message]
+} -result {1 {} 1.0000 1}
+
+# ============================================================================
+# Supply currents
+# ============================================================================
+
+set cells {total otra_a otra_b bias}
+
+test waveform-56 {hand calculation: constant currents read 400, 150, 160 and 90 uA} -body {
+    lassign [synthetic currents {-currents {{constant 400e-6} {constant 150e-6}
+        {constant 160e-6} {constant 90e-6}}} -currents $cells] code figures
+    list $code [figure $figures supply_current_ua 3] [figure $figures current_otra_a_ua 3] \
+        [figure $figures current_otra_b_ua 3] [figure $figures current_bias_ua 3] \
+        [figure $figures current_total_ua 3] [figure $figures phase_error_deg 2]
+} -result {0 400.000 150.000 160.000 90.000 none 0.00}
+
+test waveform-57 {a ripple at twice the frequency averages out over whole periods} -body {
+    lassign [synthetic current_ripple {-currents {{ripple 300e-6 100e-6 2}}} -currents total] \
+        code figures
+    set value [dict get $figures supply_current_ua]
+    list $code [expr {abs($value / 300.0 - 1.0) < 1e-3 ? "300" : $value}]
+} -result {0 300}
+
+# Rising crossings of V01 at whole microseconds put the window at 9 to 19 us
+# before 19.5 us. The mean of 200 uA + 20 uA/us t is its value at 14 us,
+# 200 + 20 x 14 = 480 uA.
+test waveform-58 {hand calculation: a ramp reads its value at the window centre} -body {
+    lassign [synthetic current_ramp {-currents {{ramp 200e-6 20.0}}} -currents total -stop 19.5e-6] \
+        code figures
+    list $code [figure $figures supply_current_ua 3]
+} -result {0 480.000}
+
+test waveform-59 {a garbled current field fails with no figure} -body {
+    lassign [measure [garble current_garbled 500 { 1.0e-6 0.5 0.5 4.0e-4A 1.5e-4 1.6e-4 9.0e-5 } currents] \
+        -currents $cells] code figures message
+    list $code $figures [string match "*line 501: '4.0e-4A' is not a number*" $message]
+} -result {1 {} 1}
+
+test waveform-60 {a missing current column fails with no figure} -body {
+    lassign [measure [file join $folder currents.txt] -currents {total otra_a otra_b bias mirror}] \
+        code figures message
+    list $code $figures [string match "*line 1: 7 columns, time V01 V02 total otra_a otra_b bias mirror expected*" $message]
+} -result {1 {} 1}
+
+test waveform-61 {currents named for a file of three columns fail} -body {
+    lassign [measure [file join $folder clean.txt] -currents total] code figures message
+    list $code $figures [string match "*line 1: 3 columns*" $message]
+} -result {1 {} 1}
+
+test waveform-62 {a current name that is not a lowercase word fails} -body {
+    lassign [measure [file join $folder currents.txt] -currents {total OTRA_A otra_b bias}] \
+        code figures message
+    list $code $figures [string match "*-currents name 'OTRA_A' is not a lowercase word*" $message]
+} -result {1 {} 1}
+
+test waveform-63 {a current name given twice fails} -body {
+    lassign [measure [file join $folder currents.txt] -currents {total otra_a otra_a bias}] \
+        code figures message
+    list $code $figures [string match "*-currents names 'otra_a' twice*" $message]
+} -result {1 {} 1}
+
+test waveform-64 {a run that does not oscillate still prints its supply current} -body {
+    lassign [synthetic currents_small {-a1 0.45 -a2 0.45 -currents {{constant 400e-6}}} \
+        -currents total] code figures
+    list $code [printed $figures $quiet] [figure $figures supply_current_ua 3]
+} -result {1 {} 400.000}
 
 # ============================================================================
 # Window ending at -stop

@@ -54,29 +54,6 @@ proc agc::window {times values mid periods} {
     return [list $begin $end [expr {($end - $begin) / $periods}]]
 }
 
-# Time-weighted mean over begin to end, trapezoids between samples
-proc agc::mean {times values begin end} {
-    set area 0.0
-    set span 0.0
-    foreach time_a [lrange $times 0 end-1] time_b [lrange $times 1 end] \
-            value_a [lrange $values 0 end-1] value_b [lrange $values 1 end] {
-        if {$time_b <= $begin || $time_a >= $end || $time_b == $time_a} {
-            continue
-        }
-        set from [expr {max($time_a, $begin)}]
-        set to [expr {min($time_b, $end)}]
-        set slope [expr {($value_b - $value_a) / ($time_b - $time_a)}]
-        set at_from [expr {$value_a + $slope * ($from - $time_a)}]
-        set at_to [expr {$value_a + $slope * ($to - $time_a)}]
-        set area [expr {$area + 0.5 * ($at_from + $at_to) * ($to - $from)}]
-        set span [expr {$span + $to - $from}]
-    }
-    if {$span < 0.99 * ($end - $begin)} {
-        error "the record does not cover the window"
-    }
-    return [expr {$area / $span}]
-}
-
 # The frozen loop drifts slowly, because the held mean conductance is not
 # exactly the effective one under ripple. The samples are divided by the
 # envelope's exponential trend over the window, which would otherwise leak
@@ -218,7 +195,7 @@ proc agc::main {arguments} {
     if {${-control} ne ""} {
         if {[catch {read_control ${-control}} control]} {
             fail $control
-        } elseif {[catch {mean {*}$control $begin $end} shunt]} {
+        } elseif {[catch {waveform::mean {*}$control $begin $end} shunt]} {
             fail "shunt: $shunt"
         } else {
             waveform::figure shunt_us [expr {1e6 * $shunt}]

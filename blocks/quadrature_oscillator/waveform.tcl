@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 # The input is ngspice wrdata output written with wr_singlescale and without
-# vector names: three columns, time V01 V02. -mid gives the mid-rail level
-# (0 where the deck writes the outputs relative to mid-rail). Every figure is
-# measured over the last N whole periods of V01, up to -stop when it is given,
-# and start-up from -start. A figure that cannot be measured is not printed,
-# the reason goes to stderr and the exit code is 1.
+# vector names: time, V01 and V02, then one column for each name given with
+# -currents (supply currents in ampere, positive when drawn from the supply).
+# -mid gives the mid-rail level (0 where the deck writes the outputs relative
+# to mid-rail). Every figure is measured over the last N whole periods of V01,
+# up to -stop when it is given, and start-up from -start. A figure that cannot
+# be measured is not printed, the reason goes to stderr and the exit code is 1.
 
 namespace eval waveform {
     variable minimum_vpp  0.5
@@ -71,11 +72,16 @@ proc waveform::read_columns {path names} {
     return $rows
 }
 
-proc waveform::read_wave {path} {
+# Time, V01, V02 and a list for each current column
+proc waveform::read_wave {path {currents {}}} {
     set times {}
     set first {}
     set second {}
-    foreach row [read_columns $path {time V01 V02}] {
+    set count [llength $currents]
+    for {set index 0} {$index < $count} {incr index} {
+        set column($index) {}
+    }
+    foreach row [read_columns $path [list time V01 V02 {*}$currents]] {
         lassign $row time v01 v02
 
         # A repeated time point keeps its last values
@@ -83,15 +89,25 @@ proc waveform::read_wave {path} {
             set times [lreplace $times end end]
             set first [lreplace $first end end]
             set second [lreplace $second end end]
+            for {set index 0} {$index < $count} {incr index} {
+                set column($index) [lreplace $column($index) end end]
+            }
         }
         lappend times $time
         lappend first $v01
         lappend second $v02
+        for {set index 0} {$index < $count} {incr index} {
+            lappend column($index) [lindex $row [expr {3 + $index}]]
+        }
     }
     if {[llength $times] < 2} {
         error "$path holds no waveform"
     }
-    return [list $times $first $second]
+    set columns {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend columns $column($index)
+    }
+    return [list $times $first $second $columns]
 }
 
 # Samples from the start time up to the stop time, if one is given
@@ -263,16 +279,15 @@ proc waveform::resample {times values begin span count} {
     return $result
 }
 
-# Harmonics 2 to 10 over the fundamental, in percent, by a DFT of a whole
-# number of periods resampled uniformly (ngspice steps are uneven)
-proc waveform::thd {times values begin period periods} {
-    variable harmonics
+# Harmonics 1 to highest as {real imaginary}, by a DFT of a whole number of
+# periods resampled uniformly (ngspice steps are uneven)
+proc waveform::spectrum {times values begin period periods highest} {
     variable per_period
     set count [expr {$per_period * $periods}]
     set samples [resample $times $values $begin [expr {$period * $periods}] $count]
     set pi [expr {acos(-1.0)}]
-    set power 0.0
-    for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
+    set result {}
+    for {set harmonic 1} {$harmonic <= $highest} {incr harmonic} {
         set real 0.0
         set imaginary 0.0
         set step [expr {2.0 * $pi * $harmonic / $per_period}]
@@ -283,17 +298,78 @@ proc waveform::thd {times values begin period periods} {
             set imaginary [expr {$imaginary - $sample * sin($angle)}]
             incr point
         }
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$harmonic == 1} {
-            set fundamental $magnitude
-        } else {
-            set power [expr {$power + $magnitude * $magnitude}]
-        }
+        lappend result [list $real $imaginary]
     }
+    return $result
+}
+
+# Harmonics 2 to 10 over the fundamental, in percent
+proc waveform::thd {times values begin period periods} {
+    variable harmonics
+    set lines [spectrum $times $values $begin $period $periods $harmonics]
+    lassign [lindex $lines 0] real imaginary
+    set fundamental [expr {hypot($real, $imaginary)}]
     if {$fundamental == 0.0} {
         error "no fundamental"
     }
+    set power 0.0
+    foreach line [lrange $lines 1 end] {
+        lassign $line real imaginary
+        set power [expr {$power + $real * $real + $imaginary * $imaginary}]
+    }
     return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# Angle in degrees wrapped to (-180, 180]
+proc waveform::wrapped {angle} {
+    return [expr {$angle - 360.0 * ceil(($angle - 180.0) / 360.0)}]
+}
+
+# Lag of V02 behind V01 in degrees, (-180, 180], from the phases of their
+# fundamentals. Zero crossings are not used, because harmonics move them.
+proc waveform::lag {times first second begin period periods} {
+    set fundamentals {}
+    foreach values [list $first $second] name {V01 V02} {
+        lassign [lindex [spectrum $times $values $begin $period $periods 1] 0] real imaginary
+        if {$real == 0.0 && $imaginary == 0.0} {
+            error "$name has no fundamental"
+        }
+        lappend fundamentals [expr {atan2($imaginary, $real)}]
+    }
+    set pi [expr {acos(-1.0)}]
+    return [wrapped [expr {([lindex $fundamentals 0] - [lindex $fundamentals 1]) * 180.0 / $pi}]]
+}
+
+# Outputs about mid-rail with the envelope's exponential trend taken out
+proc waveform::detrended {times values mid rate begin} {
+    set result {}
+    foreach time $times value $values {
+        lappend result [expr {($value - $mid) * exp(-$rate * ($time - $begin))}]
+    }
+    return $result
+}
+
+# Time-weighted mean over begin to end, trapezoids between samples
+proc waveform::mean {times values begin end} {
+    set area 0.0
+    set span 0.0
+    foreach time_a [lrange $times 0 end-1] time_b [lrange $times 1 end] \
+            value_a [lrange $values 0 end-1] value_b [lrange $values 1 end] {
+        if {$time_b <= $begin || $time_a >= $end || $time_b == $time_a} {
+            continue
+        }
+        set from [expr {max($time_a, $begin)}]
+        set to [expr {min($time_b, $end)}]
+        set slope [expr {($value_b - $value_a) / ($time_b - $time_a)}]
+        set at_from [expr {$value_a + $slope * ($from - $time_a)}]
+        set at_to [expr {$value_a + $slope * ($to - $time_a)}]
+        set area [expr {$area + 0.5 * ($at_from + $at_to) * ($to - $from)}]
+        set span [expr {$span + $to - $from}]
+    }
+    if {$span < 0.99 * ($end - $begin)} {
+        error "the record does not cover the window"
+    }
+    return [expr {$area / $span}]
 }
 
 # Least-squares slope of ln(envelope) within the window, per second
@@ -355,8 +431,30 @@ proc waveform::entry_time {envelope final} {
 # ============================================================================
 
 proc waveform::usage {} {
-    puts stderr "usage: tclsh waveform.tcl ?-mid VOLTS? ?-start SECONDS? ?-stop SECONDS? ?-periods N? ?-growth? FILE"
+    puts stderr "usage: tclsh waveform.tcl ?-mid VOLTS? ?-start SECONDS? ?-stop SECONDS? ?-periods N?\
+        ?-growth? ?-currents NAMES? FILE"
     exit 2
+}
+
+# The -currents list: lowercase words joined by underscores, each once
+proc waveform::current_names {value} {
+    if {[catch {llength $value} count]} {
+        error "-currents '$value' is not a list"
+    }
+    if {$count == 0} {
+        error "-currents needs at least one name"
+    }
+    set seen {}
+    foreach name $value {
+        if {![regexp {^[a-z]+(_[a-z]+)*$} $name]} {
+            error "-currents name '$name' is not a lowercase word"
+        }
+        if {$name in $seen} {
+            error "-currents names '$name' twice"
+        }
+        lappend seen $name
+    }
+    return $value
 }
 
 proc waveform::main {arguments} {
@@ -371,16 +469,24 @@ proc waveform::main {arguments} {
     set stop {}
     set periods 10
     set show_growth 0
+    set currents {}
     set path {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
-            -mid - -start - -stop - -periods {
+            -mid - -start - -stop - -periods - -currents {
                 if {![llength $arguments]} {
                     puts stderr "waveform: $argument needs a value"
                     usage
                 }
                 set arguments [lassign $arguments value]
+                if {$argument eq "-currents"} {
+                    if {[catch {current_names $value} currents]} {
+                        puts stderr "waveform: $currents"
+                        usage
+                    }
+                    continue
+                }
                 if {![string is double -strict $value]} {
                     puts stderr "waveform: $argument '$value' is not a number"
                     usage
@@ -407,11 +513,11 @@ proc waveform::main {arguments} {
         usage
     }
 
-    if {[catch {read_wave $path} wave]} {
+    if {[catch {read_wave $path $currents} wave]} {
         fail $wave
         return 1
     }
-    lassign $wave all_times all_first all_second
+    lassign $wave all_times all_first all_second all_currents
     if {$stop ne "" && $stop <= $start} {
         fail "-stop $stop is not after -start $start"
         return 1
@@ -419,7 +525,7 @@ proc waveform::main {arguments} {
     lassign [between $all_times $all_first $start $stop] times first
     lassign [between $all_times $all_second $start $stop] times second
 
-    # Frequency from V01
+    # Window and frequency from V01
     set crossings_first [crossings $times $first $mid]
     set rising_first [rising $crossings_first]
     if {![llength $rising_first]} {
@@ -433,97 +539,93 @@ proc waveform::main {arguments} {
     set begin [lindex $rising_first end-$periods]
     set end [lindex $rising_first end]
     set period [expr {($end - $begin) / $periods}]
-    figure frequency_mhz [expr {1e-6 / $period}]
 
+    # Oscillation: both outputs cross mid-rail, the lesser swing is 0.5 Vpp
+    # or more and neither envelope drifts by more than 10 % over the window
+    set oscillates 1
     set crossings_second [crossings $times $second $mid]
-    set rising_second [rising $crossings_second]
-    if {![llength $rising_second]} {
-        fail "V02 never crosses mid-rail ($mid V) after $start s"
-        return 1
+    if {![llength $crossings_second]} {
+        fail "no oscillation: V02 never crosses mid-rail ($mid V) after $start s"
+        set oscillates 0
     }
 
-    # Phase: delay from each rising V01 crossing to the next rising V02
-    # crossing, as the lag of V02 in (-180, 180], averaged on the circle. The
-    # error is its distance from the ideal lag, so swapped outputs read 180.
-    set pi [expr {acos(-1.0)}]
-    set sum_cos 0.0
-    set sum_sin 0.0
-    set delays 0
-    set next 0
-    foreach time [lrange $rising_first end-$periods end-1] {
-        while {$next < [llength $rising_second] && [lindex $rising_second $next] < $time} {
-            incr next
-        }
-        if {$next == [llength $rising_second]} {
-            break
-        }
-        set delay [expr {[lindex $rising_second $next] - $time}]
-        if {$delay > 1.5 * $period} {
-            continue
-        }
-        set angle [expr {2.0 * $pi * $delay / $period}]
-        set sum_cos [expr {$sum_cos + cos($angle)}]
-        set sum_sin [expr {$sum_sin + sin($angle)}]
-        incr delays
-    }
-    if {$delays < $periods} {
-        fail "V02 has $delays rising crossings within a period of V01's last $periods, $periods needed"
-    } else {
-        set lag [expr {atan2($sum_sin, $sum_cos) * 180.0 / $pi}]
-        set error [expr {$lag - $ideal_lag}]
-        set error [expr {abs($error - 360.0 * round($error / 360.0))}]
-        figure phase_error_deg $error
-    }
-
-    # Amplitude, the lesser output
     set swing_first [peak_to_peak $times $first $begin $end]
     set swing_second [peak_to_peak $times $second $begin $end]
     set amplitude [expr {min($swing_first, $swing_second)}]
-    figure amplitude_vpp $amplitude
-
-    # Distortion, the worse output
-    if {[catch {
-        set distortion [expr {max([thd $times $first $begin $period $periods], [thd $times $second $begin $period $periods])}]
-    } message]} {
-        fail "thd: $message"
-    } else {
-        figure thd_percent $distortion
+    if {$amplitude < $minimum_vpp} {
+        set name [expr {$swing_first <= $swing_second ? "V01" : "V02"}]
+        fail [format "no oscillation: %s swings %.4g Vpp, under %g Vpp" $name $amplitude $minimum_vpp]
+        set oscillates 0
     }
 
-    # Growth of each output's envelope over the window
-    set envelopes [list [envelope [extremes $times $first $crossings_first]] \
-        [envelope [extremes $times $second $crossings_second]]]
+    set envelopes {}
     set rates {}
-    foreach envelope $envelopes name {V01 V02} {
+    foreach values [list $first $second] crossings [list $crossings_first $crossings_second] name {V01 V02} {
+        set envelope [envelope [extremes $times $values $crossings]]
+        lappend envelopes $envelope
+        if {![llength $crossings]} {
+            continue
+        }
         if {[catch {growth $envelope $begin $end} rate]} {
-            fail "$name growth: $rate"
-            return 1
+            fail "no oscillation: $name has $rate"
+            set oscillates 0
+            continue
         }
         lappend rates $rate
-    }
-    if {$show_growth} {
-        figure growth_per_us [expr {([lindex $rates 0] + [lindex $rates 1]) / 2e6}]
-    }
-
-    # Start-up, only for a run of at least 0.5 Vpp that drifts by 10 % or
-    # less over the window. An envelope inside the band from its first point
-    # on is timed at that point, about a period after the start.
-    set settled 1
-    if {$amplitude < $minimum_vpp} {
-        fail [format "startup: final amplitude %.4g Vpp is under %g Vpp" $amplitude $minimum_vpp]
-        set settled 0
-    }
-    foreach rate $rates name {V01 V02} {
         set drift [expr {exp($rate * ($end - $begin)) - 1.0}]
         if {abs($drift) > $drift_limit} {
             set sense [expr {$drift > 0 ? "grows" : "decays"}]
-            fail [format "startup: %s still %s by %.1f %% over the last %d periods" \
+            fail [format "no oscillation: %s still %s by %.1f %% over the last %d periods" \
                 $name $sense [expr {100.0 * abs($drift)}] $periods]
-            set settled 0
+            set oscillates 0
         }
     }
-    if {$settled} {
+
+    # Figures of the window
+    figure frequency_mhz [expr {1e-6 / $period}]
+
+    # Phase from the fundamentals. Each output is first divided by its
+    # envelope's exponential trend, which would otherwise shift the lag by
+    # sigma / w (0.09 degree for a drift of 10 % over ten periods).
+    if {$oscillates} {
+        if {[catch {
+            lassign $rates rate_first rate_second
+            lag $times [detrended $times $first $mid $rate_first $begin] \
+                [detrended $times $second $mid $rate_second $begin] $begin $period $periods
+        } lag]} {
+            fail "phase: $lag"
+        } else {
+            figure phase_error_deg [expr {abs([wrapped [expr {$lag - $ideal_lag}]])}]
+        }
+        figure amplitude_vpp $amplitude
+    }
+
+    set distortion 0.0
+    foreach values [list $first $second] name {V01 V02} {
+        if {[catch {thd $times $values $begin $period $periods} percent]} {
+            fail "thd: $name has $percent"
+            set distortion {}
+            break
+        }
+        set distortion [expr {max($distortion, $percent)}]
+    }
+    if {$distortion ne ""} {
+        figure thd_percent $distortion
+    }
+
+    if {$show_growth} {
+        if {[llength $rates] == 2} {
+            figure growth_per_us [expr {([lindex $rates 0] + [lindex $rates 1]) / 2e6}]
+        } else {
+            fail "growth: the envelope of an output cannot be fitted"
+        }
+    }
+
+    # Start-up. An envelope inside the band from its first point on is timed
+    # at that point, about a period after the start.
+    if {$oscillates} {
         set latest $start
+        set settled 1
         foreach envelope $envelopes final [list $swing_first $swing_second] name {V01 V02} {
             if {[catch {entry_time $envelope $final} time]} {
                 fail "startup: $name $time"
@@ -534,6 +636,20 @@ proc waveform::main {arguments} {
         }
         if {$settled} {
             figure startup_us [expr {($latest - $start) * 1e6}]
+        }
+    }
+
+    # Supply currents, the total first
+    foreach name $currents values $all_currents {
+        lassign [between $all_times $values $start $stop] current_times current_values
+        if {[catch {mean $current_times $current_values $begin $end} current]} {
+            fail "current $name: $current"
+            continue
+        }
+        if {$name eq [lindex $currents 0]} {
+            figure supply_current_ua [expr {1e6 * $current}]
+        } else {
+            figure current_${name}_ua [expr {1e6 * $current}]
         }
     }
     return $failed
