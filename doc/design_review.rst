@@ -64,7 +64,7 @@ cover each one are listed in the table below.
        both OTRAs linear, w0 C1 (R1 + Rin) = 0.03, atan(w0 Cp R3) in the
        quadrature budget.
      - Amplitude-control study bench with the committed sizes and both
-       OTRAs linear (quadrature 3.31 and 3.71 degrees at the typical and
+       OTRAs linear (quadrature 2.94 and 3.07 degrees at the typical and
        slow_hot RC products) and with B's output current limited above and
        below its peak (``tests/agc_bench.test`` agc-bench-3, -19 and -20, run
        in CI). B must deliver about 1.27 times its steady peak (79 against

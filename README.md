@@ -349,19 +349,25 @@ In this model no damping element beyond the cap_cmim Miller capacitor is needed.
 
 ## 7 Oscillator Measurements
 
-The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads three columns (time, V01, V02), takes the mid-rail level, the start time and an optional stop time as arguments, and measures over the last N + 1 rising crossings of V01 before the stop time (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
+The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_oscillator/waveform.tcl` measures what the control language cannot. It reads time, V01 and V02, followed by one supply current for each name given with -currents. It takes the mid-rail level, the start time and an optional stop time as arguments, and measures over the last N + 1 rising crossings of V01 before the stop time (N is 10 unless given). Its figures are defined below. V02 lags V01 by 90 degrees in the netlist, because V02 / V01 = G2 / (j w C4 - G5).
 
 | Figure | Definition |
 |---|---|
 | frequency_mhz | N over the time from the first to the last rising mid-rail crossing of V01 in the window, crossings interpolated |
-| phase_error_deg | distance from 90 degrees of the mean lag of V02 behind V01 (rising crossings), wrapped to (-180, 180], so swapped outputs read 180 |
+| phase_error_deg | distance from 90 degrees of the lag of V02 behind V01, arg(F1) - arg(F2) of the two outputs' fundamentals, wrapped to (-180, 180], so swapped outputs read 180 |
 | amplitude_vpp | the lesser peak-to-peak of the two outputs in the window |
 | thd_percent | the greater of the two outputs' harmonics 2 to 10 over the fundamental, by a DFT of exactly N periods resampled at 128 points a period |
 | startup_us | from the start time until the later output's envelope last enters and stays within 10 % of its final peak-to-peak |
+| supply_current_ua | time-weighted mean of the first current column over the window, by trapezoids between the time steps |
+| current_NAME_ua | the same mean of each further current column, NAME being its name in -currents |
 
-A start-up time is printed only for a run whose final amplitude is 0.5 Vpp or more and whose envelope drifts by 10 % or less across the window. A missing, empty or garbled file, too few periods, or an output that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
+The fundamentals F1 and F2 come from the same DFT as the THD. Zero crossings are not used for the phase, because harmonics move them. With 3 % second harmonic on each output the crossings read 0.63 degrees for a true error of 2.8 degrees (the case of waveform-48 in tests/waveform.test, run with the former crossing method). Each output is divided by its envelope's exponential trend over the window before the DFT, because a drifting envelope shifts the lag by sigma / w (0.09 degrees at the 10 % drift limit).
 
-The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. With the committed sizes it runs at 1.16431 MHz against 1.16434 MHz from eq. (13), grows at 0.0158 /us against 0.0161 /us from sigma = G5 (1 - 1/k) / (2 C4), and V02 lags V01 by 5.15 degrees more than 90, as the growing loop predicts (tests/ideal_bench.test, case `sized`, run in CI). It is a study, never signed off.
+With `-currents NAMES` (a Tcl list) the file must hold 3 + N columns, the currents in ampere and positive when drawn from the supply. The first name is the total and prints as supply_current_ua. Every name must be lowercase letters, with words joined by underscores, and may be given once.
+
+A run oscillates when both outputs cross mid-rail after the start time, the lesser peak-to-peak in the window is 0.5 Vpp or more, and neither envelope grows or decays by more than 10 % across the window. A run that does not oscillate prints no phase_error_deg, amplitude_vpp or startup_us, writes each failed condition to stderr on its own line and exits 1. The frequency, the THD and the currents are printed wherever the N periods of V01 exist. A missing, empty or garbled file, a wrong number of columns, too few periods, or a V01 that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A bad option, such as a current name that is not a lowercase word, prints the usage and exits 2. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
+
+The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. With the committed sizes it runs at 1.16431 MHz against 1.16434 MHz from eq. (13), grows at 0.0158 /us against 0.0161 /us from sigma = G5 (1 - 1/k) / (2 C4), and V02 lags V01 by 5.15 degrees more than 90, as the growing loop predicts (tests/ideal_bench.test, case `sized`, run in CI). The run stays under 0.5 Vpp, so the test takes the lag from the script's own procedures. It is a study, never signed off.
 
 ### 7.1 Amplitude-Control Study
 
@@ -395,7 +401,7 @@ The results at the chosen values and the committed sizes are given below, at 2.7
 |---|---|---|
 | frequency, against the project's eq. (23) | 0.9833 MHz (+0.76 %) | 0.8000 MHz (+1.25 %) |
 | frequency with the control frozen | 0.9719 MHz (-0.40 %) | 0.7869 MHz (-0.42 %) |
-| quadrature error | 3.31 deg | 3.71 deg |
+| quadrature error | 2.94 deg | 3.07 deg |
 | THD | 0.85 % | 1.26 % |
 | start-up | 11.0 us | 15.1 us |
 | amplitude | 1.250 Vpp | 1.239 Vpp |
@@ -404,7 +410,7 @@ The results at the chosen values and the committed sizes are given below, at 2.7
 
 The ripple raises the frequency by 1.2 % (typical) and 1.7 % (slow_hot) against the frozen control, three times what the first sizing gave (0.37 % and 0.6 %). The frozen runs decay by 31 % and 44 % over their last ten periods, and these differences include that. The detector of the transistor-level control must therefore keep the ripple small, or its shift is carried in the frequency budget. From a 1 mV disturbance the start-up is 14.8 us (typical RC, case `small_kick`) and 19.7 us (slow_hot RC, once outside CI), with every other figure unchanged.
 
-OTRA B's output current, read once outside CI from the model's output source at 3.3 V, peaks at 62 uA in steady state and at 79 uA in the start-up overshoot at the typical RC product (57 and 70 uA at slow_hot's). With B's output current limited to 75 uA or more nothing changes (100 uA is the case `limit_above`, 75 and 80 uA were run once outside CI). At 57 and 65 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach, at 1.52 and 1.64 Vpp, 5.6 % and 3.6 % below eq. (23), with 6.6 % and 5.3 % THD and the shunt near gmax. At 70 uA the envelope hunts by 73 % about 1.02 Vpp. At 45 uA (case `limit_below`) the loop runs at 0.8665 MHz (11.2 % below eq. (23)) with 3.94 degrees of quadrature error and 9.1 % THD. B's output stage must therefore deliver about 1.27 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
+OTRA B's output current, read once outside CI from the model's output source at 3.3 V, peaks at 62 uA in steady state and at 79 uA in the start-up overshoot at the typical RC product (57 and 70 uA at slow_hot's). With B's output current limited to 75 uA or more nothing changes (100 uA is the case `limit_above`, 75 and 80 uA were run once outside CI). At 57 and 65 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach, at 1.52 and 1.64 Vpp, 5.6 % and 3.6 % below eq. (23), with 6.6 % and 5.3 % THD and the shunt near gmax. At 70 uA the envelope hunts by 73 % about 1.02 Vpp. At 45 uA (case `limit_below`) the loop runs at 0.8665 MHz (11.2 % below eq. (23)) with 2.61 degrees of quadrature error and 9.1 % THD. B's output stage must therefore deliver about 1.27 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
 
 The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V, run once outside CI, the headroom falls to 0.142 V, because the start-up overshoot grows with the growth rate (37 % of the final peak, against 30 % at typical). The hunting figure leaves out the start-up overshoot, which the headroom bound covers.
 
