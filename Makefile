@@ -56,6 +56,8 @@ LAYOUTS         := $(PRIMITIVE_CELLS:%=$(BUILD)/gds/%.gds)
 
 OSC_DIR         := blocks/quadrature_oscillator
 SIZING          := sizing/oscillator.py
+OTRA_FIGURES    := sizing/otra_figures.txt
+FIGURES_RUN     := signoff sim signoff/otra.toml impedance --schematic
 OSC_SRC         := $(OSC_DIR)/sizes.tcl $(OSC_DIR)/otra_ideal.sym $(OSC_DIR)/otra_ideal.spice
 OSC_SRC         += $(OSC_DIR)/otra_model.sym $(OSC_DIR)/otra_model.spice
 OSC_SRC         += $(OSC_DIR)/agc_model.sym $(OSC_DIR)/agc_model.spice
@@ -97,7 +99,7 @@ define XSCHEM_NETLIST
 	@$(VALUES_OK)
 endef
 
-.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study
+.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study otra-figures
 .DELETE_ON_ERROR:
 
 all: netlists layouts checks study signoff
@@ -108,6 +110,7 @@ help:
 	@echo "make layouts    Magic layouts of the cells, as GDS"
 	@echo "make checks     own layout checks ($(CHECKS)) on every layout"
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
+	@echo "make otra-figures  rerun the OTRA impedance bench at every corner into $(OTRA_FIGURES) (not in make test)"
 	@echo "make study      OTRA studies: output stage class at fast_hot, own loops in both positions"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS), then each report read for rows without a value"
 	@echo "make test       own tests, own layout checks, OTRA studies, then the same sign-off"
@@ -186,8 +189,23 @@ checks: $(LAYOUTS)
 
 # Sizing, whose outputs are committed
 
-sizing:
-	$(PYTHON) $(SIZING) --sizes $(OSC_DIR)/sizes.tcl --report sizing/report.txt >/dev/null
+sizing: $(OTRA_FIGURES)
+	$(PYTHON) $(SIZING) --otra-figures $(OTRA_FIGURES) --sizes $(OSC_DIR)/sizes.tcl --report sizing/report.txt >/dev/null
+
+# The OTRA figures are committed too, and make sizing never reruns the bench
+$(OTRA_FIGURES):
+	@test -f $@ || { echo "$@ is missing: make otra-figures writes it from the OTRA impedance bench" >&2; exit 1; }
+
+# The bench reads the oscillator's size file for R3, C4 and f0, so the
+# figures belong to the sizing that was committed when they were taken
+otra-figures: $(BUILD)/bench/otra_tb_impedance.spice $(OTRA_NETLISTS)
+	@mkdir -p $(BUILD)/otra_figures
+	$(FIGURES_RUN) >$(BUILD)/otra_figures/impedance.out \
+		|| { cat $(BUILD)/otra_figures/impedance.out; echo "otra-figures: the impedance bench failed"; exit 1; }
+	$(TCLSH) sizing/otra_figures.tcl $(BUILD)/otra_figures/impedance.out \
+		signoff/quadrature_oscillator.limits.toml '$(FIGURES_RUN)' >$(OTRA_FIGURES).new \
+		|| { rm -f $(OTRA_FIGURES).new; exit 1; }
+	mv $(OTRA_FIGURES).new $(OTRA_FIGURES)
 
 # OTRA studies, never signed off: blocks/otra/otra_study_NAME.spice
 

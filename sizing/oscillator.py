@@ -4,11 +4,12 @@
 # ----------------------------------------------------------------------------
 #
 #   python3 sizing/oscillator.py --sizes FILE --report FILE [--pdk-root DIR]
+#                                [--otra-figures FILE]
 #   python3 sizing/oscillator.py --judge ROWS
 #   python3 sizing/oscillator.py --judge-roots ROOTS
 #
-# Exits 1 when a derivation does not reproduce the paper or a kit model file
-# cannot be read.
+# Exits 1 when a derivation does not reproduce the paper, or when a kit model
+# file or the OTRA figures cannot be read.
 
 import argparse
 import math
@@ -168,16 +169,22 @@ def fig4a(ym=0):
     return net
 
 
-def fig5(ym_a=0, ym_b=0, rin=(0, 0, 0, 0), g5=G5, c4=C4, load=0):
+def fig5(ym_a=0, ym_b=0, rin=(0, 0, 0, 0), g5=G5, c4=C4, load=0, g4=None):
     """Fig. 5 as in the architecture, section 3.1. OTRA A drives V01 and
-    OTRA B drives V02; R5 is the effective conductance of the T-network."""
+    OTRA B drives V02; R5 is the effective conductance of the T-network.
+    Without G4 it is the paper's netlist, C4 straight into B's minus input;
+    with G4, R4 lies between C4 (inner node Y) and that input."""
     net = Network()
     net.resistor("R1", "v01", "x", G1)
     net.capacitor("C1", "x", "am", C1)
     net.resistor("R3", "v02", "am", G3)
     net.resistor("R2", "v01", "bp", G2)
     net.resistor("R5", "v02", "bp", g5)
-    net.capacitor("C4", "v02", "bm", c4)
+    if g4 is None:
+        net.capacitor("C4", "v02", "bm", c4)
+    else:
+        net.capacitor("C4", "v02", "y", c4)
+        net.resistor("R4", "y", "bm", g4)
     if load:
         net.capacitor("CL1", "v01", "gnd", load)
         net.capacitor("CL2", "v02", "gnd", load)
@@ -362,6 +369,21 @@ def nonideal(log, ideal_poly):
     log.check("small R1: Im(...) = 0 gives w^2 = G2 G3 / ((C1 + c_A)(C4 + c_B))",
               any(sp.simplify(root**2 - G2 * G3 / ((C1 + c_a) * (C4 + c_b))) == 0 for root in omega))
     log.add("")
+
+    # The sizing's netlist: R4 in series with C4
+    with_r4 = fig5(ym_a=yma, ym_b=ymb, g4=G4).characteristic()
+    g5_solution = sp.solve(with_r4, G5)[0]
+    form = ymb + 1 / (1 / G4 + 1 / (s * C4)) + G2 * G3 / (yma + branch_a)
+    log.check("with R4 from C4 to B's minus input: Y_B = 1/Rm_B + 1/(R4 + 1/(s C4))",
+              sp.simplify(g5_solution - form) == 0)
+    branch_b = sp.expand_complex((1 / (1 / G4 + 1 / (s * C4))).subs(s, sp.I * w))
+    log.check("R4 adds Re(1/(R4 + 1/(j w C4))) = w^2 C4^2 R4 / (1 + (w C4 R4)^2) to G5ss",
+              sp.simplify(sp.re(branch_b) - w**2 * C4**2 / G4 / (1 + (w * C4 / G4)**2)) == 0)
+    log.add("  The proof points and the relations above use the paper's netlist. The sizing below uses")
+    log.add("  the netlist with R4, where the project's eq. (24) becomes")
+    log.add("      G5ss = g_B + g_A + w^2 C1^2 R1 + w^2 C4^2 (R4 + RinB-) .")
+
+    log.add("")
     return full
 
 
@@ -496,12 +518,13 @@ def cmim_part(value, units, models):
 # Numeric oscillator at a corner
 # ----------------------------------------------------------------------------
 
-NUMERIC = sp.symbols("g1 g2 g3 g5 c1 c4 cl yma ymb rap ram rbp rbm")
+NUMERIC = sp.symbols("g1 g2 g3 g4 g5 c1 c4 cl yma ymb rap ram rbp rbm")
 
 
-def numeric_matrix():
-    g1, g2, g3, g5, c1, c4, cl, yma, ymb, rap, ram, rbp, rbm = NUMERIC
-    net = fig5(ym_a=yma, ym_b=ymb, rin=(rap, ram, rbp, rbm), g5=g5, c4=c4, load=cl)
+def numeric_matrix(with_r4):
+    g1, g2, g3, g4, g5, c1, c4, cl, yma, ymb, rap, ram, rbp, rbm = NUMERIC
+    net = fig5(ym_a=yma, ym_b=ymb, rin=(rap, ram, rbp, rbm), g5=g5, c4=c4, load=cl,
+               g4=g4 if with_r4 else None)
     net.elements = [(name, a, b, admittance.subs({G1: g1, G2: g2, G3: g3, C1: c1}))
                     for name, a, b, admittance in net.elements]
     matrix = net.matrix()
@@ -510,13 +533,16 @@ def numeric_matrix():
 
 
 class Oscillator:
-    """The netlist at one set of values, solved in mpmath."""
+    """The netlist at one set of values, solved in mpmath; with R4 when
+    the values hold r4."""
 
-    network, evaluate = None, None
+    netlists = {}
 
     def __init__(self, values, otra):
-        if Oscillator.network is None:
-            Oscillator.network, Oscillator.evaluate = numeric_matrix()
+        with_r4 = "r4" in values
+        if with_r4 not in Oscillator.netlists:
+            Oscillator.netlists[with_r4] = numeric_matrix(with_r4)
+        self.network, self.evaluate = Oscillator.netlists[with_r4]
         self.values = values
         self.otra = otra
 
@@ -530,8 +556,9 @@ class Oscillator:
         rin = otra["rin"]
         ym_a = self.ym(sv, otra.get("p2a", otra.get("p2")))
         ym_b = self.ym(sv, otra.get("p2b", otra.get("p2")))
-        return mpmath.matrix(Oscillator.evaluate(
-            sv, 1 / v["r1"], 1 / v["r2"], 1 / v["r3"], g5, v["c1"], v["c4"], v["cl"],
+        g4 = 1 / v["r4"] if "r4" in v else 0
+        return mpmath.matrix(self.evaluate(
+            sv, 1 / v["r1"], 1 / v["r2"], 1 / v["r3"], g4, g5, v["c1"], v["c4"], v["cl"],
             ym_a, ym_b, rin, rin, rin, rin))
 
     def roots(self, g5, radius=2 * math.pi * 50e6, points=16):
@@ -576,7 +603,7 @@ class Oscillator:
         """Node voltages at the steady state, V01 = 1."""
         sv = 1j * omega
         matrix = self.matrix(sv, g5)
-        nodes = Oscillator.network.nodes()
+        nodes = self.network.nodes()
         index = nodes.index("v01")
         size = len(nodes)
         # Drop the equation of V01 and fix V01 = 1
@@ -595,7 +622,8 @@ class Oscillator:
         return result
 
     def currents(self, omega, g5, amplitude):
-        """Peak currents at the steady state with V02 at AMPLITUDE volts peak."""
+        """Peak currents at the steady state with V02 at AMPLITUDE volts peak,
+        and the swing of node T, where R5's current leaves R5a for R5b."""
         nodes = self.voltages(omega, g5)
         scale = amplitude / abs(nodes["v02"])
         v = self.values
@@ -603,8 +631,11 @@ class Oscillator:
         admittance = {"R1": 1 / v["r1"], "C1": sv * v["c1"], "R3": 1 / v["r3"],
                       "R2": 1 / v["r2"], "R5": g5, "C4": sv * v["c4"],
                       "CL1": sv * v["cl"], "CL2": sv * v["cl"]}
+        if "r4" in v:
+            admittance["R4"] = 1 / v["r4"]
+        node_t = nodes["bp"] + g5 * (nodes["v02"] - nodes["bp"]) * v["r5b"]
         flows = {}
-        for name, a, b, _ in Oscillator.network.elements:
+        for name, a, b, _ in self.network.elements:
             flows[name] = (a, b, (nodes[a] - nodes[b]) * admittance[name])
         def leaving(node):
             total = 0
@@ -619,6 +650,7 @@ class Oscillator:
             in_a=float(max(leaving("am"), leaving("ap"))),
             in_b=float(max(leaving("bp"), leaving("bm"))),
             v01=float(abs(nodes["v01"]) * scale), v02=float(abs(nodes["v02"]) * scale),
+            t=float(abs(node_t) * scale),
             phase=float(mpmath.arg(nodes["v02"] / nodes["v01"]) * 180 / mpmath.pi))
 
 
@@ -626,7 +658,7 @@ class Oscillator:
 # Sizing over the corners
 # ----------------------------------------------------------------------------
 
-# OTRA figures assumed until the OTRA is measured; the sizing is re-run then
+# OTRA figures assumed by the damping study and the behavioural benches
 OTRA = dict(
     r0=(5e6, 74e6),         # DC transresistance, ohm
     cp=0.8e-12,             # Miller cap_cmim at the typical corner, F
@@ -635,42 +667,58 @@ OTRA = dict(
 )
 
 # OTRA measured on the schematic with its bias generator, one line a corner,
-# from the impedance bench (signoff sim signoff/otra.toml impedance
-# --schematic), which holds R3 from OUT to INN and load A (the external load)
-# or load B (the load and C4) on OUT. Per corner: G0 uS of INN's own
+# read from the figures file that make otra-figures writes from the
+# impedance bench. The bench holds R3 from OUT to INN and load A (the
+# external load) or load B (the load and C4) on OUT. Columns after the
+# corner, under the bench's names: the bench's f0 in MHz; G0 uS of INN's own
 # transresistance at 1 Hz; Cp fF and the second poles p2 MHz under loads A
 # and B, fitted at 1 MHz to 1/Rm = (G0 + s Cp)(1 + s/p2); the larger real
-# part of the two input impedances at 1 MHz, Ohm; and 1/Rm at the bench's
-# f0 under loads A and B, conductance and susceptance in uS, to check the fit
-MEASURED_RUN = "signoff sim signoff/otra.toml impedance --schematic, at the nine corners"
-MEASURED_F0 = 0.97585e6
-MEASURED = {
-    # corner: g0, cp, p2a, p2b, rin, Re A, Im A, Re B, Im B at f0
-    "typical": (0.046723, 857.54, 14.553, 10.089, 22.086, -0.30565, 5.258, -0.46416, 5.2861),
-    "slow_cold": (0.043865, 934.96, 15.693, 10.816, 25.869, -0.31245, 5.7327, -0.47534, 5.7587),
-    "slow_hot": (0.056066, 958.39, 9.7585, 6.8616, 51.803, -0.53102, 5.8764, -0.78394, 5.9143),
-    "fast_cold": (0.045244, 768.83, 19.297, 13.257, 13.083, -0.19304, 4.714, -0.30327, 4.7379),
-    "fast_hot": (0.074829, 794.39, 11.48, 8.0883, 28.418, -0.33868, 4.8707, -0.51742, 4.9177),
-    "slow_devices_fast_passives": (0.063669, 789.98, 10.982, 7.7525, 38.449, -0.36625, 4.8438, -0.5501, 4.8839),
-    "fast_devices_slow_passives": (0.040339, 932.17, 18.153, 12.321, 18.336, -0.26681, 5.7156, -0.41399, 5.739),
-    "skew_sf": (0.049339, 859.67, 13.681, 9.5507, 26.058, -0.32638, 5.271, -0.49177, 5.3008),
-    "skew_fs": (0.052667, 863.14, 13.17, 9.1768, 29.616, -0.33919, 5.2923, -0.51298, 5.3247),
-}
+# part of the two input impedances at 1 MHz, Ohm; and 1/Rm at f0 under
+# loads A and B, conductance and susceptance in uS, to check the fit
+FIGURE_COLUMNS = ("f0_mhz", "g0_us", "cp_ff", "p2_mhz", "p2_b_mhz", "input_real_ohm",
+                  "rm_conductance_f0_us", "rm_susceptance_f0_us",
+                  "rm_conductance_f0_b_us", "rm_susceptance_f0_b_us")
+POSITIVE_COLUMNS = ("f0_mhz", "g0_us", "cp_ff", "p2_mhz", "p2_b_mhz")
+FIGURES_DEFAULT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "otra_figures.txt")
+MEASURED = {}
+
+
+def read_figures(path, corners):
+    """The OTRA figures of every corner, by corner name."""
+    names = [corner["name"] for corner in corners]
+    figures = {}
+    for number, fields in table_lines(path, 1 + len(FIGURE_COLUMNS)):
+        corner = fields[0]
+        if corner not in names:
+            raise SystemExit(f"oscillator.py: {path} line {number}: {corner} is not a corner of the limits")
+        if corner in figures:
+            raise SystemExit(f"oscillator.py: {path} line {number}: {corner} is given twice")
+        values = dict(zip(FIGURE_COLUMNS, numbers(path, number, fields[1:], FIGURE_COLUMNS)))
+        for column in POSITIVE_COLUMNS:
+            if values[column] <= 0:
+                raise SystemExit(f"oscillator.py: {path} line {number}: {column} "
+                                 f"'{fields[1 + FIGURE_COLUMNS.index(column)]}' is not above zero")
+        figures[corner] = values
+    for name in names:
+        if name not in figures:
+            raise SystemExit(f"oscillator.py: {path} has no line for the corner {name}")
+    return figures
 
 
 def measured_otra(corner):
-    """The measured OTRA at CORNER in the units of the numeric model, or
-    None where the corner was not measured."""
-    if corner not in MEASURED:
-        return None
-    g0, cp, p2a, p2b, rin = MEASURED[corner][:5]
-    return dict(r0=1 / (g0 * 1e-6), cp=cp * 1e-15, p2a=p2a * 1e6, p2b=p2b * 1e6, rin=rin)
+    """The measured OTRA at CORNER in the units of the numeric model."""
+    figures = MEASURED[corner]
+    return dict(r0=1 / (figures["g0_us"] * 1e-6), cp=figures["cp_ff"] * 1e-15,
+                p2a=figures["p2_mhz"] * 1e6, p2b=figures["p2_b_mhz"] * 1e6,
+                rin=figures["input_real_ohm"])
 
 
 TARGET = dict(
     window=(0.75e6, 1.25e6),    # frequency row, Hz
     c_total=5e-12,              # C1 + Cp and C4 + Cp at the typical corner, F
-    q_start=0.25,               # G5 / (w0 (C4 + Cp)) with the control off
+    growth=0.1,                 # sigma / w at typical with the control off
+    k_least=2.0,                # least G5 with the control off over the greatest G5ss
+    r5_split=10.6,              # R5a + R5b over R5b
     g5_least=0.6e-6,            # least steady-state G5 over the corners, S
     r1_step=100.0,              # grid of the R1 search, ohm
     set_point=1.25,             # amplitude of V02, Vpp
@@ -708,8 +756,9 @@ CONTROL_RUNS = (
     ("chosen", 2.0, 15, 400, 1.0, "33 / 28", "16.4 / 17.9", "0.04 / 0.03", "0.165 / 0.195", "0.26 / 0.43"),
 )
 
-# rppd widths and longest unit, um
-RPPD = dict(r1=(1.0, 20.0), r2=(0.5, 20.0), r3=(0.5, 20.0), r5a=(0.5, 20.0), r5b=(0.5, 20.0))
+# rppd widths and longest unit, um; R5a and R5b share the units of R5
+RPPD = dict(r1=(1.0, 20.0), r2=(0.5, 20.0), r3=(0.5, 20.0), r4=(1.0, 20.0), r5=(0.5, 20.0))
+RESISTORS = ("r1", "r2", "r3", "r4", "r5a", "r5b")
 
 
 def read_corners(path):
@@ -726,86 +775,130 @@ def read_corners(path):
                  temp=float(c["temp"])) for c in corners]
 
 
+def rppd_split(value, split, width, longest, models):
+    """R5a and R5b of VALUE in all, in equal rppd units of one length, so
+    that their ratio holds over the corners; R5b takes about 1 / SPLIT of
+    the units."""
+    whole = rppd_part(value, width, longest, models)
+    units_b = max(1, round(whole["units"] / split))
+    if units_b >= whole["units"]:
+        raise SystemExit(f"oscillator.py: R5 of {value:.6g} Ohm has too few rppd units to split")
+
+    def part(units):
+        return dict(width=width, units=units, unit_length=whole["unit_length"],
+                    length=whole["unit_length"] * units)
+
+    return part(whole["units"] - units_b), part(units_b)
+
+
 def realise(design, models):
     parts = {}
-    for key in ("r1", "r2", "r3", "r5a", "r5b"):
+    for key in ("r1", "r2", "r3", "r4"):
         width, longest = RPPD[key]
         parts[key] = rppd_part(design[key], width, longest, models)
+    parts["r5a"], parts["r5b"] = rppd_split(design["r5"], TARGET["r5_split"], *RPPD["r5"], models)
     for key in ("c1", "c4"):
         parts[key] = cmim_part(design[key], TARGET["cap_units"], models)
     return parts
 
 
 def values_at(parts, passives):
-    values = {key: passives.resistor(parts[key]) for key in ("r1", "r2", "r3", "r5a", "r5b")}
+    values = {key: passives.resistor(parts[key]) for key in RESISTORS if key in parts}
     values.update({key: passives.capacitor(parts[key]) for key in ("c1", "c4")})
     values["cl"] = TARGET["load"]
     return values
 
 
-def otras_at(corner, passives):
-    """The measured OTRA of the corner, else every end of the assumed R0
-    and Rin with the assumed Cp and second pole."""
-    measured = measured_otra(corner["name"])
-    if measured is not None:
-        return [measured]
-    cp = OTRA["cp"] * passives.cap_ratio * passives.cap_factor
-    return [dict(r0=r0, cp=cp, p2=OTRA["p2"], rin=rin) for r0 in OTRA["r0"] for rin in OTRA["rin"]]
+def without_r4(parts):
+    return {key: part for key, part in parts.items() if key != "r4"}
 
 
 def evaluate(parts, models, corners, with_damping=False):
-    """Every corner with the measured OTRA, or at both ends of the assumed
-    R0 and Rin where it was not measured; WITH_DAMPING adds the least
-    damping above 10 MHz."""
+    """Every corner with its measured OTRA; WITH_DAMPING adds the least
+    damping above 10 MHz. The netlist holds R4 when PARTS do."""
     rows = []
     for corner in corners:
         passives = Passives(models, corner["res"], corner["cap"], corner["temp"])
         values = values_at(parts, passives)
         g5_off = 1 / (values["r5a"] + values["r5b"])
-        for otra in otras_at(corner, passives):
-            cp = otra["cp"]
-            omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
-                                         * (values["c4"] + cp)))
-            oscillator = Oscillator(values, otra)
-            omega, g5 = oscillator.steady_state(omega_ideal)
-            root = oscillator.root_near(omega, g5_off)
-            flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
-            damping = least_damping(oscillator, (g5, g5_off)) if with_damping else None
-            rows.append(dict(corner=corner["name"], r0=otra["r0"], rin=otra["rin"], cp=cp, damping=damping,
-                             p2a=otra.get("p2a", otra.get("p2")), p2b=otra.get("p2b", otra.get("p2")),
-                             f=omega / (2 * math.pi), f_ideal=omega_ideal / (2 * math.pi),
-                             g5=g5, g5_off=g5_off, growth=root.real / omega,
-                             quadrature=abs(abs(flows["phase"]) - 90), **flows))
+        otra = measured_otra(corner["name"])
+        cp = otra["cp"]
+        omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + cp)
+                                     * (values["c4"] + cp)))
+        oscillator = Oscillator(values, otra)
+        omega, g5 = oscillator.steady_state(omega_ideal)
+        root = oscillator.root_near(omega, g5_off)
+        flows = oscillator.currents(omega, g5, TARGET["set_point"] / 2)
+        damping = least_damping(oscillator, (g5, g5_off)) if with_damping else None
+        shunt = (1 / g5 - values["r5a"] - values["r5b"]) / (values["r5a"] * values["r5b"])
+        rows.append(dict(corner=corner["name"], r0=otra["r0"], rin=otra["rin"], cp=cp, damping=damping,
+                         p2a=otra["p2a"], p2b=otra["p2b"],
+                         f=omega / (2 * math.pi), f_ideal=omega_ideal / (2 * math.pi),
+                         g5=g5, g5_off=g5_off, growth=root.real / omega, shunt=shunt,
+                         quadrature=abs(abs(flows["phase"]) - 90), **flows))
     return rows
 
 
 def design_cp():
-    """Cp at the typical corner that the drawn C1 and C4 make up to C + Cp:
-    the measured one where the OTRA was measured."""
-    measured = measured_otra("typical")
-    return measured["cp"] if measured is not None else OTRA["cp"]
+    """Cp at the typical corner that the drawn C1 and C4 make up to C + Cp."""
+    return measured_otra("typical")["cp"]
 
 
-def design_for(r, r1, models):
+def design_for(r, r1, g5_off):
     c = TARGET["c_total"] - design_cp()
-    omega = 2 * math.pi * math.sqrt(TARGET["window"][0] * TARGET["window"][1])
-    r5 = 1 / (TARGET["q_start"] * omega * TARGET["c_total"])
-    return dict(r1=r1, r2=r, r3=r, r5a=r5 / 2, r5b=r5 / 2, c1=c, c4=c)
+    return dict(r1=r1, r2=r, r3=r, r4=r1, r5=1 / g5_off, c1=c, c4=c)
+
+
+def typical_corner(corners):
+    for corner in corners:
+        if corner["name"] == "typical":
+            return corner
+    raise SystemExit("oscillator.py: the limits have no corner named typical")
+
+
+def g5_off_for_growth(parts, models, corners):
+    """G5 with the control off that gives the typical corner the growth
+    rate sigma / w of TARGET, with the netlist of PARTS."""
+    corner = typical_corner(corners)
+    values = values_at(parts, Passives(models, corner["res"], corner["cap"], corner["temp"]))
+    otra = measured_otra(corner["name"])
+    omega_ideal = math.sqrt(1 / (values["r2"] * values["r3"] * (values["c1"] + otra["cp"])
+                                 * (values["c4"] + otra["cp"])))
+    oscillator = Oscillator(values, otra)
+    omega, g5 = oscillator.steady_state(omega_ideal)
+
+    # Secant from the hand estimate; the growth rate is close to linear in G5
+    def miss(g5_off):
+        return oscillator.root_near(omega, g5_off).real / omega - TARGET["growth"]
+
+    first = g5 + 2 * TARGET["growth"] * omega * (values["c4"] + otra["cp"])
+    second = first * 1.01
+    miss_first, miss_second = miss(first), miss(second)
+    for _ in range(20):
+        if abs(second / first - 1) < 1e-9:
+            return second
+        first, second = second, second - miss_second * (second - first) / (miss_second - miss_first)
+        miss_first, miss_second = miss_second, miss(second)
+    raise SystemExit("oscillator.py: no G5 with the control off gives the growth rate at typical")
 
 
 def size(models, corners, log):
-    """Centre the frequency in the window and pick R1; R2 = R3 for equal
-    amplitudes (C1 + Cp = C4 + Cp)."""
+    """Centre the frequency in the window, pick R1 and then R5; R2 = R3
+    for equal amplitudes (C1 + Cp = C4 + Cp), R4 = R1."""
     centre = math.sqrt(TARGET["window"][0] * TARGET["window"][1])
     r = 1 / (2 * math.pi * centre * TARGET["c_total"])
+    # Start value of G5 with the control off, before G5ss is known
+    g5_off = 2 * TARGET["growth"] * 2 * math.pi * centre * TARGET["c_total"]
     r1 = TARGET["r1_step"] * 5
     for _ in range(3):
-        # R1: least value on the grid that keeps the least G5 in range; the
-        # search starts a few steps below the last pass's value
+        # R1: least value on the grid that keeps the least G5 in range
+        # without R4's share, because R1 also damps A's own loop and must
+        # not fall as R4 raises G5ss; the search starts a few steps below
+        # the last pass's value
         r1 = max(TARGET["r1_step"] * 5, r1 - 3 * TARGET["r1_step"])
         while True:
-            parts = realise(design_for(r, r1, models), models)
-            rows = evaluate_least(parts, models, corners)
+            parts = realise(design_for(r, r1, g5_off), models)
+            rows = evaluate(without_r4(parts), models, corners)
             if min(row["g5"] for row in rows) >= TARGET["g5_least"]:
                 break
             r1 += TARGET["r1_step"]
@@ -816,8 +909,15 @@ def size(models, corners, log):
         f_low = min(row["f"] for row in rows)
         f_high = max(row["f"] for row in rows)
         r *= math.sqrt(f_low * f_high) / centre
-    parts = realise(design_for(r, r1, models), models)
+    parts = realise(design_for(r, r1, g5_off), models)
+    g5_off = g5_off_for_growth(parts, models, corners)
+    parts = realise(design_for(r, r1, g5_off), models)
+    search = evaluate(without_r4(parts), models, corners)
     rows = evaluate(parts, models, corners, with_damping=True)
+    least = min(search, key=lambda row: row["g5"])
+    log.add(f"  R1 search, netlist without R4: least G5ss {least['g5'] * 1e6:.3f} uS at {least['corner']}")
+    log.add(f"  R5 for the growth rate at typical: {1 / g5_off / 1e3:.3f} kOhm before its rppd units")
+    log.add("")
     judge(log, rows)
     log.add("")
     return parts, rows
@@ -826,6 +926,8 @@ def size(models, corners, log):
 def judge(log, rows):
     """The sizing's own bounds on the rows of the budget."""
     least = min(rows, key=lambda row: row["g5"])
+    greatest = max(rows, key=lambda row: row["g5"])
+    weakest = min(rows, key=lambda row: row["g5_off"])
     low = min(rows, key=lambda row: row["f"])
     high = max(rows, key=lambda row: row["f"])
     worst = max(rows, key=lambda row: row["quadrature"])
@@ -833,6 +935,11 @@ def judge(log, rows):
     log.check(f"least steady-state G5 over every corner, R0 and Rin is at least "
               f"{TARGET['g5_least'] * 1e6:g} uS ({least['g5'] * 1e6:.3f} uS at {least['corner']})",
               least["g5"] >= TARGET["g5_least"])
+    ratio = weakest["g5_off"] / greatest["g5"]
+    log.check(f"G5 with the control off is at least {TARGET['k_least']:g} times the greatest "
+              f"steady-state G5 ({weakest['g5_off'] * 1e6:.3f} uS at {weakest['corner']} against "
+              f"{greatest['g5'] * 1e6:.3f} uS at {greatest['corner']}, ratio {ratio:.4f})",
+              ratio >= TARGET["k_least"])
     log.check(f"every frequency lies inside 0.75 to 1.25 MHz ({low['f'] / 1e6:.4f} MHz at "
               f"{low['corner']} to {high['f'] / 1e6:.4f} MHz at {high['corner']})",
               TARGET["window"][0] < low["f"] and high["f"] < TARGET["window"][1])
@@ -853,42 +960,41 @@ def table_lines(path, count):
                     continue
                 fields = line.split()
                 if len(fields) != count:
-                    raise SystemExit(f"oscillator.py: {path} line {number}: {count} fields expected")
+                    raise SystemExit(f"oscillator.py: {path} line {number}: {count} fields expected, "
+                                     f"{len(fields)} found")
                 lines.append((number, fields))
     except OSError as error:
         raise SystemExit(f"oscillator.py: cannot read {path}: {error.strerror}")
     return lines
 
 
-def numbers(path, number, fields):
-    try:
-        return [float(field) for field in fields]
-    except ValueError:
-        raise SystemExit(f"oscillator.py: {path} line {number}: not a number")
+def numbers(path, number, fields, names=None):
+    result = []
+    for index, field in enumerate(fields):
+        try:
+            value = float(field)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            name = f"{names[index]} " if names else ""
+            raise SystemExit(f"oscillator.py: {path} line {number}: {name}'{field}' is not a number")
+        result.append(value)
+    return result
 
 
 def judge_file(path):
-    """Judge rows given as lines 'corner f_hz g5_s quadrature_deg growth'."""
+    """Judge rows given as lines 'corner f_hz g5_s g5_off_s quadrature_deg growth'."""
     rows = []
-    for number, fields in table_lines(path, 5):
-        f, g5, quadrature, growth = numbers(path, number, fields[1:])
-        rows.append(dict(corner=fields[0], f=f, g5=g5, quadrature=quadrature, growth=growth))
+    for number, fields in table_lines(path, 6):
+        f, g5, g5_off, quadrature, growth = numbers(path, number, fields[1:])
+        rows.append(dict(corner=fields[0], f=f, g5=g5, g5_off=g5_off, quadrature=quadrature,
+                         growth=growth))
     if not rows:
         raise SystemExit(f"oscillator.py: {path} holds no row")
     log = Log()
     judge(log, rows)
     print("\n".join(log.lines))
     return 1 if log.failures else 0
-
-
-def evaluate_least(parts, models, corners):
-    """The corners at the largest R0 and least Rin, where G5 is least."""
-    saved = OTRA["r0"], OTRA["rin"]
-    OTRA["r0"], OTRA["rin"] = (max(saved[0]),), (min(saved[1]),)
-    try:
-        return evaluate(parts, models, corners)
-    finally:
-        OTRA["r0"], OTRA["rin"] = saved
 
 
 # ----------------------------------------------------------------------------
@@ -1105,43 +1211,51 @@ def typical_values(parts, models):
     return values_at(parts, Passives(models))
 
 
-def report_assumptions(log):
+def report_assumptions(log, figures_name):
     log.add("4 Sizing")
     log.add("")
-    log.add(f"  OTRA measured on the schematic ({MEASURED_RUN}), with R3 from OUT to INN")
-    log.add(f"  and load A ({TARGET['load'] * 1e12:g} pF) or load B (the load and C4) on OUT. G0, Cp and p2 of")
-    log.add("  1/Rm = (G0 + s Cp)(1 + s/p2) come from INN's own transresistance at 1 Hz and 1 MHz, and Rin is")
-    log.add("  the larger real part of the input impedances at 1 MHz. The model's 1/Rm at the bench's")
-    log.add(f"  f0 of {MEASURED_F0 / 1e6:.5f} MHz is set against the bench's own figure there (uS):")
-    log.add(f"    {'corner':28s} {'G0 uS':>7s} {'Cp fF':>7s} {'p2A MHz':>8s} {'p2B MHz':>8s} {'Rin':>6s}"
-            f" {'A model':>16s} {'A bench':>16s} {'B model':>16s} {'B bench':>16s}")
+    log.add(f"  OTRA measured on the schematic, read from {figures_name} (make otra-figures, from the")
+    log.add(f"  impedance bench), with R3 from OUT to INN and load A ({TARGET['load'] * 1e12:g} pF) or load B")
+    log.add("  (the load and C4) on OUT. G0, Cp and p2 of 1/Rm = (G0 + s Cp)(1 + s/p2) come from INN's own")
+    log.add("  transresistance at 1 Hz and 1 MHz, and Rin is the larger real part of the input impedances at")
+    log.add("  1 MHz. The model's 1/Rm at the bench's f0 is set against the bench's own figure there (uS):")
+    log.add(f"    {'corner':28s} {'f0 MHz':>8s} {'G0 uS':>7s} {'Cp fF':>7s} {'p2A MHz':>8s} {'p2B MHz':>8s}"
+            f" {'Rin':>6s} {'A model':>16s} {'A bench':>16s} {'B model':>16s} {'B bench':>16s}")
     agree = True
-    omega = 2 * math.pi * MEASURED_F0
     for corner, figures in MEASURED.items():
-        g0, cp, p2a, p2b, rin, re_a, im_a, re_b, im_b = figures
+        f0 = figures["f0_mhz"] * 1e6
+        omega = 2 * math.pi * f0
+        g0, cp = figures["g0_us"], figures["cp_ff"]
         cells = []
-        for p2, re_bench, im_bench in ((p2a, re_a, im_a), (p2b, re_b, im_b)):
-            model = (g0 * 1e-6 + 1j * omega * cp * 1e-15) * (1 + 1j * MEASURED_F0 / (p2 * 1e6))
+        for p2, re_bench, im_bench in (
+                (figures["p2_mhz"], figures["rm_conductance_f0_us"], figures["rm_susceptance_f0_us"]),
+                (figures["p2_b_mhz"], figures["rm_conductance_f0_b_us"], figures["rm_susceptance_f0_b_us"])):
+            model = (g0 * 1e-6 + 1j * omega * cp * 1e-15) * (1 + 1j * f0 / (p2 * 1e6))
             cells += [f"{model.real * 1e6:7.3f} {model.imag * 1e6:7.3f}j", f"{re_bench:7.3f} {im_bench:7.3f}j"]
             agree = agree and abs(model.real * 1e6 - re_bench) < 0.05 * abs(re_bench) + 0.01 \
                 and abs(model.imag * 1e6 / im_bench - 1) < 0.02
-        log.add(f"    {corner:28s} {g0:7.4f} {cp:7.1f} {p2a:8.2f} {p2b:8.2f} {rin:6.1f} "
+        log.add(f"    {corner:28s} {figures['f0_mhz']:8.5f} {g0:7.4f} {cp:7.1f} {figures['p2_mhz']:8.2f}"
+                f" {figures['p2_b_mhz']:8.2f} {figures['input_real_ohm']:6.1f} "
                 + " ".join(f"{cell:>16s}" for cell in cells))
     log.check("the two-pole model meets the bench at f0 (real part within 5 % and 0.01 uS, "
               "imaginary part within 2 %)", agree)
     log.add("  The model keeps Rin resistive. The measured inputs are inductive above a few MHz, which")
     log.add("  the model does not hold, so its damping above 10 MHz is an upper bound.")
-    log.add(f"  OTRA figures assumed where a corner is not measured, and in section 5:")
+    log.add(f"  OTRA figures assumed in section 5 and by the behavioural benches:")
     log.add(f"    R0 {OTRA['r0'][0] / 1e6:g} to {OTRA['r0'][1] / 1e6:g} MOhm, "
             f"Cp {OTRA['cp'] * 1e12:g} pF (cap_cmim, follows cornerCAP), "
             f"second pole {OTRA['p2'] / 1e6:g} MHz, Rin {OTRA['rin'][0]:g} to {OTRA['rin'][1]:g} Ohm")
     log.add(f"    external load {TARGET['load'] * 1e12:g} pF on each output, "
             f"set point {TARGET['set_point']:g} Vpp on V02")
-    log.add("  R2 = R3 and C1 = C4 for equal amplitudes, with C1 + Cp = C4 + Cp at the measured typical")
-    log.add(f"  Cp; R1 is the least value on a {TARGET['r1_step']:g} Ohm grid whose least steady-state G5 is "
-            f"{TARGET['g5_least'] * 1e6:g} uS or more;")
-    log.add(f"  R5a + R5b gives q = {TARGET['q_start']:g} with the control off; R2 centres the "
-            "corner frequencies on the window's geometric mean.")
+    log.add("  The netlist holds R4 = R1 in series with C4. R2 = R3 and C1 = C4 for equal amplitudes, with")
+    log.add("  C1 + Cp = C4 + Cp at the measured typical Cp. R1 is the least value on a "
+            f"{TARGET['r1_step']:g} Ohm grid whose")
+    log.add(f"  least steady-state G5 is {TARGET['g5_least'] * 1e6:g} uS or more without R4, since R1 "
+            "also damps A's own loop. R2")
+    log.add("  centres the corner frequencies on the window's geometric mean. R5a + R5b gives a growth rate")
+    log.add(f"  sigma / w of {TARGET['growth']:g} at typical with the control off, and R5b takes about "
+            f"1/{TARGET['r5_split']:g} of R5's rppd")
+    log.add("  units, so that node T swings little at the set point.")
     log.add("")
 
 
@@ -1149,7 +1263,7 @@ def report_budget(log, parts, models, rows):
     values = typical_values(parts, models)
     log.add("  Values at the typical corner and their rppd and cap_cmim units:")
     log.add(f"    {'part':5s} {'value':>12s}   units")
-    for key in ("r1", "r2", "r3", "r5a", "r5b"):
+    for key in RESISTORS:
         part = parts[key]
         log.add(f"    {key.upper():5s} {values[key] / 1e3:9.3f} kOhm  {part['units']:2d} x rppd "
                 f"w {part['width']:g} um, l {part['unit_length']:.3f} um")
@@ -1157,17 +1271,16 @@ def report_budget(log, parts, models, rows):
         part = parts[key]
         log.add(f"    {key.upper():5s} {values[key] * 1e12:9.4f} pF    {part['units']:2d} x cap_cmim "
                 f"{part['side']:.3f} x {part['side']:.3f} um")
+    log.add(f"    R5A + R5B {(values['r5a'] + values['r5b']) / 1e3:.3f} kOhm, "
+            f"ratio to R5B {(values['r5a'] + values['r5b']) / values['r5b']:.2f}")
     log.add("")
 
-    log.add("  Frequency budget at the steady state of the full model, with f0 of eq. (13) for C + Cp,")
-    log.add("  the start-up margin k = G5 with the control off over G5ss, and the growth rate")
-    log.add("  sigma / w of the pair near f0 with the control off:")
+    log.add("  Frequency budget at the steady state of the full model, with f0 of eq. (13) for C + Cp:")
     log.add(f"    {'corner':28s} {'R0 MOhm':>8s} {'Rin':>5s} {'f MHz':>8s} {'f0 MHz':>8s}"
-            f" {'G5ss uS':>8s} {'k':>6s} {'growth':>7s} {'quad deg':>8s} {'damping':>8s}")
+            f" {'G5ss uS':>8s} {'quad deg':>8s} {'damping':>8s}")
     for row in rows:
         log.add(f"    {row['corner']:28s} {row['r0'] / 1e6:8.1f} {row['rin']:5.0f} {row['f'] / 1e6:8.4f}"
-                f" {row['f_ideal'] / 1e6:8.4f} {row['g5'] * 1e6:8.3f} {row['g5_off'] / row['g5']:6.2f}"
-                f" {row['growth']:7.4f}"
+                f" {row['f_ideal'] / 1e6:8.4f} {row['g5'] * 1e6:8.3f}"
                 f" {row['quadrature']:8.2f} {row['damping']:8.3f}")
     f_low = min(rows, key=lambda row: row["f"])
     f_high = max(rows, key=lambda row: row["f"])
@@ -1190,44 +1303,59 @@ def report_budget(log, parts, models, rows):
             f"{damped['corner']} (resistive Rin, an upper bound)")
     log.add("")
 
+    log.add("  With the control off (shunt open), G5 = 1 / (R5a + R5b), the start-up margin k over G5ss")
+    log.add("  and the growth rate sigma / w of the pair near f0; at the set point, the shunt from node T")
+    log.add(f"  that holds G5ss and the swing of node T with V02 at {TARGET['set_point']:g} Vpp:")
+    log.add(f"    {'corner':28s} {'G5off uS':>9s} {'k':>6s} {'growth':>7s} {'tau us':>7s}"
+            f" {'shunt uS':>9s} {'T mV pk':>8s}")
+    for row in rows:
+        log.add(f"    {row['corner']:28s} {row['g5_off'] * 1e6:9.3f} {row['g5_off'] / row['g5']:6.2f}"
+                f" {row['growth']:7.4f} {1 / (row['growth'] * 2 * math.pi * row['f']) * 1e6:7.2f}"
+                f" {row['shunt'] * 1e6:9.2f} {row['t'] * 1e3:8.2f}")
+    typical = next(row for row in rows if row["corner"] == "typical")
+    swing = max(rows, key=lambda row: row["t"])
+    log.add("")
+    log.add(f"    node T at typical   {typical['t'] * 1e3:.2f} mV peak, shunt {typical['shunt'] * 1e6:.2f} uS")
+    log.add(f"    greatest T swing    {swing['t'] * 1e3:.2f} mV peak at {swing['corner']}")
+    log.add("")
+
     # Second calculation of G5ss: the approximation of the project's eq. (24)
-    row = max((r for r in rows if r["corner"] == "typical"), key=lambda r: (r["r0"], -r["rin"]))
+    row = typical
     omega = 2 * math.pi * row["f"]
     cp = row["cp"]
     g_a = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * row["p2a"])
     g_otra = 1 / row["r0"] - omega**2 * cp / (2 * math.pi * row["p2b"])
-    approximate = (g_a + g_otra + omega**2 * values["c1"]**2 * values["r1"]
-                   + omega**2 * values["c4"]**2 * row["rin"])
+    branch_b = omega**2 * values["c4"]**2 * (values["r4"] + row["rin"])
+    approximate = g_a + g_otra + omega**2 * values["c1"]**2 * values["r1"] + branch_b
     log.add(f"  G5ss at typical, R0 {row['r0'] / 1e6:.4g} MOhm, Rin {row['rin']:g} Ohm: full model "
             f"{row['g5'] * 1e6:.3f} uS, eq. (24) approximation {approximate * 1e6:.3f} uS")
     log.check("the approximation lies within 5 % of the full model",
               abs(approximate / row["g5"] - 1) < 0.05)
 
-    # Second calculations of quadrature, growth and A's output current
+    # Second calculations of quadrature, growth, node T and A's output current
     c_b = values["c4"] + cp
-    quadrature = math.degrees(math.atan((row["g5"] - g_otra) / (omega * c_b)))
+    quadrature = math.degrees(math.atan((row["g5"] - g_otra - branch_b) / (omega * c_b)))
     growth = (row["g5_off"] - row["g5"]) / (2 * c_b) / omega
+    node_t = row["g5"] * values["r5b"] * TARGET["set_point"] / 2
     peak = TARGET["set_point"] / 2 * row["v01"] / row["v02"]
     branch = 1 / complex(values["r1"], -1 / (omega * values["c1"]))
     current_a = peak * abs(1 / values["r2"] + 1j * omega * TARGET["load"] + branch)
     for label, full, simple, tolerance in (
-            ("quadrature error, atan((G5ss - g) / (w (C4 + Cp)))", row["quadrature"], quadrature, 0.05),
+            ("quadrature error, atan((G5ss - g - w^2 C4^2 (R4 + Rin)) / (w (C4 + Cp)))",
+             row["quadrature"], quadrature, 0.05),
             ("growth, (G5off - G5ss) / (2 (C4 + Cp) w)", row["growth"], growth, 0.05),
+            ("node T, G5ss R5b V02", row["t"], node_t, 0.05),
             ("A's output current, V01 |G2 + j w CL + 1 / (R1 + 1 / (j w C1))|",
              row["out_a"], current_a, 0.05)):
         log.add(f"  {label}: full model {full:.4g}, hand calculation {simple:.4g}")
         log.check(f"within {tolerance * 100:g} %", abs(simple / full - 1) < tolerance)
     log.add("")
 
-    log.add(f"  Currents at the set point, peak, worst over R0 and Rin (uA):")
+    log.add(f"  Currents at the set point, peak (uA):")
     log.add(f"    {'corner':28s} {'out A':>7s} {'out B':>7s} {'in A':>7s} {'in B':>7s} {'V01 Vpp':>8s}")
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        group = [row for row in rows if row["corner"] == corner]
-        log.add(f"    {corner:28s} {max(r['out_a'] for r in group) * 1e6:7.1f}"
-                f" {max(r['out_b'] for r in group) * 1e6:7.1f}"
-                f" {max(r['in_a'] for r in group) * 1e6:7.1f}"
-                f" {max(r['in_b'] for r in group) * 1e6:7.1f}"
-                f" {max(r['v01'] for r in group) * 2:8.3f}")
+    for row in rows:
+        log.add(f"    {row['corner']:28s} {row['out_a'] * 1e6:7.1f} {row['out_b'] * 1e6:7.1f}"
+                f" {row['in_a'] * 1e6:7.1f} {row['in_b'] * 1e6:7.1f} {row['v01'] * 2:8.3f}")
     log.add("")
     return dict(f_low=f_low, f_high=f_high, g5_low=g5_low, quad=quad, slow=slow)
 
@@ -1272,13 +1400,13 @@ def write_sizes(path, parts, models, summary):
             "",
             "# Network at the typical corner: ohm and farad",
             tcl_dict("network", [(key, f"{values[key]:.6g}") for key in
-                                 ("r1", "r2", "r3", "r5a", "r5b", "c1", "c4")]),
+                                 ("r1", "r2", "r3", "r4", "r5a", "r5b", "c1", "c4")]),
             "",
             "# rppd units: width and unit length in um, units in series",
             *[tcl_dict(f"rppd_{key}", [("w", f"{parts[key]['width']:g}"),
                                        ("l", f"{parts[key]['unit_length']:.3f}"),
                                        ("units", parts[key]["units"])])
-              for key in ("r1", "r2", "r3", "r5a", "r5b")],
+              for key in RESISTORS],
             "",
             "# cap_cmim units: side in um, units in parallel",
             *[tcl_dict(f"cmim_{key}", [("side", f"{parts[key]['side']:.3f}"),
@@ -1332,6 +1460,8 @@ def main():
     parser.add_argument("--judge", help="judge budget rows from a file and exit")
     parser.add_argument("--judge-roots", help="least damping of roots from a file, and exit")
     parser.add_argument("--limits", default="signoff/quadrature_oscillator.limits.toml")
+    parser.add_argument("--otra-figures", default=FIGURES_DEFAULT,
+                        help="OTRA figures per corner, written by make otra-figures")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     arguments = parser.parse_args()
     if arguments.judge:
@@ -1341,6 +1471,13 @@ def main():
     if not arguments.sizes or not arguments.report:
         parser.error("--sizes and --report are needed")
 
+    # Inputs first, so that a bad one fails before the derivations
+    models = kit_models(arguments.pdk_root)
+    corners = read_corners(arguments.limits)
+    MEASURED.update(read_figures(arguments.otra_figures, corners))
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    figures_name = os.path.relpath(os.path.abspath(arguments.otra_figures), root)
+
     log = Log()
     log.add("Sizing report of the OTRA quadrature oscillator")
     log.add("Generated by sizing/oscillator.py; do not edit.")
@@ -1348,9 +1485,7 @@ def main():
     ideal = derivations(log)
     proof_points(log)
     nonideal(log, ideal)
-    models = kit_models(arguments.pdk_root)
-    corners = read_corners(arguments.limits)
-    report_assumptions(log)
+    report_assumptions(log, figures_name)
     parts, rows = size(models, corners, log)
     summary = report_budget(log, parts, models, rows)
     summary["damping"] = damping_study(log, parts, models, corners)

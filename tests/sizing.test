@@ -89,14 +89,24 @@ test sizing-6 {the committed size file and report are the script's output} -body
 test sizing-7 {the size file holds every network value} -body {
     set sizes [sizes_of $full_folder/sizes.tcl]
     lsort [dict keys [dict get $sizes network]]
-} -result {c1 c4 r1 r2 r3 r5a r5b}
+} -result {c1 c4 r1 r2 r3 r4 r5a r5b}
+
+test sizing-26 {R4 has rppd units of its own and equals R1; R5b is the short end of R5} -body {
+    set sizes [sizes_of $full_folder/sizes.tcl]
+    set network [dict get $sizes network]
+    list [lsort [dict keys [dict get $sizes rppd_r4]]] \
+        [expr {[dict get $sizes rppd_r4] eq [dict get $sizes rppd_r1]}] \
+        [expr {[dict get $network r4] == [dict get $network r1]}] \
+        [expr {[dict get $network r5b] < [dict get $network r5a]}] \
+        [expr {[dict get $sizes rppd_r5a l] == [dict get $sizes rppd_r5b l]}]
+} -result {{l units w} 1 1 1 1}
 
 # Hand calculation of the typical f0 of eq. (13) with C + Cp, from the
 # size file and the measured typical Cp, against the report's typical row
 test sizing-8 {typical f0 with C + Cp against a hand calculation} -body {
     set sizes [sizes_of $full_folder/sizes.tcl]
     set network [dict get $sizes network]
-    regexp {\n +typical +([0-9.]+) +([0-9.]+) } $report -> g0 cp
+    regexp {\n +typical +[0-9.]+ +([0-9.]+) +([0-9.]+) } $report -> g0 cp
     set cp [expr {$cp * 1e-15}]
     set f0 [expr {1.0 / (2 * acos(-1) * sqrt([dict get $network r2] * [dict get $network r3] \
         * ([dict get $network c1] + $cp) * ([dict get $network c4] + $cp)))}]
@@ -118,7 +128,7 @@ test sizing-10 {least steady-state G5 is 0.6 uS or more with the measured OTRA} 
     regexp {least G5ss +([0-9.]+) uS at (\S+), R0 ([0-9.]+) MOhm} $report -> least corner r0
     list [expr {[dict get $sizes budget g5_least] >= 0.6e-6}] \
         [expr {abs($least * 1e-6 / [dict get $sizes budget g5_least] - 1) < 1e-3}] $corner
-} -result {1 1 slow_devices_fast_passives}
+} -result {1 1 slow_hot}
 
 # The two-pole fit of the measured OTRA meets the bench at f0
 test sizing-25 {the measured OTRA's model against the bench at f0} -body {
@@ -171,13 +181,13 @@ test sizing-15 {each bound just past fails alone} -body {
     set result {}
     foreach {file phrase} {g5_past.rows {least steady-state G5} low_past.rows {every frequency}
             high_past.rows {every frequency} quadrature_past.rows {every quadrature}
-            decaying.rows {every corner grows}} {
+            decaying.rows {every corner grows} g5_off_past.rows {G5 with the control off}} {
         lassign [judge $file] code output
         set failures [failed $output]
         lappend result [list $code [llength $failures] [string match "$phrase*" [lindex $failures 0]]]
     }
     set result
-} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
 
 test sizing-16 {the worse row is named in both orders} -body {
     set result {}
@@ -187,6 +197,26 @@ test sizing-16 {the worse row is named in both orders} -body {
     }
     set result
 } -result {1 1 1 1 1 1}
+
+# The greatest G5ss (fast_cold) and the least G5 off (slow_hot) lie in
+# different rows, first and last
+test sizing-27 {the G5-off check names the greatest G5ss and least G5 off in both orders} -body {
+    set result {}
+    foreach file {g5_off_first.rows g5_off_second.rows} {
+        lassign [judge $file] code output
+        lappend result $code [regexp {6\.000 uS at slow_hot against 3\.500 uS at fast_cold, ratio 1\.7143} $output]
+    }
+    set result
+} -result {1 1 1 1}
+
+test sizing-28 {the report checks G5 with the control off, prints the growth and node T at each corner} -body {
+    set start [string first "With the control off" $report]
+    set end [string first "node T at typical" $report]
+    set table [string range $report $start $end]
+    list [regexp -all -line {^ {4}[a-z_]+ +[0-9.]+ +[0-9.]+ +-?[0-9.]+ +[0-9.]+ +[0-9.]+ +[0-9.]+$} $table] \
+        [regexp {pass  G5 with the control off is at least 2 times the greatest steady-state G5 \([0-9.]+ uS at \S+ against [0-9.]+ uS at \S+, ratio [0-9.]+\)} $report] \
+        [regexp {node T at typical +[0-9.]+ mV peak} $report]
+} -result {9 1 1}
 
 test sizing-17 {garbled, short, missing and empty row files fail} -body {
     set result {}
@@ -231,7 +261,7 @@ test sizing-22 {the damping study confirms the Cp rule and the chosen OTRA} -bod
     list [regexp {pass  the design rule holds} $report] \
         [regexp {pass  each lies within 5 % of A's own loop} $report] \
         [regexp {pass  the chosen OTRA meets damping 0\.3} $report] \
-        [regexp {must reach gm2 0\.7 mS} $report]
+        [regexp {must reach gm2 0\.4 mS} $report]
 } -result {1 1 1 1}
 
 test sizing-23 {the size file holds the damping choice} -body {
@@ -239,9 +269,69 @@ test sizing-23 {the size file holds the damping choice} -body {
     list [lsort [dict keys [dict get $sizes damping]]] [expr {[dict get $sizes damping least] >= 0.3}]
 } -result {{cp gm2 least p2a p2b} 1}
 
-test sizing-24 {G5ss, quadrature, growth and A's current against hand calculations} -body {
+test sizing-24 {G5ss, quadrature, growth, node T and A's current against hand calculations} -body {
     list [regexp {pass  the approximation lies within 5 % of the full model} $report] \
         [regexp -all {hand calculation[^\n]*\n  pass  within 5 %} $report]
-} -result {1 3}
+} -result {1 4}
+
+# OTRA figures file, read by the script
+
+proc figures_run {run name} {
+    global root
+    return [sizing_run $run --otra-figures [file join $root tests cases sizing $name]]
+}
+
+test sizing-29 {a missing figures file fails and names it} -body {
+    lassign [figures_run sizing_figures_missing nosuch.txt] code output folder
+    list $code [regexp {cannot read \S*tests/cases/sizing/nosuch\.txt} $output] [file exists $folder/sizes.tcl]
+} -result {1 1 0}
+
+test sizing-30 {a figures file without a corner fails and names the corner} -body {
+    lassign [figures_run sizing_figures_corner figures_no_corner.txt] code output folder
+    list $code [regexp {figures_no_corner\.txt has no line for the corner skew_fs} $output] [file exists $folder/sizes.tcl]
+} -result {1 1 0}
+
+test sizing-31 {a figure that is not a number fails with its line and column} -body {
+    lassign [figures_run sizing_figures_garbled figures_garbled.txt] code output folder
+    list $code [regexp {figures_garbled\.txt line 5: cp_ff '958,39' is not a number} $output] [file exists $folder/sizes.tcl]
+} -result {1 1 0}
+
+test sizing-32 {a line of the wrong length fails with its line} -body {
+    lassign [figures_run sizing_figures_short figures_short.txt] code output folder
+    list $code [regexp {figures_short\.txt line 3: 11 fields expected, 10 found} $output] [file exists $folder/sizes.tcl]
+} -result {1 1 0}
+
+# Parser of make otra-figures, on outputs of the impedance bench's run
+
+proc parse_run {name} {
+    global root
+    set code [catch {exec [info nameofexecutable] [file join $root sizing otra_figures.tcl] \
+        [file join $root tests cases sizing $name] $::limits \
+        "signoff sim signoff/otra.toml impedance --schematic" 2>@1} output]
+    return [list $code $output]
+}
+
+test sizing-33 {the recorded run gives the committed figures file} -body {
+    lassign [parse_run impedance_run.out] code output
+    list $code [expr {"$output\n" eq [read_text [file join $root sizing otra_figures.txt]]}]
+} -result {0 1}
+
+test sizing-34 {a run cut short fails} -body {
+    lassign [parse_run impedance_cut.out] code output
+    list $code [string match "*impedance_cut.out ends before the run's closing line*cut short*" $output]
+} -result {1 1}
+
+test sizing-35 {a corner without a figure, and a garbled figure, fail and name them} -body {
+    lassign [parse_run impedance_no_figure.out] code_missing missing
+    lassign [parse_run impedance_garbled.out] code_garbled garbled
+    list $code_missing [string match "*: slow_hot has no p2_b_mhz*" $missing] \
+        $code_garbled [string match "*: fast_cold: cp_ff '768.8.3' is not a number*" $garbled]
+} -result {1 1 1 1}
+
+# The two inputs' real parts print as a range; the larger is kept in both orders
+test sizing-36 {the larger input resistance is kept whichever end it is} -body {
+    lassign [parse_run impedance_range_reversed.out] code output
+    list $code [regexp -line {^typical +0\.97585 +0\.046723 +857\.54 +14\.553 +10\.089 +22\.086 } $output]
+} -result {0 1}
 
 cleanupTests

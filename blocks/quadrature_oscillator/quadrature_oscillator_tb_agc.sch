@@ -8,6 +8,7 @@ T {Quadrature oscillator with amplitude control, behavioural study} -300 -470 0 
 T {Two-pole OTRA models clip a margin from each rail. R5 is a T-network whose shunt to mid-rail is a} -300 -430 0 0 0.25 0.25 {}
 T {behavioural conductance set by the peak detector and PI control. cscale multiplies C1, C4 and Cp} -300 -405 0 0 0.25 0.25 {}
 T {(1.235 for the RC product of slow_hot), ilim_b limits B's output current, and C1 starts at kick.} -300 -380 0 0 0.25 0.25 {}
+T {R4 lies between C4 and B's minus input, as in the sized netlist.} -300 -355 0 0 0.25 0.25 {}
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdd}
 C {devices/gnd.sym} -300 30 0 0 {name=l2 lab=GND}
@@ -63,7 +64,10 @@ C {devices/lab_pin.sym} 520 230 0 0 {name=l29 lab=t}
 C {devices/lab_pin.sym} 520 290 0 0 {name=l30 lab=b_plus}
 C {devices/capa.sym} 640 200 0 0 {name=C4 value="tcleval(\{[expr \{double([size network c4])\}] * cscale\})" m=1}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l31 lab=v02}
-C {devices/lab_pin.sym} 640 230 0 0 {name=l32 lab=b_minus}
+C {devices/lab_pin.sym} 640 230 0 0 {name=l32 lab=y}
+C {devices/res.sym} 640 320 0 0 {name=R4 value="tcleval([expr \{double([size network r4])\}])" m=1}
+C {devices/lab_pin.sym} 640 290 0 0 {name=l38 lab=y}
+C {devices/lab_pin.sym} 640 350 0 0 {name=l39 lab=b_minus}
 C {devices/capa.sym} 760 200 0 0 {name=CL2 value="tcleval([expr \{double([size operating load])\}] ic=\{vdd / 2\})" m=1}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l33 lab=v02}
 C {devices/gnd.sym} 760 230 0 0 {name=l34 lab=GND}

@@ -6,10 +6,11 @@
 # Network at the typical corner: ohm and farad
 dict set sizes network {
     r1   2900.02
-    r2   33003.5
-    r3   33003.5
-    r5a  65741.1
-    r5b  65741.1
+    r2   33085.7
+    r3   33085.7
+    r4   2900.02
+    r5a  102600
+    r5b  10260
     c1   4.14171e-12
     c4   4.14171e-12
 }
@@ -22,23 +23,28 @@ dict set sizes rppd_r1 {
 }
 dict set sizes rppd_r2 {
     w      0.5
-    l      15.785
+    l      15.825
     units  4
 }
 dict set sizes rppd_r3 {
     w      0.5
-    l      15.785
+    l      15.825
     units  4
+}
+dict set sizes rppd_r4 {
+    w      1
+    l      10.950
+    units  1
 }
 dict set sizes rppd_r5a {
     w      0.5
-    l      18.005
-    units  7
+    l      19.695
+    units  10
 }
 dict set sizes rppd_r5b {
     w      0.5
-    l      18.005
-    units  7
+    l      19.695
+    units  1
 }
 
 # cap_cmim units: side in um, units in parallel
@@ -74,7 +80,7 @@ dict set sizes damping {
     gm2    0.0014
     p2a    2.228e+07
     p2b    1.569e+07
-    least  0.406
+    least  0.3936
 }
 
 # Amplitude control: S/V, hertz, hertz, siemens
@@ -96,9 +102,9 @@ dict set sizes ideal_bench {
 
 # Figures of the sizing: hertz and siemens
 dict set sizes budget {
-    f_least     781582
-    f_greatest  1.1997e+06
-    g5_least    6.46166e-07
+    f_least     781344
+    f_greatest  1.19937e+06
+    g5_least    2.44761e-06
 }
 
 proc size {block key} {

@@ -271,7 +271,7 @@ The Metal5 bottom plates of neighbouring cap_cmim units lie 0.6 um apart (the ar
 
 ## 6 Oscillator Sizing
 
-The oscillator's values come from `sizing/oscillator.py`, a sympy script and the project's only Python, which writes the size file `blocks/quadrature_oscillator/sizes.tcl` (read by the schematics and layouts) and the report `sizing/report.txt`. Both are generated and committed, and `make sizing` writes them again. The script reads the corners from the locked oscillator limits, and the rppd and cap_cmim corner values and temperature coefficients from the kit's ngspice model files. The figures below are those of the committed report.
+The oscillator's values come from `sizing/oscillator.py`, a sympy script and the project's only Python, which writes the size file `blocks/quadrature_oscillator/sizes.tcl` (read by the schematics and layouts) and the report `sizing/report.txt`. Both are generated and committed, and `make sizing` writes them again. The script reads the corners from the locked oscillator limits, the rppd and cap_cmim corner values and temperature coefficients from the kit's ngspice model files, and the measured OTRA from `sizing/otra_figures.txt` (section 6.2). The figures below are those of the committed report.
 
 ### 6.1 Derivations
 
@@ -293,9 +293,11 @@ The proof points from the component values of the paper's section 3 are given be
 
 With the single-pole transresistance of eq. (15), Rm(s) = 1 / (G0 + s Cp), the characteristic polynomial of Fig. 5 is of the third order, and an input resistance in series with C4 adds a fourth root far above f0. The steady state of the netlist is G5 = Y_B + G2 G3 / Y_A at s = j w, where Y_A = 1 / Rm_A + 1 / (R1 + 1 / (j w C1)) and Y_B = 1 / Rm_B + j w C4, with 1 / Rm read at f0 as g + j w c. The project's eq. (23) is the frequency at which the imaginary part of the right side vanishes, about sqrt(G2 G3 / ((C1 + c_A)(C4 + c_B))) / (2 pi) for a small R1. The project's eq. (24) is its real part, the steady-state G5 that the amplitude control must hold, about g_A + g_B + w^2 C1^2 R1 + w^2 C4^2 Rin. A second OTRA pole p2 makes g = G0 - w^2 Cp / p2.
 
+The derivations and proof points above use the paper's netlist. The sizing uses the netlist of the architecture, section 3.1, in which R4 lies between C4 and B's minus input to damp B's own loop. The script checks symbolically that R4 turns B's branch into 1 / (R4 + 1 / (s C4)), whose real part adds w^2 C4^2 R4 / (1 + (w C4 R4)^2) to the steady-state G5, so eq. (24) gains w^2 C4^2 R4.
+
 ### 6.2 Sizing
 
-The script sizes the network against the OTRA measured on its schematic with the bias generator (section 8). The impedance bench holds R3 from OUT to INN and 10 pF (load A) or 10 pF and C4 (load B) on OUT, and at each of the nine corners gives G0, Cp and the second pole p2 of 1 / Rm(s) = (G0 + s Cp)(1 + s / p2), fitted to INN's own transresistance at 1 Hz and 1 MHz, and the larger real part of the input impedances at 1 MHz. The figures are data in the script, named with the run that gave them (`signoff sim signoff/otra.toml impedance --schematic`), and the fit meets the bench's own 1 / Rm at f0 within 0.01 uS and 2 % at every corner. The ranges below are those of that run.
+The script sizes the network against the OTRA measured on its schematic with the bias generator (section 8). The impedance bench holds R3 from OUT to INN and 10 pF (load A) or 10 pF and C4 (load B) on OUT, and at each of the nine corners gives G0, Cp and the second pole p2 of 1 / Rm(s) = (G0 + s Cp)(1 + s / p2), fitted to INN's own transresistance at 1 Hz and 1 MHz, and the larger real part of the input impedances at 1 MHz. The fit meets the bench's own 1 / Rm at f0 within 0.01 uS and 2 % at every corner. The ranges below are those of the committed figures.
 
 | OTRA figure | Measured over the nine corners |
 |---|---|
@@ -306,44 +308,75 @@ The script sizes the network against the OTRA measured on its schematic with the
 | real part of the input impedance at 1 MHz | 13 to 52 Ohm |
 | 1 / Rm at f0, real part, loads A and B | -0.19 to -0.53 uS and -0.30 to -0.78 uS |
 
-C1 + Cp and C4 + Cp are 5 pF at the measured typical Cp, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5 over every corner is at least 0.6 uS. R5a + R5b gives q = 0.25 with the control off. Against the assumed OTRA of the first sizing (R0 5 to 74 MOhm, Cp 0.8 pF, p2 16 MHz, Rin 50 to 400 Ohm), the measured negative conductances are larger, so R1 rose from 1.90 to 2.90 kOhm. The network was sized, the OTRA measured again with it, and the sizing run once more, which left every value unchanged. The values at the typical corner are listed below, with the units that realise them.
+The figures are kept in `sizing/otra_figures.txt`, one line for each corner, with the columns listed below under the bench's own names. `make otra-figures` writes the file. It runs `signoff sim signoff/otra.toml impedance --schematic` and reads the run's output with `sizing/otra_figures.tcl`, which fails on a corner of the locked limits without a line, a figure that is missing or not a number, and a run that was cut short, and the file is replaced only when the reader succeeds. The rule is not part of `make test`. `make sizing` reads the committed file and never reruns the bench. The sizing script fails on a missing file, a missing corner, a line with the wrong number of columns and a value that is not a number, naming the file and the line or corner (`--otra-figures` gives another file).
+
+| Column | Bench figure |
+|---|---|
+| f0_mhz | the oscillation frequency of the size file's network at which the bench reads 1 / Rm |
+| g0_us | G0, the reciprocal of INN's own transresistance at 1 Hz with load A |
+| cp_ff | Cp at 1 MHz with load A |
+| p2_mhz, p2_b_mhz | second pole with load A and with load B |
+| input_real_ohm | the larger of the two inputs' real parts at 1 MHz |
+| rm_conductance_f0_us, rm_susceptance_f0_us | 1 / Rm at f0 with load A |
+| rm_conductance_f0_b_us, rm_susceptance_f0_b_us | 1 / Rm at f0 with load B |
+
+The bench reads R3, C4 and f0 from the size file, so the figures belong to the sizing that was committed when they were taken. The committed figures were taken with the sizing before R4 and are equal, to every printed digit, to those the script held before they moved to the file. A run with the present sizing (R2 = R3 = 33.086 kOhm, f0 0.97343 MHz), outside CI, moved G0 by 0.2 % and Cp by 0.01 %. A sizing from those figures moved R2 and R3 by 0.03 %, C1 and C4 by 0.04 % and R5 by 0.05 %, one 5 nm step of the drawn units, and neither is committed.
+
+C1 + Cp and C4 + Cp are 5 pF at the measured typical Cp, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5 over every corner is at least 0.6 uS in the netlist without R4 (0.644 uS at slow_devices_fast_passives). R4 would raise that G5 by about 2 uS and let R1 fall, but R1 also damps A's own loop (architecture, section 3.4), so R4's share is left out of the search. Against the assumed OTRA of the first sizing (R0 5 to 74 MOhm, Cp 0.8 pF, p2 16 MHz, Rin 50 to 400 Ohm), the measured negative conductances are larger, so R1 rose from 1.90 to 2.90 kOhm. R4 equals R1 and is drawn the same way.
+
+R5a + R5b is sized with R4 in the netlist for a growth rate sigma / w of 0.1 at typical with the control off, which asks 112.86 kOhm. R5 is drawn as 11 equal rppd units, and R5b takes one of them (the rule is R5 / R5b near 10.6, rounded to whole units), so the ratio holds over the corners and node T, between R5a and R5b, swings little at the set point. The shunt from node T that holds the steady state is 220 uS at typical, where T swings 18.6 mV peak with V02 at 1.25 Vpp (20.4 mV at fast_devices_slow_passives). The values at the typical corner are listed below, with the units that realise them.
 
 | Part | Value | Units |
 |---|---|---|
-| R1 | 2.900 kOhm | 1 rppd, 1 um by 10.95 um |
-| R2, R3 | 33.003 kOhm | 4 rppd in series, 0.5 um by 15.785 um |
-| R5a, R5b | 65.741 kOhm | 7 rppd in series, 0.5 um by 18.005 um |
+| R1, R4 | 2.900 kOhm | 1 rppd, 1 um by 10.95 um |
+| R2, R3 | 33.086 kOhm | 4 rppd in series, 0.5 um by 15.825 um |
+| R5a | 102.600 kOhm | 10 rppd in series, 0.5 um by 19.695 um |
+| R5b | 10.260 kOhm | 1 rppd, 0.5 um by 19.695 um |
 | C1, C4 | 4.1417 pF | 4 cap_cmim in parallel, 26.22 um square |
 
 The budget over the nine locked corners, at the steady state of the full model with the measured OTRA, is summarised below.
 
 | Figure | Result | Where |
 |---|---|---|
-| least frequency | 0.7816 MHz, 4.2 % inside the window | slow_hot |
-| greatest frequency | 1.1997 MHz, 4.0 % inside the window | fast_cold |
-| least steady-state G5 | 0.646 uS, against 8.28 uS with the control off | slow_devices_fast_passives |
+| least frequency | 0.7813 MHz, 4.2 % inside the window | slow_hot |
+| greatest frequency | 1.1994 MHz, 4.1 % inside the window | fast_cold |
+| least steady-state G5 | 2.448 uS, against 7.914 uS with the control off | slow_hot |
+| greatest steady-state G5 | 3.294 uS | fast_cold |
+| least G5 with the control off over the greatest steady-state G5 | 7.914 over 3.294 uS, 2.40 | slow_hot over fast_cold |
 | worst quadrature error | 3.11 degrees | fast_devices_slow_passives |
-| slowest growth with the control off | sigma / w = 0.103, a time constant of 1.9 us | fast_devices_slow_passives |
-| least damping above 10 MHz | 0.415, with a resistive Rin (an upper bound, section 8.6) | typical |
-| peak output current at 1.25 Vpp | 68.5 uA (A), 68.3 uA (B), 10 pF load included | fast_cold |
-| peak input current | 21.2 uA (B), 3.6 uA (A) | fast_cold |
+| growth with the control off | sigma / w = 0.1000, a time constant of 1.65 us, and 0.0953 to 0.1084 over the corners | typical |
+| slowest growth with the control off | sigma / w = 0.0953, a time constant of 2.07 us | fast_devices_slow_passives |
+| least damping above 10 MHz | 0.408, with a resistive Rin (an upper bound, section 8.6) | slow_cold |
+| node T at the set point | 18.6 mV peak at typical, 20.4 mV at most | fast_devices_slow_passives |
+| peak output current at 1.25 Vpp | 68.4 uA (A), 69.0 uA (B), 10 pF load included | fast_cold |
+| peak input current | 21.1 uA (B), 3.6 uA (A) | fast_cold |
 
-The script's own bounds (least G5, the window, 5 degrees of quadrature error and growth from rest) are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. The approximation of eq. (24) is compared with the full model at the typical corner (1.094 against 1.089 uS in the committed report).
+The frequencies of the model at each corner are listed below.
+
+| Corner | Frequency | Corner | Frequency |
+|---|---|---|---|
+| typical | 0.9647 MHz | slow_devices_fast_passives | 1.1617 MHz |
+| slow_cold | 0.8069 MHz | fast_devices_slow_passives | 0.8073 MHz |
+| slow_hot | 0.7813 MHz | skew_sf | 0.9643 MHz |
+| fast_cold | 1.1994 MHz | skew_fs | 0.9635 MHz |
+| fast_hot | 1.1606 MHz | | |
+
+The script's own bounds are judged by `--judge` on rows of tests/cases/sizing, each just inside and just past its bound and with unequal rows in both orders. They are the least steady-state G5 (0.6 uS), the window, 5 degrees of quadrature error, growth from rest, and G5 with the control off, whose least value over the corners must be at least twice the greatest steady-state G5. A start-up margin of 2 keeps the growth rate near half its target or more where the corners' extremes meet. The approximation of eq. (24) is compared with the full model at the typical corner (2.921 against 2.901 uS in the committed report), and node T with G5ss R5b V02 (18.60 against 18.62 mV).
 
 The model gives both inputs of an OTRA the same transresistance. The measured plus input lags the minus input by 1.0 to 1.5 degrees at 1 MHz (`plus_lag_deg`, the mirror of the plus path), and B's plus input carries R2's current, so the quadrature error can be that much larger than the model's 3.11 degrees. The oscillation bench will measure it.
 
 ### 6.3 High-frequency Damping
 
-With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF and the assumed R0 and Rin of the first sizing, and then takes an OTRA of Cp 0.8 pF and gm2 1.4 mS through every corner. The map runs at the sized R1 of 2.90 kOhm, and its comparison with A's own loop at half of it, where R1 C1 lies well under the loop's crossing. The results below are those of the committed report.
+With a second OTRA pole the netlist has resonances above f0, and the damping row asks at least 0.3 for every one above 10 MHz. The script finds every root of the two-pole model, 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / p2), where p2 = gm2 / (2 pi CL) is set by the output stage's transconductance and its load (10 pF in A, 10 pF and C4 in B). It maps the least damping, the worst quadrature error and the least steady-state G5 against Cp, gm2 and R1, with C + Cp held at 5 pF and the assumed R0 and Rin of the first sizing, and then takes an OTRA of Cp 0.8 pF and gm2 1.4 mS through every corner. The netlist holds R4, which the R1 column leaves at its sized value. The map runs at the sized R1 of 2.90 kOhm, and its comparison with A's own loop at half of it, where R1 C1 lies well under the loop's crossing. The results below are those of the committed report.
 
 | Figure | Result |
 |---|---|
 | least damping against Cp, at half the sized R1 | 0.25, 0.32, 0.38, 0.40, 0.45 and 0.55 at Cp of 0.3, 0.5, 0.7, 0.8, 1.0 and 1.5 pF, within 1 % of A's own loop, 1 / sqrt(1 + C1 / Cp) |
 | design rule Cp of at least 0.7 pF | holds: damping 0.37 or more at every gm2 of the grid |
-| upper bound on Cp | the negative conductance w^2 Cp / p2 takes G5ss below 0.6 uS above 0.5, 0.8, 1.0 and 1.0 pF at gm2 of 0.4, 0.7, 1 and 1.4 mS |
-| OTRA target at Cp = 0.8 pF | gm2 of 0.7 mS at R1 = 2.90 kOhm (second poles 11.1 MHz in A and 7.8 MHz in B) |
-| Cp 0.8 pF, gm2 1.4 mS at every corner | least damping 0.41, worst quadrature error 3.63 degrees, least G5ss 1.35 uS |
-| R1 | 2.18 kOhm keeps G5ss at 0.93 uS with 2.35 degrees; 4.35 kOhm raises the quadrature error to 4.99 degrees |
+| upper bound on Cp | the negative conductance w^2 Cp / p2 takes G5ss below 0.6 uS above 1.0 pF at gm2 of 0.4 and 0.7 mS; at 1, 1.4 and 2 mS the grid's 1.5 pF still meets it |
+| OTRA target at Cp = 0.8 pF | gm2 of 0.4 mS, the grid's least, at R1 = R4 = 2.90 kOhm (second poles 6.4 MHz in A and 4.5 MHz in B) |
+| Cp 0.8 pF, gm2 1.4 mS at every corner | least damping 0.39, worst quadrature error 3.63 degrees, least G5ss 3.01 uS |
+| R1 | 1.45 kOhm keeps G5ss at 2.17 uS with 1.47 degrees; 4.35 kOhm raises the quadrature error to 4.99 degrees |
 
 In this model no damping element beyond the cap_cmim Miller capacitor is needed. The model keeps the OTRA's inputs resistive, and the measured inputs are inductive above a few MHz, so its damping is an upper bound. Section 8.6 gives the OTRA's own loops with the measured inputs. The size file carries the study's choice (block `damping`).
 
@@ -361,13 +394,13 @@ The oscillator benches write V01 and V02 with `wrdata`, and `blocks/quadrature_o
 
 A start-up time is printed only for a run whose final amplitude is 0.5 Vpp or more and whose envelope drifts by 10 % or less across the window. A missing, empty or garbled file, too few periods, or an output that never crosses mid-rail prints no figure and exits 1, and no failure is ever printed as a number. A decay slower than about 1 % a period reads as settled, so a slowly dying run above 0.5 Vpp would print a start-up time. That case is a listed miss in tests/misses.
 
-The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the netlist with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. With the committed sizes it runs at 1.16431 MHz against 1.16434 MHz from eq. (13), grows at 0.0158 /us against 0.0161 /us from sigma = G5 (1 - 1/k) / (2 C4), and V02 lags V01 by 5.15 degrees more than 90, as the growing loop predicts (tests/ideal_bench.test, case `sized`, run in CI). It is a study, never signed off.
+The ideal-OTRA study bench (`quadrature_oscillator_tb_ideal.sch`) runs the paper's netlist, without R4, with behavioural OTRAs of 1 GOhm and a negligible Cp, the sized R1, R2, R3, C1 and C4, and R5 set for k = 1.05, started by 10 mV on C1. With the committed sizes it runs at 1.16142 MHz against 1.16145 MHz from eq. (13), grows at 0.0158 /us against 0.0160 /us from sigma = G5 (1 - 1/k) / (2 C4), and V02 lags V01 by 5.13 degrees more than 90, as the growing loop predicts (tests/ideal_bench.test, case `sized`, run in CI). It is a study, never signed off.
 
 ### 7.1 Amplitude-Control Study
 
-The amplitude-control study bench (`quadrature_oscillator_tb_agc.sch`) runs the netlist of the architecture, section 3.1, with R1, R2, R3, C1, C4, R5a and R5b from the size file and 10 pF on each output. Each OTRA is the behavioural model `otra_model.spice`, with 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)), R0 = r0_max, Cp and p2 from the size file, 200 Ohm from each input to mid-rail, an output that stops 0.35 V from either rail (a soft clamp 10 mV wide on the gain node), and an optional output current limit (ilim_b on OTRA B). The mid-rail is VDD / 2. The shunt from node T of the R5 T-network to mid-rail is a behavioural conductance set by `agc_model.spice`, a full-wave rectifier of V02 scaled by pi / 2 with one pole at the ripple frequency, and a PI control of gain kp and zero, clamped between 0 and gmax, whose integrator stops while the output is clamped. From tfreeze on, the proportional term and the integrator stop, so the shunt holds kp times the integrator. The bench has no supply ramp: it starts from 10 mV on C1 at t = 0, and cscale multiplies C1, C4 and Cp (1.235 gives the RC product of slow_hot). It is a study, never signed off.
+The amplitude-control study bench (`quadrature_oscillator_tb_agc.sch`) runs the netlist of the architecture, section 3.1, with R1, R2, R3, R4, C1, C4, R5a and R5b from the size file and 10 pF on each output. R4 is an ideal resistor between C4 and B's minus input, as in the sizing. Each OTRA is the behavioural model `otra_model.spice`, with 1 / Rm(s) = (1 / R0 + s Cp)(1 + s / (2 pi p2)), R0 = r0_max, Cp and p2 from the size file, 200 Ohm from each input to mid-rail, an output that stops 0.35 V from either rail (a soft clamp 10 mV wide on the gain node), and an optional output current limit (ilim_b on OTRA B). The mid-rail is VDD / 2. The shunt from node T of the R5 T-network to mid-rail is a behavioural conductance set by `agc_model.spice`, a full-wave rectifier of V02 scaled by pi / 2 with one pole at the ripple frequency, and a PI control of gain kp and zero, clamped between 0 and gmax, whose integrator stops while the output is clamped. From tfreeze on, the proportional term and the integrator stop, so the shunt holds kp times the integrator. The bench has no supply ramp: it starts from 10 mV on C1 at t = 0, and cscale multiplies C1, C4 and Cp (1.235 gives the RC product of slow_hot). It is a study, never signed off.
 
-The control's values were chosen with the bench at the first sizing (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF) and are listed below with the reasons of that choice. They have not been tuned again for the present sizing.
+The control's values were chosen with the bench at the first sizing (R1 1.90 kOhm, R2 = R3 32.911 kOhm, C1 = C4 4.2002 pF) and are listed below with the reasons of that choice. They have not been tuned again for the present sizing, which adds R4 and splits R5 unequally.
 
 | Parameter | Value | Reason at the first sizing |
 |---|---|---|
@@ -389,22 +422,22 @@ The control's values were chosen with the bench at the first sizing (R1 1.90 kOh
 
 tests/agc_bench.test runs the bench at 2.7 V at the typical RC product (about 1 s of ngspice) and at that of slow_hot (about 1 s), and checks the bounds above, start-up under 35 us and 50 us, amplitude within 3 % of the set point, quadrature error under 5 degrees and frequency within 1 % of the project's eq. (23). It also runs slow_hot with the control frozen from 50 us, the start from 1 mV and OTRA B's output current limited above and below its peak. The runs that chose the values are listed in section 6 of the sizing report.
 
-The results at the chosen values and the committed sizes are given below, at 2.7 V, from the cases `typical`, `slow_hot` and `slow_hot_frozen` of tests/agc_bench.test (run in CI). Two of them miss a bound of the study at the slow_hot RC product, the frequency against eq. (23) and the ripple's share of THD, and both are listed misses (tests/misses). All of the THD is the ripple's share, since the frozen control gives under 1e-4 %. The same cases at 3.6 V, run once outside CI, differ only in headroom (0.640 V and 0.668 V), because the clip level is the model's only dependence on the supply.
+The results at the chosen values and the committed sizes are given below, at 2.7 V, from the cases `typical`, `slow_hot` and `slow_hot_frozen` of tests/agc_bench.test (run in CI). Four of them miss a bound of the study, the frequency against eq. (23) and the ripple's share of THD at both RC products, and all four are listed misses (tests/misses). All of the THD is the ripple's share, since the frozen control gives under 1e-4 %.
 
 | Figure | typical RC | slow_hot RC |
 |---|---|---|
-| frequency, against the project's eq. (23) | 0.9833 MHz (+0.76 %) | 0.8000 MHz (+1.25 %) |
-| frequency with the control frozen | 0.9719 MHz (-0.40 %) | 0.7869 MHz (-0.42 %) |
-| quadrature error | 3.31 deg | 3.71 deg |
-| THD | 0.85 % | 1.26 % |
-| start-up | 11.0 us | 15.1 us |
-| amplitude | 1.250 Vpp | 1.239 Vpp |
-| headroom to the clip level | 0.190 V | 0.218 V |
-| mean shunt, G5 at it | 196 uS, 1.02 uS | 216 uS, 0.94 uS |
+| frequency, against the project's eq. (23) | 0.9833 MHz (+1.01 %) | 0.8009 MHz (+1.61 %) |
+| frequency with the control frozen | 0.9666 MHz (-0.70 %) | 0.7824 MHz (-0.74 %) |
+| quadrature error | 3.56 deg | 4.03 deg |
+| THD | 1.20 % | 1.65 % |
+| start-up | 12.7 us | 15.9 us |
+| amplitude | 1.249 Vpp | 1.235 Vpp |
+| headroom to the clip level | 0.195 V | 0.223 V |
+| mean shunt, G5 at it | 216 uS, 2.94 uS | 222 uS, 2.89 uS |
 
-The ripple raises the frequency by 1.2 % (typical) and 1.7 % (slow_hot) against the frozen control, three times what the first sizing gave (0.37 % and 0.6 %). The frozen runs decay by 31 % and 44 % over their last ten periods, and these differences include that. The detector of the transistor-level control must therefore keep the ripple small, or its shift is carried in the frequency budget. From a 1 mV disturbance the start-up is 14.8 us (typical RC, case `small_kick`) and 19.7 us (slow_hot RC, once outside CI), with every other figure unchanged.
+The ripple raises the frequency by 1.7 % (typical) and 2.4 % (slow_hot) against the frozen control, against 1.2 % and 1.7 % at the sizing without R4. The steady-state G5 is now about three times larger, so a given ripple of the shunt moves G5 about twice as much (dG5 / dg = R5a R5b G5^2), and the control has not been tuned again. The frozen runs decay by 24 % and 38 % over their last ten periods, and these differences include that. The detector of the transistor-level control must therefore keep the ripple small, or its shift is carried in the frequency budget. From a 1 mV disturbance the start-up is 17.1 us (typical RC, case `small_kick`) and 20.8 us (slow_hot RC, once outside CI), with every other figure unchanged. At 45 uA of output current limit on OTRA B (case `limit_below`, 3.3 V) the loop runs at 0.8651 MHz (11.1 % below eq. (23)) with 3.89 degrees of quadrature error and 9.5 % THD.
 
-OTRA B's output current, read once outside CI from the model's output source at 3.3 V, peaks at 62 uA in steady state and at 79 uA in the start-up overshoot at the typical RC product (57 and 70 uA at slow_hot's). With B's output current limited to 75 uA or more nothing changes (100 uA is the case `limit_above`, 75 and 80 uA were run once outside CI). At 57 and 65 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach, at 1.52 and 1.64 Vpp, 5.6 % and 3.6 % below eq. (23), with 6.6 % and 5.3 % THD and the shunt near gmax. At 70 uA the envelope hunts by 73 % about 1.02 Vpp. At 45 uA (case `limit_below`) the loop runs at 0.8665 MHz (11.2 % below eq. (23)) with 3.94 degrees of quadrature error and 9.1 % THD. B's output stage must therefore deliver about 1.27 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
+The figures in the rest of this section were run once outside CI at the sizing without R4 and have not been repeated. The cases at 3.6 V differed only in headroom (0.640 V and 0.668 V), because the clip level is the model's only dependence on the supply. OTRA B's output current, read once outside CI from the model's output source at 3.3 V, peaks at 62 uA in steady state and at 79 uA in the start-up overshoot at the typical RC product (57 and 70 uA at slow_hot's). With B's output current limited to 75 uA or more nothing changes (100 uA is the case `limit_above`, 75 and 80 uA were run once outside CI). At 57 and 65 uA the overshoot drives B into its limit and the loop stays there, out of the control's reach, at 1.52 and 1.64 Vpp, 5.6 % and 3.6 % below eq. (23), with 6.6 % and 5.3 % THD and the shunt near gmax. At 70 uA the envelope hunts by 73 % about 1.02 Vpp. B's output stage must therefore deliver about 1.27 times its steady peak, which the OTRA's planned current margin of 1.5 times covers.
 
 The bench is idealised in these ways: the shunt is an ideal conductance with no NMOS threshold, the detector and the PI control are behavioural, there is no supply ramp, the OTRAs have no offset, and slow_hot is modelled by scaling C1, C4 and Cp by 1.235 only. At the fast RC product (0.802) and 2.7 V, run once outside CI, the headroom falls to 0.142 V, because the start-up overshoot grows with the growth rate (37 % of the final peak, against 30 % at typical). The hunting figure leaves out the start-up overshoot, which the headroom bound covers.
 
@@ -433,7 +466,7 @@ Every current of the OTRA is a multiple of the 5 uA that IBIAS carries, so the b
 | compensation | CMILLERN, CMILLERP | two cap_cmim Miller capacitors of 16 um square from OUT to ZN and ZP set Cp near 0.86 pF |
 | reference | RTOP, RBOTTOM, CREF | 1 MOhm rppd a side, bypassed by 2 pF |
 
-The output stage is class AB, chosen against a class A stage of the same gm2 by their current at fast_hot and 3.6 V, where the oscillator's 400 uA row is tightest. `make study` runs the comparison (`blocks/otra/otra_study_output_stage.spice`), with the class A variant typed out from the OTRA netlist: its output PMOS is a 105 uA source, about 1.5 times the peak output current of OTRA B at the set point (68.3 uA at fast_cold in the sizing report). The results at fast_hot and 3.6 V with an ideal 5 uA bias are given below.
+The output stage is class AB, chosen against a class A stage of the same gm2 by their current at fast_hot and 3.6 V, where the oscillator's 400 uA row is tightest. `make study` runs the comparison (`blocks/otra/otra_study_output_stage.spice`), with the class A variant typed out from the OTRA netlist: its output PMOS is a 105 uA source, about 1.5 times the peak output current of OTRA B at the set point (69.0 uA at fast_cold in the sizing report). The results at fast_hot and 3.6 V with an ideal 5 uA bias are given below.
 
 | Output stage | OTRA supply | gm2 | output devices' current |
 |---|---|---|---|
@@ -528,7 +561,7 @@ The repository is laid out by block, as listed below. Build output goes to `buil
 
 | Path | Content |
 |---|---|
-| sizing/ | the sympy sizing script, its pinned packages and its generated report |
+| sizing/ | the sympy sizing script, its pinned packages and its generated report, the measured OTRA figures and their reader |
 | primitives/ | the Magic Tcl package, one file per primitive |
 | rules/ | the own layout checks (ring, latch-up, wide metal), KLayout DRC scripts |
 | blocks/primitives/ | test-cell schematics, symbols, size file, layout script, EXTBlock script and testbenches |
