@@ -738,6 +738,25 @@ CONTROL = dict(
     gmax=1e-3,              # greatest shunt conductance, S
 )
 
+# Amplitude control at transistor level (blocks/quadrature_oscillator/
+# amplitude_control.sch), chosen with the oscillation bench on the schematic:
+# widths and lengths in um, PMOS sources in units of 0.5 uA on OTRA B's
+# IBIAS, NMOS sinks in units of 1 uA
+CONTROL_CELL = (
+    ("unit_w", "1.6"), ("unit_l", "8"), ("feed_units", "2"),
+    ("sink_w", "2"), ("sink_l", "4"),
+    ("follower_w", "4"), ("follower_l", "1"), ("bleed_units", "5"),
+    ("set_source_units", "10"), ("set_w", "5"),
+    ("res_w", "0.5"), ("set_l", "340"),
+    ("pair_w", "4"), ("pair_l", "2"), ("degeneration_l", "692"),
+    ("load_w", "2"), ("load_l", "4"), ("zero_l", "1346"),
+    ("cap_side", "30"), ("hold_units", "4"), ("integrator_units", "11"), ("ripple_side", "18"),
+    ("clamp_feed_w", "0.64"), ("clamp_w", "1"), ("clamp_l", "1"),
+    ("drive_w", "2"), ("drive_l", "2"), ("drive_res_l", "385"),
+    ("driver_w", "10"), ("driver_l", "2"),
+    ("replica_w", "3"), ("shunt_w", "10"), ("shunt_l", "1"),
+)
+
 # Runs of the amplitude-control study bench (quadrature_oscillator_tb_agc)
 # that chose CONTROL, at 2.7 V with the typical and slow_hot RC products:
 # kp mS/V, zero kHz, ripple kHz, gmax mS, start-up overshoot %, start-up us,
@@ -1433,6 +1452,10 @@ def write_sizes(path, parts, models, summary):
             "# Amplitude control: S/V, hertz, hertz, siemens",
             tcl_dict("amplitude_control", [(key, f"{CONTROL[key]:g}") for key in
                                            ("kp", "zero", "ripple", "gmax")]),
+            "",
+            "# Amplitude control at transistor level: widths and lengths in um, PMOS",
+            "# sources in units of 0.5 uA on OTRA B's IBIAS, NMOS sinks in units of 1 uA",
+            tcl_dict("control", list(CONTROL_CELL)),
             "",
             "# Ideal-OTRA study bench: start-up margin, transresistance in ohm,",
             "# Cp in farad, start disturbance in volt",

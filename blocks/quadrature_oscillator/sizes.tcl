@@ -91,6 +91,44 @@ dict set sizes amplitude_control {
     gmax    0.001
 }
 
+# Amplitude control at transistor level: widths and lengths in um, PMOS
+# sources in units of 0.5 uA on OTRA B's IBIAS, NMOS sinks in units of 1 uA
+dict set sizes control {
+    unit_w            1.6
+    unit_l            8
+    feed_units        2
+    sink_w            2
+    sink_l            4
+    follower_w        4
+    follower_l        1
+    bleed_units       5
+    set_source_units  10
+    set_w             5
+    res_w             0.5
+    set_l             340
+    pair_w            4
+    pair_l            2
+    degeneration_l    692
+    load_w            2
+    load_l            4
+    zero_l            1346
+    cap_side          30
+    hold_units        4
+    integrator_units  11
+    ripple_side       18
+    clamp_feed_w      0.64
+    clamp_w           1
+    clamp_l           1
+    drive_w           2
+    drive_l           2
+    drive_res_l       385
+    driver_w          10
+    driver_l          2
+    replica_w         3
+    shunt_w           10
+    shunt_l           1
+}
+
 # Ideal-OTRA study bench: start-up margin, transresistance in ohm,
 # Cp in farad, start disturbance in volt
 dict set sizes ideal_bench {
