@@ -35,7 +35,7 @@ endif
 CHECKS          := ring latch_up wide_metal
 
 # Blocks and their cells
-CONFIGS         := primitives otra
+CONFIGS         := primitives otra quadrature_oscillator
 PRIMITIVE_CELLS := mirror_nmos mirror_pmos
 PRIMITIVE_CELLS += mirror_nmos_short mirror_pmos_wide
 PRIMITIVE_CELLS += pair_nmos pair_nmos_small pair_pmos
@@ -47,6 +47,8 @@ OSC_STUDY_TBS   := quadrature_oscillator_tb_ideal
 OSC_STUDY_TBS   += quadrature_oscillator_tb_agc
 OTRA_CELLS      := otra bias
 OTRA_TBS        := otra_tb_transfer otra_tb_impedance otra_tb_swing bias_tb_startup
+OSC_CELLS       := quadrature_oscillator amplitude_control
+OSC_TBS         := quadrature_oscillator_tb_oscillation
 
 PRIMITIVE_DIR   := blocks/primitives
 PRIMITIVE_SRC   := $(wildcard primitives/*.tcl) $(PRIMITIVE_DIR)/sizes.tcl
@@ -67,6 +69,10 @@ OTRA_DIR        := blocks/otra
 OTRA_SRC        := $(OTRA_DIR)/sizes.tcl $(OSC_DIR)/sizes.tcl
 OTRA_NETLISTS   := $(OTRA_CELLS:%=$(BUILD)/netlist/%.spice)
 OTRA_BENCHES    := $(OTRA_TBS:%=$(BUILD)/bench/%.spice)
+OSC_NETLISTS    := $(OSC_CELLS:%=$(BUILD)/netlist/%.spice)
+OSC_BENCHES     := $(OSC_TBS:%=$(BUILD)/bench/%.spice)
+OSC_CELL_SRC    := $(OSC_CELLS:%=$(OSC_DIR)/%.sch) $(OSC_CELLS:%=$(OSC_DIR)/%.sym)
+OSC_CELL_SRC    += $(OTRA_CELLS:%=$(OTRA_DIR)/%.sch) $(OTRA_CELLS:%=$(OTRA_DIR)/%.sym) $(OTRA_SRC)
 
 # Size files of each group of schematics, in the order they are sourced
 PRIMITIVE_SIZES := $(PRIMITIVE_DIR)/sizes.tcl
@@ -99,7 +105,7 @@ define XSCHEM_NETLIST
 	@$(VALUES_OK)
 endef
 
-.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study otra-figures
+.PHONY: all netlists layouts checks signoff test own-tests pending help clean sizing study otra-figures current
 .DELETE_ON_ERROR:
 
 all: netlists layouts checks study signoff
@@ -112,6 +118,7 @@ help:
 	@echo "make sizing     rerun the sizing script: $(OSC_DIR)/sizes.tcl and sizing/report.txt"
 	@echo "make otra-figures  rerun the OTRA impedance bench at every corner into $(OTRA_FIGURES) (not in make test)"
 	@echo "make study      OTRA studies: output stage class at fast_hot, own loops in both positions"
+	@echo "make current    oscillator supply current by cell at fast_cold and 3.6 V, from ammeters"
 	@echo "make signoff    signoff run signoff/NAME.toml for: $(CONFIGS), then each report read for rows without a value"
 	@echo "make test       own tests, own layout checks, OTRA studies, then the same sign-off"
 	@echo "make own-tests  own tests only (tcltest)"
@@ -119,6 +126,7 @@ help:
 	@echo "make clean      remove $(BUILD)/"
 
 netlists: $(CELL_NETLISTS) $(BENCH_NETLISTS) $(STUDY_NETLISTS) $(OTRA_NETLISTS) $(OTRA_BENCHES)
+netlists: $(OSC_NETLISTS) $(OSC_BENCHES)
 
 layouts: $(LAYOUTS)
 
@@ -140,6 +148,16 @@ $(OTRA_NETLISTS): $(BUILD)/netlist/%.spice: $(OTRA_DIR)/%.sch $(OTRA_DIR)/%.sym 
 
 $(OTRA_BENCHES): $(BUILD)/bench/%.spice: $(OTRA_DIR)/%.sch $(OTRA_CELLS:%=$(OTRA_DIR)/%.sym) $(OTRA_SRC)
 	$(call XSCHEM_NETLIST,$(OTRA_DIR),$(OTRA_SIZES))
+
+# Oscillator cells and bench: the top cell places the OTRA cells, so blocks/
+# is on the symbol path as well
+OSC_PATH        := $(OSC_DIR):$(CURDIR)/blocks
+
+$(OSC_NETLISTS): $(BUILD)/netlist/%.spice: $(OSC_DIR)/%.sch $(OSC_CELL_SRC)
+	$(call XSCHEM_NETLIST,$(OSC_PATH),$(OTRA_SIZES),set top_is_subckt 1)
+
+$(OSC_BENCHES): $(BUILD)/bench/%.spice: $(OSC_DIR)/%.sch $(OSC_CELL_SRC)
+	$(call XSCHEM_NETLIST,$(OSC_PATH),$(OTRA_SIZES))
 
 $(OSC_DIR)/sizes.tcl:
 	@test -f $@ || { echo "$@ is missing: it is written by the oscillator sizing script (sizing/oscillator.py)" >&2; exit 1; }
@@ -237,6 +255,11 @@ $(BUILD)/study/%.log: $(OTRA_DIR)/otra_study_%.spice $(BUILD)/netlist/otra.spice
 	@grep -E '^[a-z_0-9]+ += ' $(BUILD)/study/$*.out >$@ \
 		|| { echo "study $*: no figures in $(BUILD)/study/$*.out"; exit 1; }
 	@cat $@
+
+# Oscillator supply current by cell, at fast_cold and 3.6 V, never signed off
+
+current: $(OSC_NETLISTS) $(OTRA_NETLISTS) $(OSC_BENCHES)
+	$(TCLSH) $(OSC_DIR)/current.tcl $(BUILD)/current $(KIT)/ngspice/models ff bcs bcs -40 3.6
 
 # Sign-off
 

@@ -174,6 +174,16 @@ test inputs-12 {a width of 0, a count of 0 and dummies of -1 are refused} -body 
     {1 {sizes: blocks/primitives/sizes.tcl, block mirror_nmos, key fingers: '0' is not a whole number of 1 or more} {}} \
     {1 {sizes: blocks/primitives/sizes.tcl, block mirror_nmos, key dummies: '-1' is not a whole number of 0 or more} {}}]
 
+test inputs-14 {a unit count that the oscillator schematic does not draw stops its netlist, naming the resistor} -body {
+    set path blocks/quadrature_oscillator/sizes.tcl
+    set folder [scratch_copy oscillator_units]
+    damage $folder $path {^(dict set sizes rppd_r5a \{\n    w +\S+\n    l +\S+\n    units +)10$} {\19}
+    lassign [run_make $folder {} build/netlist/quadrature_oscillator.spice] status output
+    list [expr {$status > 0}] [string match "*rppd_r5a_units_not_10*" $output] \
+        [file exists [file join $folder build netlist quadrature_oscillator.spice]] \
+        [lost_files $folder $path]
+} -result {1 1 0 {}}
+
 test inputs-13 {a negative width stops the layout before Magic draws it} -body {
     set path blocks/primitives/sizes.tcl
     set folder [scratch_copy layout_width]
