@@ -69,8 +69,10 @@ cover each one are listed in the table below.
        below its peak (``tests/agc_bench.test`` agc-bench-3, -19 and -20, run
        in CI). B must deliver about 1.27 times its steady peak (79 against
        62 uA, read once outside CI), or the start-up overshoot locks the loop
-       at its current limit. The oscillation bench ``phase_error_deg`` is
-       pending.
+       at its current limit. ``signoff run signoff/quadrature_oscillator.toml``, oscillation bench on the schematic at the nine corners at 2.7 V and 3.6 V (in ``make test``, run in CI): ``phase_error_deg`` from the
+       fundamentals, 2.02 to 2.86 degrees with both OTRAs linear under the
+       transistor-level control. The case with B's current limited is run on
+       the study bench only.
    * - 2
      - Clipping moves the frequency out of the window
      - Clipped loop runs at up to sqrt(k) f0. The tanh model gave 1.086 MHz
@@ -85,8 +87,9 @@ cover each one are listed in the table below.
        product (agc-bench-8) but 1.25 % above it at slow_hot's, past the 1 %
        bound (agc-bench-11, a listed miss). With the control frozen both lie
        within 0.42 % of it (agc-bench-22), so the excess comes with the
-       control's ripple. All run in CI. The oscillation bench
-       ``frequency_mhz`` is pending.
+       control's ripple. All run in CI. ``signoff run signoff/quadrature_oscillator.toml``, oscillation bench on the schematic at the nine corners at 2.7 V and 3.6 V (in ``make test``, run in CI): ``frequency_mhz``
+       0.789 to 1.208 MHz, 0.62 % to 1.08 % above the sizing model, with no
+       OTRA node at its rail (amplitude 1.16 to 1.41 Vpp).
    * - 3
      - Start-up misses 50 us at the slow-passive corners
      - 44 us from a 10 mV disturbance became 53 to 54 us at slow_hot (RC
@@ -98,8 +101,9 @@ cover each one are listed in the table below.
      - Amplitude-control study bench with the committed sizes: start-up
        11.0 us at the typical RC product and 15.1 us at slow_hot's, 14.8 us
        from 1 mV (``tests/agc_bench.test`` agc-bench-1, -9 and -18, run in
-       CI). The oscillation bench ``startup_us`` and the crossings run are
-       pending.
+       CI). ``signoff run signoff/quadrature_oscillator.toml``, oscillation bench on the schematic at the nine corners at 2.7 V and 3.6 V (in ``make test``, run in CI): ``startup_us`` from the end of a 1 us supply ramp,
+       6.8 to 17.5 us (slow_hot, 2.7 V). The crossings run and the 100 us
+       ramp at slow_hot are pending.
    * - 4
      - Unstable high-frequency loop
      - Loop through Cp1 and Cp2 with a Q near 28 at 4.75 GHz (single pole).
@@ -111,8 +115,11 @@ cover each one are listed in the table below.
        microseconds.
      - Root analysis of the two-pole model in the sizing script: least
        damping above 10 MHz at every corner (``tests/sizing.test``
-       sizing-18 to sizing-22, run in CI). The OTRA stability bench and the
-       oscillator loop bench (``damping``) are pending.
+       sizing-18 to sizing-22, run in CI). ``signoff run signoff/quadrature_oscillator.toml``, oscillation bench on the schematic at the nine corners at 2.7 V and 3.6 V (in ``make test``, run in CI) holds R4 and regulates
+       at every corner, so no high-frequency burst takes the amplitude, but
+       it runs with a 2 ns step throughout and not the 0.5 ns step of the
+       fix. The OTRA stability bench and the oscillator loop bench
+       (``damping``) are pending.
    * - 5
      - No check of each OTRA's feedback loop
      - A through R2 crosses unity near 241 MHz. B through R3 with 10 pF
@@ -178,8 +185,9 @@ cover each one are listed in the table below.
        written. Yield row on its own bench, which may start from a small
        disturbance. Mismatch samples at the typical corner only.
      - CI wall time recorded at each landing, from the primitives landing
-       on. Benchmark of the extracted oscillator transient pending in the
-       oscillator bench work.
+       on. The benchmark of one 60 us oscillation transient on the schematic
+       and the CI time counted from it are in section 5. The benchmark of
+       the extracted transient waits for the layout.
    * - 11
      - Self-compensation lowers the OTRA's second pole
      - p2 falls to p2 (Cc - Ccomp) / Cc. At Cc = 1 pF and Ccomp = 0.7 pF the
@@ -619,6 +627,55 @@ over 2.
      - checks drc 19 s, lvs 3 s, pex 5 s, spec 24 s, faults 12 s;
        signoff/otra.toml's spec rows take 100 s
 
+Oscillator transient benchmark
+------------------------------
+
+One 60 us oscillation transient of the oscillator on the schematic (two
+transistor-level OTRAs, the bias generator, the transistor-level amplitude
+control, kit rppd and cap_cmim, 10 pF loads, a 1 us supply ramp) took 52.6 s
+of wall time at typical and 3.3 V, with a 2 ns maximum step, on one core
+bound by taskset while other jobs ran on the remaining cores (the deck that
+``signoff run signoff/quadrature_oscillator.toml`` wrote at 1f8deed's sizes,
+run again alone; 30011 time points). In the sign-off itself a run takes 45 to
+80 s, the fast corners being the slowest.
+
+The oscillator's sign-off runs 27 transients, not 18: the binding rows run
+every corner at 2.7 V and 3.6 V, and the stretch distortion row, which has no
+supply list, runs each corner at its own supply as well. From the benchmark,
+the CI time of the oscillator on 2 cores is counted as below, before
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Runs
+     - Count
+     - Window
+     - Time on 2 cores
+   * - corner runs of the oscillation rows (built)
+     - 27
+     - 60 us
+     - 27 x 53 s / 2 = 12 min
+   * - yield samples, from a disturbance near half the set point (pending)
+     - 40
+     - 35 us
+     - 40 x 31 s / 2 = 10 min
+   * - fault runs: startup_margin at every corner and both supplies,
+       weak_tail at every corner at 2.7 V (pending)
+     - 27
+     - 60 us for the start-up fault, 35 us for the weak tail
+     - 18 x 53 s / 2 + 9 x 31 s / 2 = 10.3 min
+   * - whole oscillator
+     - 94
+     -
+     - about 32 min, on top of the 17.6 min of the last landing on 2 cores
+
+That is about 50 min of the 60 min budget on the schematic. A run on the
+extracted netlists that costs 1.6 times as much would pass the budget, so the
+step, the windows and the distortion row's extra runs are measured again on
+the extracted transient before the layout's corner runs are added.
+
 6 Coverage Now
 ==============
 
@@ -791,3 +848,78 @@ was found by a run or a layout case, named in its row.
      - All three print ``check NAME CELL: error, REASON`` with exit 2 when
        they cannot run, and ``fail`` only for a violation.
      - ``tests/checks.test`` and ``tests/wide_metal.test``, run in CI.
+
+9 Findings of the Review of R4 and the Current Budget
+=====================================================
+
+The review of R4, the control's return and the current budget (the design
+review, section 8) raised the findings below. Their covering runs are those
+of the oscillator on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 34
+     - R4 cut the start-up margin
+     - R4 adds about w0^2 C4^2 R4 (2 uS at typical) to the steady-state G5,
+       so G5 with the control off over the largest G5ss fell to 2.0 at
+       slow_hot, and the growth rate to 0.065 w0.
+     - medium
+     - R5a + R5b sized with R4 for a growth rate of 0.1 w0 with the control
+       off (112.9 kOhm), and the sizing report checks G5 with the control off
+       against the largest G5ss (ratio 2.40, bound 2.0).
+     - Sizing report (``tests/sizing.test``, run in CI), and the startup row
+       of ``signoff run signoff/quadrature_oscillator.toml`` on the schematic,
+       6.8 to 17.5 us at every corner and both supplies (in ``make test``,
+       run in CI).
+   * - 35
+     - With R4 and an equal split of R5, node T swings and the shunt
+       distorts
+     - T swung 141 mV peak, and the kit NMOS's second harmonic put an
+       estimated 2.2 to 2.5 % on V02.
+     - medium
+     - R5 split unequally, R5a 102.6 kOhm and R5b 10.26 kOhm (18.6 mV peak
+       at T in the sizing), and the shunt returned to B's minus input
+       (section 10).
+     - The distortion row of ``signoff run signoff/quadrature_oscillator.toml``
+       on the schematic, 0.55 % to 2.09 % at every corner (in ``make test``,
+       run in CI).
+   * - 36
+     - Zero crossings misread the quadrature error, and raising R1 costs it
+     - A true 2.8 degrees read 0.9 to 4.9 degrees from crossings with 3 %
+       second harmonic.
+     - high
+     - phase_error_deg from the outputs' fundamentals, R1 kept at 2.9 kOhm.
+     - ``tests/waveform.test`` (2.80 degrees read on the synthetic pair with
+       3 % second harmonic, where crossings read 0.63) and
+       ``tests/oscillator_bench.test`` (4.0 degrees by hand through the
+       bench and its post step), run in CI; the quadrature row of
+       ``signoff run signoff/quadrature_oscillator.toml``, 2.02 to 2.86
+       degrees. The OTRA stability row is pending.
+   * - 37
+     - Biasing the inputs by position would also starve A's output stage
+     - Cutting A's input feeds to about 10 uA with the output tied to them
+       would leave A's output near 10 uA against 72 uA of peak drive.
+     - medium
+     - The output stage keeps its own bias leg, and only the input feeds
+       scale.
+     - Pending with the supply row: the OTRA by position is not built yet.
+       ``make current`` gives the split at fast_cold and 3.6 V (OTRA A
+       194.7 uA, OTRA B 195.7 uA, bias 11.8 uA, control 18.1 uA).
+   * - 38
+     - The CI time budget does not close as planned
+     - 85 transients of about 80 us at 18 to 39 s a 60 us take 17 to 37 min
+       on 2 cores before extraction.
+     - medium
+     - A recorded benchmark sets the step and windows; yield and fault runs
+       start from a disturbance with a 30 to 40 us window.
+     - The benchmark and the count in section 5 (52.6 s a 60 us run at
+       typical, about 32 min on 2 cores for 94 runs once the yield and fault
+       runs exist), and the CI time of each landing.

@@ -11,10 +11,10 @@ The state of each part is given in the table below.
 | hv mirror, substrate ring, n-well ring | signoff/primitives.toml | built, signed off as test cells |
 | common-centroid pair, rppd array, cap_cmim array | signoff/primitives.toml | built, signed off as test cells |
 | OTRA and bias generator | signoff/otra.toml | schematics built and judged on the schematic at every corner; layouts pending |
-| quadrature oscillator | signoff/quadrature_oscillator.toml | sized by the sizing script with the measured OTRA; schematic, layout and benches pending |
+| quadrature oscillator | signoff/quadrature_oscillator.toml | sized with the measured OTRA; schematic with the transistor-level amplitude control judged on the oscillation rows at every corner and both supplies; loop and yield benches, faults and layout pending |
 | relaxation oscillator | none | next release |
 
-`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. `signoff run signoff/otra.toml` ends in `SIGNOFF OPEN`: both cells meet the binding swing row and the own start-up row on the schematic, the stability row waits for its bench in the oscillator, and three stretch rows are missed (section 8.4). The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
+`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. `signoff run signoff/otra.toml` ends in `SIGNOFF OPEN`: both cells meet the binding swing row and the own start-up row on the schematic, the stability row waits for its bench in the oscillator, and three stretch rows are missed (section 8.4). `signoff run signoff/quadrature_oscillator.toml` ends in `SIGNOFF OPEN`: the oscillation rows are met on the schematic at every corner and both supplies except the supply row, which reaches 420.3 uA at fast_cold and 3.6 V against 400 uA (section 7.3). The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
 
 ## 2 Sign-off
 
@@ -622,7 +622,7 @@ On a fresh machine of the project's kind, two commands set up and run everything
 | `make` | builds every netlist (xschem) and layout (Magic), runs the own layout checks and the OTRA studies, then runs `signoff run` on each configuration |
 | `make test` | runs the own tests, the own layout checks and the OTRA studies, then the same sign-off |
 
-`make help` lists the other targets. `.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. A goal other than `help`, `pending` and `clean` stops before any tool runs on another `PDK` or on the first kit file missing under `$PDK_ROOT`, and each netlist rule reads the size files and the schematic's `tcleval` attributes in tclsh (`blocks/check_sizes.tcl`) before xschem, which hides their Tcl errors, so that a failure names the file, block and key at fault. The same script judges every size value, and each layout rule runs it before Magic draws from the size file. A dimension or setting must be a decimal number above zero, a count (fingers, ratio, units, output, sense, periods, steps) a whole number of 1 or more, a number of dummies a whole number of 0 or more, a type nmos or pmos and a pattern capital letters and `/`, and a refusal names the file, block, key and value. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
+`make help` lists the other targets, among them `make current`, which prints the oscillator's supply current by cell at fast_cold and 3.6 V. `.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make) and the pinned Python packages of the sizing script (`sizing/requirements.txt`) in `.venv`, checks for the tools of the machine image (Magic, xschem, ngspice, Netgen, KLayout, signoff, Python 3) and the IHP kit under `$PDK_ROOT`, and calls `make test`. It runs with an empty HOME, in which it creates `.xschem`. Every rule that runs a kit tool exports `PDK=ihp-sg13g2`. A goal other than `help`, `pending` and `clean` stops before any tool runs on another `PDK` or on the first kit file missing under `$PDK_ROOT`, and each netlist rule reads the size files and the schematic's `tcleval` attributes in tclsh (`blocks/check_sizes.tcl`) before xschem, which hides their Tcl errors, so that a failure names the file, block and key at fault. The same script judges every size value, and each layout rule runs it before Magic draws from the size file. A dimension or setting must be a decimal number above zero, a count (fingers, ratio, units, output, sense, periods, steps) a whole number of 1 or more, a number of dummies a whole number of 0 or more, a type nmos or pmos and a pattern capital letters and `/`, and a refusal names the file, block, key and value. The own tests are tcltest suites in `tests/`, run by `tests/all.tcl`, whose last line is `N passed, N failed`. A test that is known to fail is listed in `tests/misses` with its reason, and is printed but does not fail the run.
 
 ## 11 Repository
 
@@ -635,7 +635,7 @@ The repository is laid out by block, as listed below. Build output goes to `buil
 | rules/ | the own layout checks (ring, latch-up, wide metal), KLayout DRC scripts |
 | blocks/primitives/ | test-cell schematics, symbols, size file, layout script, EXTBlock script and testbenches |
 | blocks/otra/ | OTRA and bias generator schematics, symbols, size file, testbenches and study decks |
-| blocks/quadrature_oscillator/ | generated size file, waveform and amplitude-control measurements, behavioural OTRA and control models, study benches |
+| blocks/quadrature_oscillator/ | oscillator and amplitude-control schematics and symbols, the oscillation testbench, generated size file, waveform, amplitude-control and supply-current measurements, behavioural OTRA and control models, study benches |
 | signoff/ | configurations, locked copies of the specification, pending list |
 | tests/ | tcltest suites and their helpers, tests/cases (own inputs), tests/fixtures (a report written by signoff), tests/faults (planted faults), tests/misses |
 | doc/ | design review table |
