@@ -923,3 +923,116 @@ of the oscillator on the schematic.
      - The benchmark and the count in section 5 (52.6 s a 60 us run at
        typical, about 32 min on 2 cores for 94 runs once the yield and fault
        runs exist), and the CI time of each landing.
+
+10 Review of the Transistor-Level Amplitude Control
+===================================================
+
+The amplitude control at transistor level returns its shunt to B's minus
+input instead of a buffered mid-rail, detects the troughs of both outputs,
+takes its set point from the bias current across an rppd resistor, and drives
+the shunt through a replica diode (README, section 7.2). One reviewer, given
+the specification, the plan and a description of the change, ran the
+oscillation bench on the schematic at 15 corner and supply points, 8 mismatch
+samples at typical and 2.7 V, DC mismatch runs of the control alone, two
+100 us supply ramps and a linearised shunt, and found the control regulating
+at every point run, with no latch, hunting or clipping. The findings are
+listed below, numbered after the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 44
+     - The supply row fails on the schematic
+     - 420.3 uA at fast_cold and 3.6 V, 417.4 and 402.9 uA at
+       slow_devices_fast_passives at 3.6 and 2.7 V, against 400 uA. Without
+       the control's 18.1 uA the total would still be 402.2 uA.
+     - high
+     - The OTRA's input feeds biased by position (architecture section 3.9),
+       in the issue that brings the oscillator to 360 uA. The row stands in
+       ``signoff/pending`` with its figures.
+     - ``signoff run signoff/quadrature_oscillator.toml`` (supply row on the
+       schematic, open) and ``make current``; ``tests/oscillator_current.test``
+       checks the split against the total, in CI.
+   * - 45
+     - A 3 sigma mismatch shift of the set point takes the amplitude under
+       1.0 Vpp at fast_hot and 2.7 V
+     - 8 mismatch samples at typical and 2.7 V gave 1.154 to 1.361 Vpp,
+       sigma 72 mV, most of it from S (sigma 24.8 mV, of which 14.8 mV with
+       an ideal bias) and the PI amplifier's offset (11.3 mV). At fast_hot
+       and 2.7 V (1.160 Vpp nominal) an added 92 mV on S, 3 sigma of P,
+       gave 0.941 Vpp.
+     - medium
+     - None yet. The yield row runs at typical, where the margin is about 4
+       sigma. The set point is to be taken from a current that does not
+       follow the bias spread, or its devices enlarged, with the yield bench.
+     - Reviewer's runs, once outside CI. The yield bench is pending; the
+       case is named in the closing note of this landing.
+   * - 46
+     - Node T swings about twice the plan's figure, and the shunt makes half
+       of the THD
+     - T swings 55 to 80 mV peak-to-peak (the plan gave about 21 mV peak),
+       because the return to B's minus input needs only about 72 uS of
+       shunt. A linear conductance in place of the NMOS shunt at typical
+       and 2.7 V gave 0.61 % THD against 1.32 %, and moved V01's mean by
+       16.3 mV (the shunt's rectified current, 0.25 uA).
+     - medium
+     - None yet: the distortion row (3 %) is met at every corner, 2.09 % at
+       most. A larger overdrive of the shunt (a narrower shunt and replica),
+       a lower R5b, or half of Vds coupled onto the gate would lower it.
+     - The distortion row of ``signoff run
+       signoff/quadrature_oscillator.toml`` on the schematic (in CI).
+   * - 47
+     - The frequency margin to the window is under 10 %
+     - 1.2081 MHz at fast_cold and 3.6 V, 3.4 % under 1.25 MHz, and
+       0.7888 MHz at slow_hot and 2.7 V, 5.2 % above 0.75 MHz. The control's
+       share, with the shunt's gate held from 40 us, is +0.12 % at typical
+       and +0.16 % at fast_cold.
+     - medium
+     - Re-centring by about 1 % in the issue that centres the sizing on the
+       bench. The corner ratio of 1.531 leaves about 4.3 % a side.
+     - The frequency row of ``signoff run signoff/quadrature_oscillator.toml``
+       (in CI) and the frozen-shunt runs of README, section 7.3 (once
+       outside CI).
+   * - 48
+     - The detector's ripple lies at f0, not at 2 f0
+     - The troughs are a quarter period apart, so P carries 101 mV peak at
+       f0 and 20 mV at 2 f0 at typical, and the ripple pole attenuates it
+       about half as much as planned.
+     - low
+     - The README text was corrected. THD was 1.37 % with the control
+       against 1.33 % with its gate held, so no row moves.
+     - Reviewer's DFT of P, once outside CI.
+   * - 49
+     - The control winds up during power-up
+     - The hold capacitor starts at 0 V, so P is below S for about 5 us and
+       the shunt's gate rises to 1.14 V above its source at typical.
+     - low
+     - None: the start-up was 7.3 us there and 6.8 to 17.5 us at every
+       corner. The README states that the clamp guards the low side only.
+     - The startup row of ``signoff run signoff/quadrature_oscillator.toml``
+       (in CI).
+   * - 50
+     - The shunt's conductance does not follow the square root of the drive
+       current
+     - g went from 26 to 148 uS for 0.42 to 4.23 uA, about the 0.75 power.
+     - low
+     - The README text was corrected; the loop settles at every corner.
+     - Reviewer's runs, once outside CI.
+
+The reviewer found sound: the shunt's gate headroom at 2.7 V (0.29 V at
+slow_cold in oscillation, and the return's current error under 40 nA up to
+142 uS in a DC sweep), the DC error from MBALANCE (sigma 25.6 nA over 300
+samples, 0.85 mV on V01), the clamp's level at rest over five processes and
+three temperatures (drive current at most 0.15 nA), a 100 us supply ramp at
+slow_hot and slow_cold at 2.7 V (start-up under 1 us after the ramp), and the
+G5 relation and the values of the change. Not checked: the OTRA stability and
+loop damping rows with the shunt on B's minus input, 3.6 V at four corners,
+extracted netlists, a 40-sample yield run, the planted faults and a 10 ms
+ramp.

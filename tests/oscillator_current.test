@@ -26,6 +26,7 @@ proc run_current {run args} {
     set folder [file join $root build tests $run]
     file delete -force $folder
     set code [catch {exec [info nameofexecutable] $script $folder {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
     return [list $code $output]
 }
 
