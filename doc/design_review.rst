@@ -679,22 +679,27 @@ the extracted transient before the layout's corner runs are added.
 6 Coverage Now
 ==============
 
-Findings 1 to 4, 6, 8, 10 to 16, 18, 20 to 22 and 24 to 27 have coverage that
-is built now, and only in part. The sizing script covers findings 4, 6, 11 to
+Findings 1 to 4, 6, 8, 10 to 16, 18, 20 to 22, 24 to 27, 34 to 36, 38 and 44
+to 50 have coverage that is built now, and only in part. The oscillation
+bench on the schematic covers findings 1 to 3, 34 to 36, 44, 46, 47 and 49 at
+every corner at 2.7 V and 3.6 V in ``signoff run
+signoff/quadrature_oscillator.toml``, and the transient benchmark of finding
+38 is recorded in section 5. The sizing script covers findings 4, 6, 11 to
 14, 16 and 20 in its model and report, now with the OTRA measured on its
 schematic, and the amplitude-control study bench covers findings 1 to 3, 15
 and 18; ``tests/sizing.test``, ``tests/agc_bench.test`` and ``tests/agc.test``
 hold the tests named in their rows. The OTRA benches and the bias start-up
 bench cover findings 21, 22 and 24 to 27 on the schematic, as their rows say.
-Their oscillation, loop and OTRA stability benches are pending. Of finding 8's
-four fault entries, the open capacitor and the missing ring are built and
-caught, and the OTRA's own ``no_startup`` fault is caught. The CI wall time is
-recorded at each landing, starting with the primitives landing, while the
-benchmark of the extracted oscillator transient is still pending. Findings 5,
-7, 9, 17, 19, 23, 28 and 29 are covered only by benches, studies and runs that
-are not yet built, and each of them stays open until its covering bench lands
-and passes. Findings 40 to 43 are covered by the tests named in their rows,
-which run in CI, and finding 39 by two listed misses and one passing test.
+The oscillator's loop and yield benches and the OTRA stability bench are
+pending. Of finding 8's four fault entries, the open capacitor and the missing
+ring are built and caught, and the OTRA's own ``no_startup`` fault is caught.
+The CI wall time is recorded at each landing, starting with the primitives
+landing, while the benchmark of the extracted oscillator transient is still
+pending. Findings 5, 7, 9, 17, 19, 23, 28, 29, 37 and 45 are covered only by
+benches, studies and runs that are not yet built, or by runs made once outside
+CI, and each of them stays open until its covering bench lands and passes.
+Findings 40 to 43 are covered by the tests named in their rows, which run in
+CI, and finding 39 by four listed misses and one passing test.
 
 7 Findings While Building the OTRA
 ==================================
@@ -899,8 +904,8 @@ of the oscillator on the schematic.
      - phase_error_deg from the outputs' fundamentals, R1 kept at 2.9 kOhm.
      - ``tests/waveform.test`` (2.80 degrees read on the synthetic pair with
        3 % second harmonic, where crossings read 0.63) and
-       ``tests/oscillator_bench.test`` (4.0 degrees by hand through the
-       bench and its post step), run in CI; the quadrature row of
+       ``tests/oscillator_bench.test`` (a stand-in pair 86 degrees apart
+       reads 4.0 degrees through the bench and its post step), run in CI; the quadrature row of
        ``signoff run signoff/quadrature_oscillator.toml``, 2.02 to 2.86
        degrees. The OTRA stability row is pending.
    * - 37

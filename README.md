@@ -470,7 +470,7 @@ The shunt returns to B's minus input, which B's input amplifier holds at REF and
 
 `quadrature_oscillator_tb_oscillation.sch` ramps the supply from zero over 1 us, with no initial conditions, and loads each output with the stated 10 pF to ground. It runs 60 us with a 2 ns maximum step and writes V01 and V02 less half the supply, and the supply current, to `oscillation.txt`. waveform.tcl runs as the bench's post step with the start time at the end of the ramp, and startup_us, phase_error_deg and amplitude_vpp are in the bench's may_fail, because a run that does not oscillate prints none of them. `signoff/quadrature_oscillator.toml` judges the oscillation rows on the schematic at every corner at 2.7 V and 3.6 V, and the distortion row at each corner's own supply.
 
-The results on the schematic are given below, worst over the nine corners at each supply, from `signoff run signoff/quadrature_oscillator.toml` (RUN_COMMIT).
+The results on the schematic are given below, worst over the nine corners at each supply, from `signoff run signoff/quadrature_oscillator.toml` at 489f5ee, which `make test` repeats in CI.
 
 | Row | Limit | 2.7 V | 3.6 V |
 |---|---|---|---|
