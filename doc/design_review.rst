@@ -626,6 +626,13 @@ over 2.
        section
      - checks drc 19 s, lvs 3 s, pex 5 s, spec 24 s, faults 12 s;
        signoff/otra.toml's spec rows take 100 s
+   * - oscillator on the schematic: R4, transistor-level amplitude
+       control, oscillation bench
+     - 8
+     - 1215 s at f95a0ad
+     - checks drc 14 s, lvs 3 s, pex 5 s, spec 20 s, faults 12 s;
+       signoff/otra.toml's spec rows take 96 s, and
+       signoff/quadrature_oscillator.toml's 266 s (27 transients)
 
 Oscillator transient benchmark
 ------------------------------
