@@ -324,7 +324,7 @@ The bench reads R3, C4 and f0 from the size file, so the figures belong to the s
 
 C1 + Cp and C4 + Cp are 5 pF at the measured typical Cp, and R2 = R3, so both outputs have the same amplitude. R2 centres the corner frequencies on the geometric mean of the 0.75 to 1.25 MHz window. R1 is the least value on a 100 Ohm grid whose least steady-state G5 over every corner is at least 0.6 uS in the netlist without R4 (0.644 uS at slow_devices_fast_passives). R4 would raise that G5 by about 2 uS and let R1 fall, but R1 also damps A's own loop (architecture, section 3.4), so R4's share is left out of the search. Against the assumed OTRA of the first sizing (R0 5 to 74 MOhm, Cp 0.8 pF, p2 16 MHz, Rin 50 to 400 Ohm), the measured negative conductances are larger, so R1 rose from 1.90 to 2.90 kOhm. R4 equals R1 and is drawn the same way.
 
-R5a + R5b is sized with R4 in the netlist for a growth rate sigma / w of 0.1 at typical with the control off, which asks 112.86 kOhm. R5 is drawn as 11 equal rppd units, and R5b takes one of them (the rule is R5 / R5b near 10.6, rounded to whole units), so the ratio holds over the corners and node T, between R5a and R5b, swings little at the set point. The shunt from node T that holds the steady state is 220 uS at typical, where T swings 18.6 mV peak with V02 at 1.25 Vpp (20.4 mV at fast_devices_slow_passives). The values at the typical corner are listed below, with the units that realise them.
+R5a + R5b is sized with R4 in the netlist for a growth rate sigma / w of 0.1 at typical with the control off, which asks 112.86 kOhm. R5 is drawn as 11 equal rppd units, and R5b takes one of them (the rule is R5 / R5b near 10.6, rounded to whole units), so the ratio holds over the corners and node T, between R5a and R5b, swings little at the set point. The sizing takes the shunt from node T to mid-rail: there the shunt that holds the steady state is 220 uS at typical, where T swings 18.6 mV peak with V02 at 1.25 Vpp (20.4 mV at fast_devices_slow_passives). The built control returns its shunt to B's minus input instead, where T swings more (section 7.2). The values at the typical corner are listed below, with the units that realise them.
 
 | Part | Value | Units |
 |---|---|---|
@@ -464,7 +464,7 @@ The control regulates the oscillation by a shunt from node T of the R5 T-network
 | shunt driver | MDRIVE, RDRIVE, MDRIVELOAD, MDRIVECOPY, MREPLICAG | the drive current, set by CONTROL across 200 kOhm, flows through a replica diode whose gate drives the shunt |
 | shunt and return | MSHUNT, MBALANCE, RBALANCE | hv NMOS (10/1 um) from T to B's minus input, and a copy of the drive current drawn back out of that input |
 
-The shunt returns to B's minus input, which B's input amplifier holds at REF and which swings about 1 mV at f0. The architecture, section 3.3, allows such a low-impedance node in place of a buffered mid-rail. The shunt current enters B's minus input and subtracts from R5b's current into B's plus input, so G5 = G5a (G5b - g) / (G5a + G5b + g), where g is the shunt's conductance, and G5 reaches zero at g = G5b (97 uS). A return to mid-rail would need about 0.4 mS for the same range and a buffer's current. The replica diode sits between the same gate and source as the shunt, so the shunt's conductance grows more slowly than the drive current (about as its 0.75 power between 0.4 and 4 uA at typical) and follows the shunt's threshold over the corners. The clamp holds the drive at zero current while the amplitude is below the set point, but guards the low side only, so the control winds up in the first 5 us after the ramp, while the hold capacitor charges, and the shunt is briefly on. The set point follows the bias current, which is threshold-referenced, so the amplitude moves with the corners (section 7.3).
+The shunt returns to B's minus input, which B's input amplifier holds at REF and which swings about 1 mV at f0. The architecture, section 3.3, allows such a low-impedance node in place of a buffered mid-rail. The shunt current enters B's minus input and subtracts from R5b's current into B's plus input, so G5 = G5a (G5b - g) / (G5a + G5b + g), where g is the shunt's conductance, and G5 reaches zero at g = G5b (97 uS). At typical the shunt settles near 72 uS, where a return to mid-rail would need about 0.58 mS for the same G5, and a buffer's current. In exchange node T swings more, 55 to 80 mV peak-to-peak over the corners, and the shunt's nonlinearity makes about half of the THD (design review, finding 46). The replica diode sits between the same gate and source as the shunt, so the shunt's conductance grows more slowly than the drive current (about as its 0.75 power between 0.4 and 4 uA at typical) and follows the shunt's threshold over the corners. The clamp holds the drive at zero current while the amplitude is below the set point, but guards the low side only, so the control winds up in the first 5 us after the ramp, while the hold capacitor charges, and the shunt is briefly on. The set point follows the bias current, which is threshold-referenced, so the amplitude moves with the corners (section 7.3).
 
 ### 7.3 Oscillation Bench
 
