@@ -464,7 +464,7 @@ The control regulates the oscillation by a shunt from node T of the R5 T-network
 | shunt driver | MDRIVE, RDRIVE, MDRIVELOAD, MDRIVECOPY, MREPLICAG | the drive current, set by CONTROL across 200 kOhm, flows through a replica diode whose gate drives the shunt |
 | shunt and return | MSHUNT, MBALANCE, RBALANCE | hv NMOS (10/1 um) from T to B's minus input, and a copy of the drive current drawn back out of that input |
 
-The shunt returns to B's minus input, which B's input amplifier holds at REF and which swings about 1 mV at f0. The architecture, section 3.3, allows such a low-impedance node in place of a buffered mid-rail. The shunt current enters B's minus input and subtracts from R5b's current into B's plus input, so G5 = G5a (G5b - g) / (G5a + G5b + g), where g is the shunt's conductance, and G5 reaches zero at g = G5b (97 uS). At typical the shunt settles near 72 uS, where a return to mid-rail would need about 0.58 mS for the same G5, and a buffer's current. In exchange node T swings more, 55 to 80 mV peak-to-peak over the corners, and the shunt's nonlinearity makes about half of the THD (design review, finding 46). The replica diode sits between the same gate and source as the shunt, so the shunt's conductance grows more slowly than the drive current (about as its 0.75 power between 0.4 and 4 uA at typical) and follows the shunt's threshold over the corners. The clamp holds the drive at zero current while the amplitude is below the set point, but guards the low side only, so the control winds up in the first 5 us after the ramp, while the hold capacitor charges, and the shunt is briefly on. The set point follows the bias current, which is threshold-referenced, so the amplitude moves with the corners (section 7.3).
+The shunt returns to B's minus input, which B's input amplifier holds at REF and which carries 2.4 to 5.4 mV peak-to-peak of ripple (design review, finding 48 and the checks found sound there). The architecture, section 3.3, allows such a low-impedance node in place of a buffered mid-rail. The shunt current enters B's minus input and subtracts from R5b's current into B's plus input, so G5 = G5a (G5b - g) / (G5a + G5b + g), where g is the shunt's conductance, and G5 reaches zero at g = G5b (97 uS). At typical the shunt settles near 72 uS, where a return to mid-rail would need about 0.58 mS for the same G5, and a buffer's current. In exchange node T swings more, 55 to 80 mV peak-to-peak over the corners, and the shunt's nonlinearity makes about half of the THD (design review, finding 46). The replica diode sits between the same gate and source as the shunt, so the shunt's conductance grows more slowly than the drive current (about as its 0.75 power between 0.4 and 4 uA at typical) and follows the shunt's threshold over the corners. The clamp holds the drive at zero current while the amplitude is below the set point, but guards the low side only, so the control winds up in the first 5 us after the ramp, while the hold capacitor charges, and the shunt is briefly on. The set point follows the bias current, which is threshold-referenced, so the amplitude moves with the corners (section 7.3).
 
 ### 7.3 Oscillation Bench
 
@@ -495,7 +495,7 @@ The supply row is missed at fast_cold at 3.6 V and at slow_devices_fast_passives
 | skew_sf | 0.9643 | 0.9722 (+0.82 %) | 0.9732 (+0.92 %) |
 | skew_fs | 0.9635 | 0.9716 (+0.84 %) | 0.9727 (+0.96 %) |
 
-The control's ripple is small. The two troughs are a quarter period apart, so the detector's ripple lies mostly at f0 (101 mV peak at f0 and 20 mV at 2 f0 on P at typical). At typical the shunt's gate carries 31.5 mV peak-to-peak, 1.036 V above B's minus input on average (run once outside CI). Once outside CI, the same decks were run with the shunt's gate held from 45 us at a 2 us average of its drive, and the frequency moved by +0.16 % at typical, +0.20 % at fast_cold (3.6 V) and +0.08 % at slow_hot (2.7 V). The held runs drift upward in amplitude (1.47 against 1.30 Vpp at typical), and the differences include that.
+The control's ripple is small. The two troughs are a quarter period apart, so the detector's ripple lies mostly at f0 (101 mV peak at f0 and 20 mV at 2 f0 on P at typical, design review, finding 48). At typical the shunt's gate carries 31.5 mV peak-to-peak, 1.036 V above B's minus input on average (run once outside CI). Once outside CI, the same decks were run with the shunt's gate held from 45 us at a 2 us average of its drive, and the frequency moved by +0.16 % at typical, +0.20 % at fast_cold (3.6 V) and +0.08 % at slow_hot (2.7 V). The held runs drift upward in amplitude (1.47 against 1.30 Vpp at typical), and the differences include that.
 
 The supply current by cell comes from `make current`, which runs the same bench once at fast_cold and 3.6 V with an ammeter in each cell's supply (`blocks/quadrature_oscillator/current.tcl`). tests/oscillator_current.test runs it and checks that the bench's own supply current equals the sum of the cells' ammeters.
 
