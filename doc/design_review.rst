@@ -633,6 +633,13 @@ over 2.
      - checks drc 14 s, lvs 3 s, pex 5 s, spec 20 s, faults 12 s;
        signoff/otra.toml's spec rows take 96 s, and
        signoff/quadrature_oscillator.toml's 266 s (27 transients)
+   * - oscillator on the schematic: R4, transistor-level amplitude
+       control, oscillation bench
+     - 2
+     - 1743 s at 2a37251
+     - checks drc 19 s, lvs 15 s, pex 19 s, spec 58 s, faults 12 s;
+       signoff/otra.toml's spec rows take 208 s, and
+       signoff/quadrature_oscillator.toml's 690 s (27 transients)
 
 Oscillator transient benchmark
 ------------------------------
@@ -678,7 +685,9 @@ extraction.
      -
      - about 32 min, on top of the 17.6 min of the last landing on 2 cores
 
-That is about 50 min of the 60 min budget on the schematic. A run on the
+That is about 50 min of the 60 min budget on the schematic. The landing's own
+run on 2 cores (below) took 690 s for the 27 corner transients, 51 s a
+transient, as the benchmark predicted. A run on the
 extracted netlists that costs 1.6 times as much would pass the budget, so the
 step, the windows and the distortion row's extra runs are measured again on
 the extracted transient before the layout's corner runs are added.
