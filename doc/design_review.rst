@@ -1171,12 +1171,13 @@ listed below, numbered after the project's own.
        MHz with a damping near 0.19.
      - medium
      - None yet. The stability row is judged at the quiescent point, as
-       specified, and is met. A minimum current in the class AB output's
-       starved device, or more margin from Cp, R1 and the series resistor
-       against the sourcing case, is left to the loop bench's issue, whose
-       damping row (0.3 above 10 MHz) this case may fail.
-     - Reviewer's runs, once outside CI; named in the closing note and in
-       the damping row's pending reason.
+       specified, and is met there. The kick fails the damping row (0.3
+       above 10 MHz), which is listed as missed on the schematic. A minimum
+       current in the class AB output's starved device, or more margin from
+       Cp, R1 and the series resistor against the sourcing case, is left to
+       the loop bench's issue.
+     - Reviewer's runs, once outside CI; named in the pending reasons of
+       the damping and stability rows.
    * - 52
      - The OTRA benches ran in position B only, and A's swing failed
      - With IFEED on IFA, the swing bench read 0.577 Vpp at slow_hot and

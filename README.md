@@ -11,10 +11,10 @@ The state of each part is given in the table below.
 | hv mirror, substrate ring, n-well ring | signoff/primitives.toml | built, signed off as test cells |
 | common-centroid pair, rppd array, cap_cmim array | signoff/primitives.toml | built, signed off as test cells |
 | OTRA and bias generator | signoff/otra.toml | schematics built and judged on the schematic at every corner in both oscillator positions; layouts pending |
-| quadrature oscillator | signoff/quadrature_oscillator.toml | sized with the OTRA measured in its positions; schematic with the transistor-level amplitude control meets every oscillation row at every corner and both supplies; loop and yield benches, faults and layout pending |
+| quadrature oscillator | signoff/quadrature_oscillator.toml | sized with the OTRA measured in its positions; schematic with the transistor-level amplitude control meets every oscillation row at every corner and both supplies; misses the damping row (a current kick at OTRA A's sourcing peak rings with a damping near 0.19 against 0.3, section 8.7); loop and yield benches, faults and layout pending |
 | relaxation oscillator | none | next release |
 
-`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. `signoff run signoff/otra.toml` ends in `SIGNOFF OPEN`: the OTRA meets the binding stability and swing rows in both positions and the bias generator the own start-up row on the schematic, and three stretch rows are missed (section 8.4). `signoff run signoff/quadrature_oscillator.toml` ends in `SIGNOFF OPEN`: every oscillation row is met on the schematic at every corner and both supplies, the supply row with 340.4 uA at most against 400 uA (section 7.3). Both wait for their layouts. The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
+`signoff run signoff/primitives.toml` ends in `SIGNOFF PASS`, with the own stretch row pair_small_mismatch printed as missed (section 5.2) and listed as unmet. `signoff run signoff/otra.toml` ends in `SIGNOFF OPEN`: the OTRA meets the binding swing row and, at the quiescent point, the stability row in both positions (about 36 degrees with 65 uA sourced, section 8.7), the bias generator meets the own start-up row on the schematic, and three stretch rows are missed (section 8.4). `signoff run signoff/quadrature_oscillator.toml` ends in `SIGNOFF OPEN`: every oscillation row is met on the schematic at every corner and both supplies, the supply row with 340.4 uA at most against 400 uA (section 7.3), and the damping row is missed (section 8.7). Both wait for their layouts. The own layout checks (section 5.5) pass on every test cell. Every item that is not met or not built yet is a row of `signoff/pending`, which `make test` prints, so no release is cut while the list holds a row.
 
 ## 2 Sign-off
 
@@ -580,7 +580,7 @@ The rows of `signoff run signoff/otra.toml` on the schematic at b6de4fc, over th
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
-| stability, 2.7 V and 3.6 V | 45 deg or more | 48.2 deg (A), 50.8 deg (B) | fast_hot 2.7 V (A), slow_devices_fast_passives 3.6 V (B) | met (section 8.7) |
+| stability, 2.7 V and 3.6 V | 45 deg or more | 48.2 deg (A), 50.8 deg (B) | fast_hot 2.7 V (A), slow_devices_fast_passives 3.6 V (B) | met at the quiescent point (section 8.7); about 36 deg with 65 uA sourced at fast_hot 2.7 V (design review, finding 51) |
 | output_swing at 2.7 V | 1.2 Vpp or more | 1.889 Vpp | fast_devices_slow_passives | met |
 | transresistance (stretch) | 1 MOhm or more | 54.7 MOhm (B) | fast_hot | met; A 116 to 175 MOhm |
 | input_impedance (stretch) | 200 Ohm or less | 562 Ohm (A) | slow_hot | missed by A at every corner but fast_cold, and by B at slow_hot (263 Ohm) |
@@ -628,7 +628,7 @@ The margins on the schematic at b6de4fc, from `signoff run signoff/otra.toml`, a
 | skew_sf | 56.7 deg | 58.1 deg | 53.7 deg | 54.6 deg |
 | skew_fs | 56.0 deg | 57.4 deg | 53.5 deg | 54.2 deg |
 
-A crosses at 9.2 (slow_hot) to 17.0 MHz (fast_cold) and B at 12.9 to 25.2 MHz. At typical the bench reads 3 to 4 degrees more than the study deck of section 8.6 for both positions (A 56.4 and 57.7 against 53.3, B 53.6 and 54.4 against 50.0), which holds each loop alone with an ideal 5 uA bias at 3.3 V. The row holds at the quiescent point. Held output currents of 65 uA sourced at fast_hot and 2.7 V took both margins to about 36 degrees at an earlier sizing, which the loop bench's damping row is to judge (design review, finding 51).
+A crosses at 9.2 (slow_hot) to 17.0 MHz (fast_cold) and B at 12.9 to 25.2 MHz. At typical the bench reads 3 to 4 degrees more than the study deck of section 8.6 for both positions (A 56.4 and 57.7 against 53.3, B 53.6 and 54.4 against 50.0), which holds each loop alone with an ideal 5 uA bias at 3.3 V. The row is met at the quiescent point. With 65 uA sourced on both outputs at fast_hot and 2.7 V both margins fall to about 36 degrees, and a 20 uA, 5 ns current kick at A's sourcing peak in oscillation rings at 12.5 MHz with a damping near 0.19, which misses the damping row's 0.3 (design review, finding 51).
 
 ## 9 Planned Blocks
 
